@@ -1,0 +1,90 @@
+* ============================================================================
+* bias.spice: self-biased cascode current reference and bias voltages
+* ============================================================================
+
+.subckt bias vdd vss vbp vbpc vbnc vbcm vcmi
+
+* ----------------------------------------------------------------------------
+* Beta multiplier
+* ----------------------------------------------------------------------------
+
+xpleft      left     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbp unit, 10 uA
+xpleftc     vbcm     vbpc     left     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbpc unit cascode
+xnleftc     vbcm     vbnc     nleft    vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbnc unit cascode
+xnleft      nleft    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit, sets vbcm directly
+
+xpright     right    vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ matches xpleft, 1:1 mirror
+xprightc    vbp      vbpc     right    vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbpc unit cascode
+xnrightc    vbp      vbnc     nright   vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbnc unit cascode
+xnright1    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ four units, K = 4 against xnleft
+xnright2    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+xnright3    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+xnright4    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+
+xdegen      degen    vss      vss               sky130_fd_pr__res_high_po    w=1     l=29.5                                             $ 10 kohm sets 10 uA at tt
+
+* ----------------------------------------------------------------------------
+* Cascode gate generators
+* ----------------------------------------------------------------------------
+
+* The generators carry no cascodes of their own, so they cannot hold a
+* second zero-current state once the multiplier runs.
+xpncas      vbnc     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbp unit feeds 10 uA
+xncasdiode  vbnc     vbnc     nbottom  vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ replica of the vbnc unit cascode
+xncastri    nbottom  vbnc     vss      vss      sky130_fd_pr__nfet_01v8      w=0.6   l=1      ad=0.29    as=0.29    pd=2.58   ps=2.58   $ triode, drops about 0.25 V
+
+xnpcas      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
+xpcasdiode  vbpc     vbpc     ptop     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ replica of the vbpc unit cascode
+xpcastri    ptop     vbpc     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.9   l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ triode, drops about 0.25 V
+
+* ----------------------------------------------------------------------------
+* Input common mode
+* ----------------------------------------------------------------------------
+
+* vcmi is a divider that mixes a small share of the input-pair replica
+* level (vdd - vsg) into an NMOS diode level. A full replica would track vdd
+* one to one and leave the 0.42 V to 0.58 V window at two corners.
+xnreplica   replica  vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
+xpreplica   replica  replica  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5    ad=0.725   as=0.725   pd=5.58   ps=5.58   $ input device at 4 uA/um
+xpdiode1    ndiode   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ two vbp units, 20 uA stiffen the divider tap
+xpdiode2    ndiode   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xndiode1    ndiode   ndiode   vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm units, copy its level
+xndiode2    ndiode   ndiode   vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+
+xmixreplica replica  vcmi     vss               sky130_fd_pr__res_high_po    w=0.35  l=400                                              $ 400 kohm, weight 0.1 on vdd - vsg
+xmixdiode   ndiode   vcmi     vss               sky130_fd_pr__res_high_po    w=0.35  l=96                                               $ 95 kohm, weight 0.42 on the diode level
+xmixground  vcmi     vss      vss               sky130_fd_pr__res_high_po    w=0.35  l=86                                               $ 85 kohm, output near 40 kohm
+
+xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                               $ 1.9 pF shares the reset kick
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* kick sits high while vbcm is low. It pulls vbp into vbcm, and vbpc down
+* so that the PMOS cascodes conduct, because with vbcm low the vbpc
+* generator carries no current and holds vbpc near vdd. Once the multiplier
+* runs, xsense holds kick at vss and both start devices are off.
+xpullup     kick     vss      vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=8      ad=0.12    as=0.12    pd=1.42   ps=1.42   $ long, under 1 uA while running
+xsense      kick     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit overpowers xpullup
+xstart      vbp      kick     vbcm     vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ injects well above the 10 uA point
+xstartc     vbpc     kick     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ overpowers the 10 uA vbpc stack while kick is high
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+
+xvbpcap     vdd      vbp                        sky130_fd_pr__cap_mim_m3_1   w=15    l=15                                               $ 0.5 pF, holds vbp to vdd
+xvbcmcap    vbcm     vss                        sky130_fd_pr__cap_mim_m3_1   w=15    l=15                                               $ 0.5 pF, holds vbcm to vss
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwvbp      vbp       vss   10f  $ route to the OTA tail and sources
+cwvbpc     vbpc      vss   10f  $ route to the PMOS cascodes
+cwvbnc     vbnc      vss   10f  $ route to the NMOS cascodes
+cwvbcm     vbcm      vss   10f  $ route to the OTA sinks
+cwkick     kick      vss   5f   $ local start-up node
+
+.ends bias

@@ -1,0 +1,62 @@
+* ============================================================================
+* sampler.spice: one side of the flip-around MDAC network
+* ============================================================================
+
+.subckt sampler vdd vss in top out refa refb zero vcmi phi1 phi1b phi1e phi1eb
++ phi2 phi2b sela selab selb selbb selz selzb
+
+* ----------------------------------------------------------------------------
+* Capacitors
+* ----------------------------------------------------------------------------
+
+* First pin is the capm top plate, kept on the summing node because the
+* metal3 plate carries the larger substrate parasitic.
+xcs       top  sample    sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF with the 0.15 um edge growth
+xcf       top  feedback  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF, matched to xcs
+
+* ----------------------------------------------------------------------------
+* Input switches
+* ----------------------------------------------------------------------------
+
+xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
+xinsp     in  phi1b  sample    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
+xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
+xinfp     in  phi1b  feedback  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------------
+* Top-plate reset
+* ----------------------------------------------------------------------------
+
+xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ vcmi near 0.5 V passes on a plain nfet
+xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half width takes back the charge xreset releases
+
+* ----------------------------------------------------------------------------
+* Flip switch
+* ----------------------------------------------------------------------------
+
+xflipn    feedback  phi2   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
+xflipp    feedback  phi2b  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ----------------------------------------------------------------------------
+* Reference and zero positions
+* ----------------------------------------------------------------------------
+
+* refa and refb swap between the two sides, so each position passes both
+* reference levels. A plain pfet is too weak at 1.21 V on a 1.62 V supply.
+xrefan    sample  sela   refa  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ passes vdd/2 - 0.4 V
+xrefap    sample  selab  refa  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes vdd/2 + 0.4 V
+xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
+xrefbp    sample  selbb  refb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides
+xzerop    sample  selzb  zero  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwtop       top       vss  15f  $ summing node route to the OTA input
+cwsample    sample    vss  10f  $ bottom plate to five switches
+cwfeedback  feedback  vss  8f   $ bottom plate to three switches
+
+.ends sampler
