@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ac_post.py: figures of the small-signal benches
+# ============================================================================
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+VOD_LIMIT = 5e-3          # V, differential output of a valid operating point
+CM_LIMIT = 20e-3          # V, output common mode against t4
+SAMPLING_CAP = 2e-12      # F per side, Cs + Cf
+STAGE_GAIN = 2.0
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_values(path):
+    """Lines of 'name value', as written by the decks' echo."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed value {fields[1]!r}")
+        if not math.isfinite(values[fields[0]]):
+            raise BenchError(f"{path}:{number}: {fields[0]} is not finite")
+    return values
+
+
+def read_complex(path):
+    """An ngspice wrdata table of complex vectors with a single frequency scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data")
+    header = lines[0]
+    if header[0] != "frequency" or len(header) % 2 != 1:
+        raise BenchError(f"{path}: unexpected header {header}")
+    names = header[1::2]
+    if names != header[2::2]:
+        raise BenchError(f"{path}: columns are not real and imaginary pairs")
+    table = {"frequency": []}
+    table.update({name: [] for name in names})
+    for row in lines[1:]:
+        if len(row) != len(header):
+            raise BenchError(f"{path}: row with {len(row)} fields")
+        try:
+            numbers = [float(field) for field in row]
+        except ValueError as error:
+            raise BenchError(f"{path}: unparsed value ({error})")
+        if not all(math.isfinite(number) for number in numbers):
+            raise BenchError(f"{path}: value that is not finite")
+        table["frequency"].append(numbers[0])
+        for index, name in enumerate(names):
+            table[name].append(complex(numbers[1 + 2 * index], numbers[2 + 2 * index]))
+    return table
+
+
+def value_at(table, name, frequency):
+    frequencies = table["frequency"]
+    if name not in table:
+        raise BenchError(f"no vector {name}")
+    for index, point in enumerate(frequencies):
+        if math.isclose(point, frequency, rel_tol=1e-6):
+            return table[name][index]
+    raise BenchError(f"no point at {frequency:g} Hz")
+
+
+# ----------------------------------------------------------------------------
+# Operating point gate
+# ----------------------------------------------------------------------------
+
+def check_operating_point(values):
+    for name in ("vod", "cm", "t4"):
+        if name not in values:
+            raise BenchError(f"operating point lacks {name}")
+    print(f"operating point: vod {values['vod'] * 1e3:.3f} mV, "
+          f"cm {values['cm']:.4f} V, t4 {values['t4']:.4f} V")
+    if abs(values["vod"]) >= VOD_LIMIT:
+        raise BenchError(f"differential output {values['vod'] * 1e3:.2f} mV at the "
+                         f"operating point, limit {VOD_LIMIT * 1e3:.0f} mV")
+    if abs(values["cm"] - values["t4"]) >= CM_LIMIT:
+        raise BenchError(f"output common mode {values['cm']:.4f} V is "
+                         f"{(values['cm'] - values['t4']) * 1e3:.1f} mV from t4")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def unwrapped_phases(values):
+    phases, previous = [], None
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if previous is not None:
+            while phase - previous > 180:
+                phase -= 360
+            while phase - previous < -180:
+                phase += 360
+        phases.append(phase)
+        previous = phase
+    return phases
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin at the first crossing of unity, interpolated in log f."""
+    magnitudes = [abs(gain) for gain in gains]
+    if magnitudes[0] <= 1:
+        raise BenchError(f"loop gain {magnitudes[0]:.3g} at {frequencies[0]:g} Hz, "
+                         "no crossover above it")
+    phases = unwrapped_phases(gains)
+    if abs(phases[0]) > 90:
+        raise BenchError(f"loop gain phase {phases[0]:.1f} deg at {frequencies[0]:g} Hz, "
+                         "the loop is not negative feedback there")
+    for index in range(1, len(frequencies)):
+        if magnitudes[index] <= 1:
+            low, high = index - 1, index
+            span = math.log(magnitudes[low]) - math.log(magnitudes[high])
+            share = math.log(magnitudes[low]) / span
+            log_f = (math.log(frequencies[low])
+                     + share * (math.log(frequencies[high]) - math.log(frequencies[low])))
+            phase = phases[low] + share * (phases[high] - phases[low])
+            return math.exp(log_f), 180 + phase
+    raise BenchError("loop gain never falls to unity")
+
+
+def thermal_noise(temperature_c, capacitance=SAMPLING_CAP):
+    """Differential kT/C noise of two sampled sides, V rms."""
+    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def gain(folder):
+    check_operating_point(read_values(folder / "op.txt"))
+    table = read_complex(folder / "gain.txt")
+    ratio = value_at(table, "a", 10.0)
+    print(f"dc_gain_db = {20 * math.log10(abs(ratio)):.3f}")
+
+
+def loop(folder):
+    states = []
+    for state in ("amplify", "sampling"):
+        check_operating_point(read_values(folder / f"op_{state}.txt"))
+        loops = {}
+        for mode in ("diff", "cm"):
+            voltage = read_complex(folder / f"loop_{state}_tv_{mode}.txt")
+            current = read_complex(folder / f"loop_{state}_ti_{mode}.txt")
+            if voltage["frequency"] != current["frequency"]:
+                raise BenchError(f"{state} {mode}: injections on different sweeps")
+            gains = [loop_gain(tv, ti) for tv, ti in
+                     zip(voltage[f"tv_{mode}"], current[f"ti_{mode}"])]
+            if mode == "diff" and state == "sampling":
+                continue
+            crossover, margin = phase_margin(voltage["frequency"], gains)
+            print(f"{state} phase, {mode} loop: crossover {crossover / 1e6:.2f} MHz, "
+                  f"margin {margin:.2f} deg")
+            loops[mode] = margin
+        states.append(loops)
+    print(f"pm_diff_deg = {states[0]['diff']:.3f}")
+    print(f"pm_cm_deg = {min(states[0]['cm'], states[1]['cm']):.3f}")
+
+
+def psrr(folder):
+    check_operating_point(read_values(folder / "op.txt"))
+    table = read_complex(folder / "psrr.txt")
+    ratio = abs(value_at(table, "h", 1e6))
+    if ratio == 0:
+        raise BenchError("no supply transfer at 1 MHz")
+    print(f"psrr_db = {20 * math.log10(2 / ratio):.3f}")
+
+
+def noise(folder):
+    check_operating_point(read_values(folder / "op.txt"))
+    values = read_values(folder / "noise.txt")
+    if "onoise_total" not in values:
+        raise BenchError("noise result lacks onoise_total")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP missing or unparsed")
+    amplifier = values["onoise_total"] / STAGE_GAIN
+    sampled = thermal_noise(temperature)
+    total = math.hypot(amplifier, sampled)
+    print(f"estimate: amplify phase {amplifier * 1e6:.1f} uV, kT/C {sampled * 1e6:.1f} uV "
+          "(input-referred, rms)")
+    print(f"input_noise_uv = {total * 1e6:.3f}")
+
+
+BENCHES = {"gain": gain, "loop": loop, "psrr": psrr, "noise": noise}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: ac_post.py {'|'.join(BENCHES)} [folder]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2]) if len(argv) > 2 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except BenchError as error:
+        print(f"ac_post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,121 @@
+ota_op: operating point of ota_core at mid-scale and at full swing
+* ============================================================================
+* ota_op.sp: device operating points and saturation margins
+* ============================================================================
+
+.include hdr.spice
+.include ../../../cells/ota_core.spice
+.include ../../../cells/bias.spice
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+xbias    vdd   0  vbp  vbpc  vbnc  vbcm  vcmi  bias
+
+* ----------------------------------------------------------------------------
+* Supplies and clock levels
+* ----------------------------------------------------------------------------
+
+vsupply  vdd   0  {vdd}
+vcmo     vcmo  0  {vdd/2}
+vhigh    high  0  {vdd}
+vlow     low   0  0
+
+* ----------------------------------------------------------------------------
+* Amplify phase around the OTA
+* ----------------------------------------------------------------------------
+
+xota     vdd 0 gaten gatep outp outn vcmo vbp vbpc vbnc vbcm cmo cmo
++        low high high low  ota_core
+
+xcfp     topp  outp   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
+xcsp     topp  vcmo   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
+xcfn     topn  outn   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
+xcsn     topn  vcmo   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
+
+* Equal-RC bench resistors (1 Gohm per pF) hold the steady charge of each
+* capacitor, so the DC point is the closed-loop charge solution.
+vqfp     qfp   outp   {vcmi_level-vdd/2}
+rqfp     topp  qfp    1G
+vqsp     qsp   vcmo   {vcmi_level-vdd/2}
+rqsp     topp  qsp    1G
+vqfn     qfn   outn   {vcmi_level-vdd/2}
+rqfn     topn  qfn    1G
+vqsn     qsn   vcmo   {vcmi_level-vdd/2}
+rqsn     topn  qsn    1G
+vqcp     qcp   cmo    {vdd/2-vbcm_level}
+rqcp     outp  qcp    3.33G
+vqcn     qcn   cmo    {vdd/2-vbcm_level}
+rqcn     outn  qcn    3.33G
+
+* A differential offset at the gates moves the outputs to full swing. With
+* the DC feedback factor of 1/2, 0.2 V per gate gives 0.4 V per output.
+voffp    gatep topp   0
+voffn    gaten topn   0
+
+.param vcmi_level = 0.6
+.param vbcm_level = 0.7
+
+.control
+set num_threads=1
+
+* bias levels into the charge sources
+op
+let qtop = v(vcmi) - v(vcmo)
+let qcm  = v(vcmo) - v(vbcm)
+alter vqfp dc = $&qtop
+alter vqsp dc = $&qtop
+alter vqfn dc = $&qtop
+alter vqsn dc = $&qtop
+alter vqcp dc = $&qcm
+alter vqcn dc = $&qcm
+
+* mid-scale, then outp low, then outp high
+foreach offset 0 0.2 -0.2
+  alter voffp dc = $offset
+  let negative = -$offset
+  alter voffn dc = $&negative
+  op
+  let outp_v = v(outp)
+  let outn_v = v(outn)
+  let supply_ua = -1e6*i(vsupply)
+  echo
+  echo "offset $offset V per gate: outp $&outp_v  outn $&outn_v  supply_ua $&supply_ua"
+  echo "device   id_ua        vgs          vth          vds_margin"
+  let worst = 1
+  foreach d xm3a xm3b xm3 xm3c xm5a xm5b xm5c xm4a xm4b xm4 xm4c xm6a xm6b xm6c xm5 xm6 xm3d xm4d
+    let id  = 1e6*@m.xota.{$d}.msky130_fd_pr__nfet_01v8[id]
+    let vgs = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vgs]
+    let vth = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vth]
+    let mar = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
+    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    if mar lt worst
+      let worst = mar
+    end
+  end
+  foreach d xm11 xm1 xm1a xm2 xm2a xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8
+    let id  = -1e6*@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[id]
+    let vgs = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vgs]
+    let vth = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vth]
+    let mar = abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    if mar lt worst
+      let worst = mar
+    end
+  end
+  echo "worst_vds_margin  $&worst"
+
+  * deep-triode devices
+  echo "device   vgs          vth          gds_us       r_kohm"
+  foreach d xmr1 xmr2 xmr3 xmr4
+    let vgs = @m.xota.{$d}.msky130_fd_pr__nfet_03v3_nvt[vgs]
+    let vth = @m.xota.{$d}.msky130_fd_pr__nfet_03v3_nvt[vth]
+    let gds = 1e6*@m.xota.{$d}.msky130_fd_pr__nfet_03v3_nvt[gds]
+    let res = 1e3/gds
+    echo "$d  $&vgs  $&vth  $&gds  $&res"
+  end
+end
+.endc
+
+.end

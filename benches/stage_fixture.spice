@@ -1,0 +1,84 @@
+* ============================================================================
+* stage_fixture.spice: clocks, references and next-stage load of the stage
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Clocks through 50 ohm
+* ----------------------------------------------------------------------------
+* 0.25 ns ramps give 0.2 ns from 10% to 90%. The run starts at the rising
+* edge of phi1, and the including deck sets clock_start to hold the clocks
+* in the sampling phase for longer.
+
+vphi1e    cphi1e    0  pulse({vdd} 0      {clock_start+46.5n}  0.25n  0.25n  53.25n  100n)
+vphi1eb   cphi1eb   0  pulse(0     {vdd}  {clock_start+46.5n}  0.25n  0.25n  53.25n  100n)
+vphi1     cphi1     0  pulse({vdd} 0      {clock_start+47n}    0.25n  0.25n  52.75n  100n)
+vphi1b    cphi1b    0  pulse(0     {vdd}  {clock_start+47n}    0.25n  0.25n  52.75n  100n)
+vphi2     cphi2     0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  44.75n  100n)
+vphi2b    cphi2b    0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  44.75n  100n)
+vlphi1e   clphi1e   0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  44.25n  100n)
+vlphi1eb  clphi1eb  0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  44.25n  100n)
+
+rphi1e    cphi1e    phi1e    50
+rphi1eb   cphi1eb   phi1eb   50
+rphi1     cphi1     phi1     50
+rphi1b    cphi1b    phi1b    50
+rphi2     cphi2     phi2     50
+rphi2b    cphi2b    phi2b    50
+rlphi1e   clphi1e   lphi1e   50
+rlphi1eb  clphi1eb  lphi1eb  50
+
+* ----------------------------------------------------------------------------
+* Input, references and ladder
+* ----------------------------------------------------------------------------
+
+rinp   sinp  vinp  50
+rinn   sinn  vinn  50
+
+vsrefp  srefp  0  dc {cm+vref/2}
+vsrefn  srefn  0  dc {cm-vref/2}
+rrefp   srefp  vrefp  10
+rrefn   srefn  vrefn  10
+
+vsladt  sladt  0  dc {cm+vref/2}
+vsladb  sladb  0  dc {cm-vref/2}
+rladt   sladt  ladder_top     10
+rladb   sladb  ladder_bottom  10
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+
+xdut  vinp vinn voutp voutn vrefp vrefn ladder_top ladder_bottom
++     phi1 phi1b phi1e phi1eb phi2 phi2b d1 d0 vdd 0  wurfold_stage
+
+* ----------------------------------------------------------------------------
+* Next-stage load
+* ----------------------------------------------------------------------------
+* Two sampler copies sample the residue in phi2. In phi1 both bottom plates
+* of each copy are driven to the level its own amplify phase would leave.
+
+rlp    slp   lheldp  50
+rln    sln   lheldn  50
+
+vslcm  slcm  0  dc {lvcmi}
+rlcm   slcm  lvcmi  50
+
+xloadp  vdd 0 voutp ltopp lheldp lheldp lheldp lheldp lvcmi phi2 phi2b lphi1e lphi1eb
++       phi1 phi1b phi1 phi1b 0 vdd 0 vdd  sampler
+xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lphi1eb
++       phi1 phi1b phi1 phi1b 0 vdd 0 vdd  sampler
+
+* ----------------------------------------------------------------------------
+* Start-up fixture
+* ----------------------------------------------------------------------------
+* The CMFB sensing capacitors and the floating load top plates get a DC path
+* for the initial operating point. A time constant of 1 ms leaves the run
+* alone and stays clear of gmin. The sensing capacitors start at the steady
+* charge t4 - vbcm.
+
+ecmp    voutp  fixp  xdut.xcore.t4  xdut.xcore.vbcm  1
+ecmn    voutn  fixn  xdut.xcore.t4  xdut.xcore.vbcm  1
+rcmp    fixp   xdut.cmfb  3.3e9
+rcmn    fixn   xdut.cmfb  3.3e9
+rltopp  ltopp  lvcmi  1e9
+rltopn  ltopn  lvcmi  1e9

@@ -1,0 +1,132 @@
+wurfold startup: bias start-up from zero on fast and slow supply ramps
+* ============================================================================
+* startup.sp: bias start-up on fast and slow supply ramps
+* ============================================================================
+
+.include ../cells/bias.spice
+.include ../cells/ota_core.spice
+.include ../cells/ladder.spice
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vss      vss      0  0
+vddfast  vddfast  0  pwl(0 0 1u {vdd})
+vddslow  vddslow  0  pwl(0 0 1m {vdd})
+vddpin   vddpin   0  {vdd}
+
+* ----------------------------------------------------------------------------
+* References under test
+* ----------------------------------------------------------------------------
+
+xfast    vddfast  vss  vbpfast  vbpcfast  vbncfast  vbcmfast  vcmifast  bias
+xslow    vddslow  vss  vbpslow  vbpcslow  vbncslow  vbcmslow  vcmislow  bias
+xpin     vddpin   vss  vbppin   vbpcpin   vbncpin   vbcmpin   vcmipin   bias
+
+* ----------------------------------------------------------------------------
+* Amplifiers on the ramped references
+* ----------------------------------------------------------------------------
+* Each ramped reference also feeds an ota_core, held in the amplify phase
+* with its inputs at vcmi, so that the start-up sees the amplifier's load on
+* every bias line. A ladder across the same supply gives vcmo.
+
+xladfast  vddfast  vss  t3fast  t4fast  t5fast  vss  ladder
+xotafast  vddfast  vss  vcmifast  vcmifast  opfast  onfast  t4fast
++         vbpfast  vbpcfast  vbncfast  vbcmfast  cmfast  cmfast
++         vss  vddfast  vddfast  vss  ota_core
+xclpfast  opfast  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
+xclnfast  onfast  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
+
+xladslow  vddslow  vss  t3slow  t4slow  t5slow  vss  ladder
+xotaslow  vddslow  vss  vcmislow  vcmislow  opslow  onslow  t4slow
++         vbpslow  vbpcslow  vbncslow  vbcmslow  cmslow  cmslow
++         vss  vddslow  vddslow  vss  ota_core
+xclpslow  opslow  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
+xclnslow  onslow  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
+
+* ----------------------------------------------------------------------------
+* Current probes
+* ----------------------------------------------------------------------------
+
+* Each probe is a cascoded vbp unit, so it reads the reference current as
+* the amplifier's current sources copy it.
+xprobefast   sfast  vbpfast   vddfast  vddfast  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobefastc  dfast  vbpcfast  sfast    vddfast  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+vmeterfast   dfast  vss  0
+
+xprobeslow   sslow  vbpslow   vddslow  vddslow  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobeslowc  dslow  vbpcslow  sslow    vddslow  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+vmeterslow   dslow  vss  0
+
+xprobepin    spin   vbppin    vddpin   vddpin   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobepinc   dpin   vbpcpin   spin     vddpin   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+vmeterpin    dpin   vss  0
+
+* ----------------------------------------------------------------------------
+* Intended state
+* ----------------------------------------------------------------------------
+
+* Only the constant-supply copy is pinned. The ramped copies start at zero.
+.nodeset v(vbcmpin)=0.85     v(vbppin)=1.0  v(vbncpin)=1.1  v(vbpcpin)=0.7  v(xpin.kick)=0
+
+* ----------------------------------------------------------------------------
+* Whole stage on its own ramp
+* ----------------------------------------------------------------------------
+* The clocks stay in the sampling phase through the ramp runs and start
+* running in the last run, which ramps the stage supply in 1 us and shows
+* the output common mode reach t4.
+
+.include ../cells/wurfold_stage.spice
+
+.param clock_start = 2m
+.param cm          = {vdd/2}
+.param vref        = 0.8
+.param lvcmi       = 0.5
+
+vddstage  vdd   0  pwl(0 0 1u {vdd})
+vsinp     sinp  0  dc {cm}
+vsinn     sinn  0  dc {cm}
+vslp      slp   0  dc {cm-0.2}
+vsln      sln   0  dc {cm+0.2}
+
+.include stage_fixture.spice
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+
+* The 1 us step ceiling suits the slow ramp. The fast ramp and the start-up
+* events get finer steps from the breakpoints and the error control.
+.control
+set num_threads=1
+save vmeterfast#branch vmeterslow#branch vmeterpin#branch voutp voutn xdut.xcore.t4
+op
+let ipinned = abs(vmeterpin#branch) * 1e6
+echo "i_pinned_ua = $&ipinned"
+tran 10n 1.005m 0 1u
+meas tran ifast  find vmeterfast#branch at=6u
+meas tran islow  find vmeterslow#branch at=1.005m
+let ifastua = abs(ifast) * 1e6
+let islowua = abs(islow) * 1e6
+echo "i_fast_ua = $&ifastua"
+echo "i_slow_ua = $&islowua"
+
+* stage ramp with clocks running
+alterparam clock_start = 0
+reset
+tran 0.05n 3u 0 0.2n
+let k = 5
+while k < 30
+  let t_hold = k*100n + 94.25n
+  meas tran ramp_op find v(voutp) at=$&t_hold
+  meas tran ramp_on find v(voutn) at=$&t_hold
+  meas tran ramp_t4 find v(xdut.xcore.t4) at=$&t_hold
+  let ramp_cm = 1e3*((ramp_op + ramp_on)/2 - ramp_t4)
+  echo "stage ramp, conversion $&k: output common mode $&ramp_cm mV from t4"
+  let k = k + 5
+end
+shell sh $ROOT/scripts/ngspice_cpu.sh
+.endc
+
+.end
