@@ -1,0 +1,207 @@
+=======================
+wurfold design review
+=======================
+
+The plan of the stage was reviewed before design work by readings that
+worked concrete failing cases through it. A second reading of the plan and
+the specification added two cases (R13 and R14). Each finding is kept below
+with the test or run that covers it. Every figure is from the schematic.
+Unless a row or section names another run, its figures come from the CI run
+of ``signoff run signoff/wurfold.toml`` on this revision.
+
+1 Findings
+==========
+
+The table below lists each finding, its fix and its coverage. "Run" means
+that the covering test or run has been made on the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Plain transmission gates at vdd/2 are off on both sides at ss_cold,
+       so a +0.8 V conversion followed by 0 V leaves about 0.2 V sampled.
+     - serious
+     - Mid-rail switches are native nfet_03v3_nvt beside pfet_01v8_lvt.
+     - Run: ``make design BENCH=switch_ron`` at ss_cold, ss_hot, ff_cold,
+       see section 2.1. Stage testbench at ss_cold (+0.8 V, 0 V, +0.19 V in
+       conversions 11 to 13): residue error 0.47 mV.
+   * - R2
+     - Deep-triode devices with a gate at a rail are off at ss_cold, leaving
+       a mirror pole near 0.4 MHz.
+     - serious
+     - Mr1 to Mr4 are native nfet_03v3_nvt with gates at vdd.
+     - Run: ``make design BENCH=ota_op`` at tt and ss_cold, section 2.2.
+       Loop testbench at ss_cold: 68.4 deg. The devices are sized for phase
+       margin rather than relation 16 (R1 twice, R2 a tenth of it).
+   * - R3
+     - Plain PMOS input pair has no headroom at ss_cold, and the upper
+       mirror's diode node falls below what its cascodes need.
+     - serious
+     - Input quad, vcmi replica and upper mirror are pfet_01v8_lvt.
+     - Run: ``make design BENCH=ota_op`` at ss_cold, section 2.3. Worst
+       margin 63 mV (xm9 at full swing) against the 80 mV of the plan, so
+       this finding stays open.
+   * - R4
+     - AC testbenches with the summing and CMFB nodes on 1 Tohm leave both
+       loops open at DC and the outputs at the rails.
+     - serious
+     - Equal-RC resistors with the steady charges, and an operating-point
+       gate (under 5 mV differential, within 20 mV of t4).
+     - Run: psrr over 10 samples at tt, section 2.4. The gate holds back 6
+       of the 10 samples (offset), so the psrr row is pending. The time
+       constant is 1 ms rather than 1 s because of gmin (failure 2).
+   * - R5
+     - The ladder's current in the shared reference lines costs 1 mV.
+     - serious
+     - Ladder on its own pins, 20 uA.
+     - Run: stage testbench at tt and ff_cold. The least v(vrefp) - v(vrefn)
+       at the measuring instant is 0.79997 V at tt and 0.79994 V at ff_cold.
+   * - R6
+     - A model with mid-scale gain only misses the agreement limit.
+     - serious
+     - Static transfer, static residue per code and slew per side in the
+       model.
+     - Not built: the model is pending.
+   * - R7
+     - A start-up row compared with the same netlist's operating point can
+       pass a hung reference; the CMFB never restarts from arbitrary charge.
+     - serious
+     - Pinned operating point within 30% of the calculator's current;
+       planted start-up fault; whole-stage ramp with clocks running.
+     - Run: start-up testbench at every corner with the bias and an
+       ota_core on each ramp. The planted fault fails startup_fast at
+       every corner and startup_slow at ss_cold and ff_cold. The stage ramp first hung the
+       reference (failure 10); now the common mode reaches t4 within 5 mV
+       by conversion 25 at tt and ss_cold.
+   * - R8
+     - The SC CMFB starts from a floating node and converges slowly.
+     - serious
+     - CMFB started at its steady charge, common mode printed per
+       conversion, figures only once it moves less than 1 mV.
+     - Run: stage testbench at every corner. At ff_cold the common mode
+       still moves 1.1 mV at conversion 2, so no figure is printed there
+       (pending).
+   * - R9
+     - A closed-stage binary search with restarts costs 10 CPU minutes a
+       sample.
+     - minor
+     - One transient a sample, interleaved searches.
+     - Run: 418 s of CPU for the 20 samples at tt, 21 s a sample. CI
+       prints every testbench's CPU time.
+   * - R10
+     - The next-stage load keeps its previous residue, and reading the
+       residue at the outputs hides a slow load switch.
+     - serious
+     - Load copies with a defined phi1 state at the opposite full scale,
+       full-scale reversals, residue read as the charge held on the load.
+     - Run: stage testbench at ss_cold. For the -0.8 V to +0.8 V reversal
+       (conversion 3) the held residue is 0.79953 V and
+       v(voutp) - v(voutn) at the same instant 0.79927 V.
+   * - R11
+     - A ripple with no set phase may miss the measuring instant.
+     - minor
+     - Ripple edges at 90 ns and 46.5 ns.
+     - Run: stage testbench at tt with ripple = 0.1: 1.02 mV, see R14.
+   * - R12
+     - Relation 10 balances at k = 2.34, not 2.25.
+     - minor
+     - The calculator's tests expect the 3% imbalance at k = 2.25.
+     - Run: pytest of model/rfc.py.
+   * - R13
+     - In phi1 the next stage and Cf are off the outputs, leaving about
+       0.33 pF, so the CM loop bandwidth rises about eight times and its
+       margin is never checked.
+     - serious
+     - The loop testbench also breaks the CM loop with the switches in
+       their phi1 state and prints the lower margin as pm_cm_deg.
+     - Run: loop testbench. Sampling-phase CM margin 73.9 deg at 455 MHz
+       at tt (70.1, 74.7 and 72.2 deg at ss_cold, ss_hot, ff_cold), the
+       lower of the two phases at every corner. No phi1 load capacitor is
+       needed.
+   * - R14
+     - The ripple edge before the measuring instant always has the same
+       direction, so the worse polarity may never be tested.
+     - serious
+     - The ripple is inverted from conversion 8 on, and the positive and
+       negative full-scale conversions are repeated under each polarity.
+     - Run: stage testbench at tt with ripple = 0.1. A rising edge gives
+       1.02 mV and a falling edge 0.05 mV, so the first polarity sets the
+       figure.
+
+2 Review runs
+=============
+
+2.1 Switch on-resistance (R1)
+-----------------------------
+
+The on-resistance of the sampler's switch pairs was swept from 0.41 V to
+1.21 V of signal with the gates at the rails (``make design
+BENCH=switch_ron``). The table gives the range over the sweep.
+
+========  ======================  ======================  ==========================
+Corner    w=8 pair (ohm)          w=12 flip pair (ohm)    Native leakage off (A)
+========  ======================  ======================  ==========================
+ss_cold   182 to 303              119 to 201              9.9e-12
+ss_hot    317 to 390              208 to 255              4.1e-08
+ff_cold   139 to 162              92 to 107               2.9e-10
+========  ======================  ======================  ==========================
+
+The leakage is that of a native device with 0.4 V across it and its source
+at 0.41 V. At ss_hot, 41 nA on 1 pF for 45 ns would move a floating node by
+1.8 mV, so every native switch beside a floating node is to be checked at
+ss_hot with the other corners.
+
+2.2 Deep-triode devices (R2)
+----------------------------
+
+The operating point of the deep-triode devices at mid-scale output is given
+below (``make design BENCH=ota_op``, bias cell in place).
+
+======  ==========  =========  =========  ==========  =========  =========
+Device  vgs tt (V)  vth tt     gds tt     vgs ss_cold vth ss_cold gds ss_cold
+======  ==========  =========  =========  ==========  =========  =========
+xmr1    1.023       0.158 V    131 uS     0.827       0.261 V    124 uS
+xmr2    1.023       0.158 V    131 uS     0.827       0.261 V    124 uS
+xmr3    0.615       -0.101 V   2.90 mS    0.770       0.020 V    4.23 mS
+xmr4    0.615       -0.101 V   2.90 mS    0.770       0.020 V    4.23 mS
+======  ==========  =========  =========  ==========  =========  =========
+
+2.3 Headroom at ss_cold (R3)
+----------------------------
+
+With the outputs at 0.40 V and 1.20 V at ss_cold, the least drain-source
+voltage above saturation is 63 mV on xm9 (upper mirror output, output low on
+its side) and 75 mV on xm10. The NMOS cascodes keep 80 mV or more. At
+mid-scale the least margin is 69 mV (xm9, xm10).
+
+2.4 Operating points of the psrr samples (R4)
+---------------------------------------------
+
+The psrr testbench was run over its 10 mismatch samples at tt in the CI run
+of ``signoff run signoff/wurfold.toml``. The operating point of each is given
+below.
+
+======  ================  ===================  ===========
+Sample  vod (mV)          cm - t4 (mV)         psrr (dB)
+======  ================  ===================  ===========
+1       7.52              15.0                 no figure
+2       1.10              18.9                 79.7
+3       -9.23             8.6                  no figure
+4       1.42              6.8                  71.2
+5       15.56             15.9                 no figure
+6       4.74              8.2                  86.7
+7       0.37              0.5                  66.6
+8       -5.09             -1.1                 no figure
+9       6.96              19.2                 no figure
+10      3.26              31.0                 no figure
+======  ================  ===================  ===========
+
+No sample sits near a rail, but the stage's own offset, or in sample 10 its
+common-mode error, exceeds the gate in 6 of them (failure 9).
