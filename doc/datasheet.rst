@@ -116,7 +116,8 @@ than 20 mV from t4.
    Differential loop gain in the amplify phase, by double injection at the
    amplifier's inputs.
 
-Both plots are written by scripts/plots.py from the run's folder.
+Both plots are written by scripts/plots.py from the folder of the CI run
+(build/signoff/wurfold).
 
 5 Blocks
 ========
@@ -149,22 +150,23 @@ BENCH=ota_op`` and ``make design BENCH=bias_op``).
 
 Each row is judged by a plain ngspice testbench in benches/, run by
 ``signoff``. The testbenches and their CPU time in the CI run are given
-below. CPU times move by a few percent from one run to the next.
+below. CPU times depend on the load of the machine, and have differed by
+up to a quarter between CI runs of the same netlists.
 
 ==========  ====================================================================  ==========
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ==========
-stage       16 conversions of the closed stage, with and without ripple           152 (5 runs)
-gain        AC open-loop gain in the amplify phase                                8 (4 runs)
-loop        Double-injection loop gains, amplify and sampling phases              27 (4 runs)
-psrr        AC supply transfer, 10 mismatch samples                               10 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   418 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           304 (4 runs)
-noise       .noise in the amplify phase                                           8 (4 runs)
+stage       16 conversions of the closed stage, with and without ripple           233 (5 runs)
+gain        AC open-loop gain in the amplify phase                                10 (4 runs)
+loop        Double-injection loop gains, amplify and sampling phases              37 (4 runs)
+psrr        AC supply transfer, 10 mismatch samples                               24 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   550 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           344 (4 runs)
+noise       .noise in the amplify phase                                           13 (4 runs)
 ==========  ====================================================================  ==========
 
 The planted start-up fault (both start devices with their gates on their
-sources) reruns the start-up testbench at every corner, in 284 s. It fails
+sources) reruns the start-up testbench at every corner, in 357 s. It fails
 startup_fast at every corner and startup_slow at ss_cold and ff_cold. On the
 slow ramp at tt and ss_hot the reference still starts without the start
 devices, through leakage that has not been traced yet.

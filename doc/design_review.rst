@@ -93,7 +93,7 @@ that the covering test or run has been made on the current design.
        sample.
      - minor
      - One transient a sample, interleaved searches.
-     - Run: 418 s of CPU for the 20 samples at tt, 21 s a sample. CI
+     - Run: 550 s of CPU for the 20 samples at tt, at most 31 s a sample. CI
        prints every testbench's CPU time.
    * - R10
      - The next-stage load keeps its previous residue, and reading the
@@ -122,7 +122,7 @@ that the covering test or run has been made on the current design.
      - The loop testbench also breaks the CM loop with the switches in
        their phi1 state and prints the lower margin as pm_cm_deg.
      - Run: loop testbench. Sampling-phase CM margin 73.9 deg at 455 MHz
-       at tt (70.1, 74.7 and 72.2 deg at ss_cold, ss_hot, ff_cold), the
+       at tt (70.1, 74.7 and 72.1 deg at ss_cold, ss_hot, ff_cold), the
        lower of the two phases at every corner. No phi1 load capacitor is
        needed.
    * - R14

@@ -33,8 +33,9 @@ class Corner:
 
 
 # Operating points of a diode-connected unit nfet_01v8 at 1, 5 and 20 uA and
-# of the degeneration resistor alone, one ngspice .op per corner with the
-# corner's model header (res corner included).
+# of the degeneration resistor alone, printed by ``make design
+# BENCH=unit_diode CORNER=...`` (the corner's model header, res corner
+# included) and typed in here.
 CORNERS = {
     "tt":      Corner(27,  0.6638154, 0.7689294, 0.9264206, 9962.1),
     "ss_cold": Corner(-40, 0.7305825, 0.8237134, 0.9623878, 10904.2),

@@ -1,5 +1,4 @@
 switch_ron: sampler switch on-resistance and native leakage
-switch_ron: sampler switch on-resistance over the signal range and leakage
 * ============================================================================
 * switch_ron.sp: sampler switch on-resistance and native leakage
 * ============================================================================

@@ -41,7 +41,7 @@ has the figures per corner.
 | Analog supply power (mW) | at most 2.7 | 1.47 | | | |
 | DC gain (dB) | at least 72 | 73.0 | 74.3 | **71.0** | 74.5 |
 | Differential phase margin (deg) | at least 55 | 72.1 | 68.4 | **20.1** | 56.3 |
-| Common-mode phase margin, lower phase (deg) | at least 55 | 73.9 | 70.1 | 74.7 | 72.2 |
+| Common-mode phase margin, lower phase (deg) | at least 55 | 73.9 | 70.1 | 74.7 | 72.1 |
 | Supply rejection at 1 MHz, 10 samples (dB) | at least 50 | **4 of 10 measured**: 66.6 to 86.7 | | | |
 | Upper threshold, 20 samples (mV) | 150 to 250 | 182.4 to 209.8 | | | |
 | Lower threshold, 20 samples (mV) | -250 to -150 | -211.3 to -184.8 | | | |
