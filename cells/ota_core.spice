@@ -76,11 +76,14 @@ xm3d   fold1  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=5.65  l=0.5  nf=2  ad=
 xm4d   fold2  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=5.65  l=0.5  nf=2  ad=1.639  as=1.639  pd=11.88  ps=11.88   $ matches xm3d
 
 * ----------------------------------------------------------------------------
-* Output short in phi1
+* Output short while phi2 is low
 * ----------------------------------------------------------------------------
 
-xshortn  outp  phi1   outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ native, on near mid-rail at ss_cold
-xshortp  outp  phi1b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ covers the upper half of the swing
+* Gated by phi2b rather than phi1, so the outputs are also held through both
+* non-overlap gaps. With the short open there, the switch charge left on the
+* floating summing nodes drove the open-loop outputs to the rails.
+xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ native, on near mid-rail at ss_cold
+xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ covers the upper half of the swing
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
