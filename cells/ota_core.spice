@@ -116,17 +116,4 @@ xctnp    rtopn   phi2b  outn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad
 xcbnn    rbotn   phi2   cmo    vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcbnp    rbotn   phi2b  cmo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cwtail   tail   vss  15f  $ common source of the input quad
-cwfold1  fold1  vss  10f  $ input drain to cascode and two sinks
-cwfold2  fold2  vss  10f
-cwa1     a1     vss  10f  $ diode node to four gates
-cwa2     a2     vss  10f
-cwb1     b1     vss  10f  $ upper diode node to three gates
-cwb2     b2     vss  10f
-cwcmo    cmo    vss  5f   $ short node between the Cc plates
-
 .ends ota_core

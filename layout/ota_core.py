@@ -1,0 +1,627 @@
+# ============================================================================
+# ota_core.py: drawn layout of the OTA core with its CMFB
+# ============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Sizes follow cells/ota_core.spice. A change of size is an edit of this
+# table; rows, tracks, rings and spines are computed from it.
+
+DEVICES = [
+    # name      kind   w      l     fingers  drain   gate   source
+    ("xm11",    "p",   72,    0.5,  18,      "tail",  "vbp",  "vdd"),
+    ("xm1",     "p",   22,    0.5,  4,       "fold1", "inp",  "tail"),
+    ("xm1a",    "p",   22,    0.5,  4,       "a1",    "inp",  "tail"),
+    ("xm2",     "p",   22,    0.5,  4,       "fold2", "inn",  "tail"),
+    ("xm2a",    "p",   22,    0.5,  4,       "a2",    "inn",  "tail"),
+
+    ("xm3a",    "n",   10.4,  0.5,  4,       "d3a",   "ga1",  "vss"),
+    ("xm3b",    "n",   5.2,   0.5,  2,       "d3b",   "a2",   "vss"),
+    ("xm3",     "n",   23.4,  0.5,  9,       "fold2", "a1",   "vss"),
+    ("xm3c",    "n",   10.4,  0.5,  4,       "d3c",   "a1",   "vss"),
+    ("xm5a",    "n",   16.8,  0.5,  4,       "a1",    "vbnc", "d3a"),
+    ("xm5b",    "n",   8.4,   0.5,  2,       "a1",    "vbnc", "d3b"),
+    ("xm5c",    "n",   16.8,  0.5,  4,       "b1",    "vbnc", "d3c"),
+    ("xmr1",    "v",   0.7,   0.9,  1,       "a1",    "vdd",  "ga1"),
+    ("xm4a",    "n",   10.4,  0.5,  4,       "d4a",   "ga2",  "vss"),
+    ("xm4b",    "n",   5.2,   0.5,  2,       "d4b",   "a1",   "vss"),
+    ("xm4",     "n",   23.4,  0.5,  9,       "fold1", "a2",   "vss"),
+    ("xm4c",    "n",   10.4,  0.5,  4,       "d4c",   "a2",   "vss"),
+    ("xm6a",    "n",   16.8,  0.5,  4,       "a2",    "vbnc", "d4a"),
+    ("xm6b",    "n",   8.4,   0.5,  2,       "a2",    "vbnc", "d4b"),
+    ("xm6c",    "n",   16.8,  0.5,  4,       "b2",    "vbnc", "d4c"),
+    ("xmr2",    "v",   0.7,   0.9,  1,       "a2",    "vdd",  "ga2"),
+
+    ("xm9a",    "p",   18,    0.5,  4,       "d9a",   "gb1",  "vdd"),
+    ("xm9b",    "p",   9,     0.5,  2,       "d9b",   "b2",   "vdd"),
+    ("xm9",     "p",   45,    0.5,  10,      "d9",    "b1",   "vdd"),
+    ("xm7a",    "p",   22,    0.5,  4,       "b1",    "vbpc", "d9a"),
+    ("xm7b",    "p",   11,    0.5,  2,       "b1",    "vbpc", "d9b"),
+    ("xm7",     "p",   112,   1.0,  8,       "outn",  "vbpc", "d9"),
+    ("xmr3",    "v",   8,     0.5,  1,       "b1",    "vdd",  "gb1"),
+    ("xm10a",   "p",   18,    0.5,  4,       "d10a",  "gb2",  "vdd"),
+    ("xm10b",   "p",   9,     0.5,  2,       "d10b",  "b1",   "vdd"),
+    ("xm10",    "p",   45,    0.5,  10,      "d10",   "b2",   "vdd"),
+    ("xm8a",    "p",   22,    0.5,  4,       "b2",    "vbpc", "d10a"),
+    ("xm8b",    "p",   11,    0.5,  2,       "b2",    "vbpc", "d10b"),
+    ("xm8",     "p",   112,   1.0,  8,       "outp",  "vbpc", "d10"),
+    ("xmr4",    "v",   8,     0.5,  1,       "b2",    "vdd",  "gb2"),
+
+    ("xm5",     "n",   28,    0.5,  7,       "outn",  "vbnc", "fold1"),
+    ("xm6",     "n",   28,    0.5,  7,       "outp",  "vbnc", "fold2"),
+    ("xm3d",    "n",   5.65,  0.5,  2,       "fold1", "cmi",  "vss"),
+    ("xm4d",    "n",   5.65,  0.5,  2,       "fold2", "cmi",  "vss"),
+
+    ("xshortn", "v",   4,     0.5,  1,       "outp",  "phi2b", "outn"),
+    ("xshortp", "p",   4,     0.35, 1,       "outp",  "phi2",  "outn"),
+
+    ("xrtpn",   "v",   1,     0.5,  1,       "rtopp", "phi1",  "vcmo"),
+    ("xrtpp",   "p",   1,     0.35, 1,       "rtopp", "phi1b", "vcmo"),
+    ("xrbpn",   "v",   1,     0.5,  1,       "rbotp", "phi1",  "vbcm"),
+    ("xrbpp",   "p",   1,     0.35, 1,       "rbotp", "phi1b", "vbcm"),
+    ("xrtnn",   "v",   1,     0.5,  1,       "rtopn", "phi1",  "vcmo"),
+    ("xrtnp",   "p",   1,     0.35, 1,       "rtopn", "phi1b", "vcmo"),
+    ("xrbnn",   "v",   1,     0.5,  1,       "rbotn", "phi1",  "vbcm"),
+    ("xrbnp",   "p",   1,     0.35, 1,       "rbotn", "phi1b", "vbcm"),
+    ("xctpn",   "v",   1,     0.5,  1,       "rtopp", "phi2",  "outp"),
+    ("xctpp",   "p",   1,     0.35, 1,       "rtopp", "phi2b", "outp"),
+    ("xcbpn",   "v",   1,     0.5,  1,       "rbotp", "phi2",  "cmo"),
+    ("xcbpp",   "p",   1,     0.35, 1,       "rbotp", "phi2b", "cmo"),
+    ("xctnn",   "v",   1,     0.5,  1,       "rtopn", "phi2",  "outn"),
+    ("xctnp",   "p",   1,     0.35, 1,       "rtopn", "phi2b", "outn"),
+    ("xcbnn",   "v",   1,     0.5,  1,       "rbotn", "phi2",  "cmo"),
+    ("xcbnp",   "p",   1,     0.35, 1,       "rbotn", "phi2b", "cmo"),
+]
+
+# cap_mim_m3_1, top plate first
+CAPACITORS = [
+    # name    w    l    top      bottom
+    ("xccp",  10,  10,  "outp",  "cmo"),
+    ("xccn",  10,  10,  "outn",  "cmo"),
+    ("xcrp",  7,   7,   "rtopp", "rbotp"),
+    ("xcrn",  7,   7,   "rtopn", "rbotn"),
+]
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# Rows run from the bottom of the cell up, each inside the guard ring of its
+# group. A row is a list of segments (devices, arrangement); "interdigitate"
+# spreads the devices' finger pairs evenly and closes the segment with
+# dummies, "centroid" splits each device over the two rows of a quad, and
+# "plain" keeps the listed order. The gate side of each row is "up" or
+# "down"; its drains and sources leave on the other side.
+
+ROWS = [
+    # group     gates   segments
+    ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate")]),
+    ("nmos",    "up",   [(["xm5a", "xm6a", "xm5b", "xm6b", "xm5c", "xm6c"], "interdigitate")]),
+    ("nmos",    "down", [(["xm3d"], "plain"), (["xm5", "xm6"], "interdigitate"), (["xm4d"], "plain")]),
+    ("native",  "down", [(["xmr1", "xmr3", "xshortn", "xmr4", "xmr2"], "plain")]),
+    ("native",  "up",   [(["xrtpn", "xctpn", "xcbpn", "xrbpn", "xrbnn", "xcbnn", "xctnn", "xrtnn"], "plain")]),
+    ("pmos",    "down", [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
+                         (["xshortp"], "plain")]),
+    ("pmos",    "up",   [(["xm7a", "xm8a", "xm7b", "xm8b"], "interdigitate"), (["xm7", "xm8"], "interdigitate")]),
+    ("pmos",    "down", [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
+    ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
+    ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
+    ("pmos",    "up",   [(["xm11"], "interdigitate")]),
+]
+
+PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi "
+         "phi1 phi1b phi2 phi2b").split()
+SUPPLIES = {"vss": "n", "vdd": "p"}
+GROUPS = {"nmos": "vss", "native": "vss", "pmos": "vdd"}
+
+# ----------------------------------------------------------------------------
+# Layers and rules (nm)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44),
+    "hvntm": (125, 20), "lvid": (81, 60), "boundary": (235, 4),
+    "m2label": (69, 5), "m3label": (70, 5), "m2pin": (69, 16), "m3pin": (70, 16),
+}
+
+SD = 290               # contacted source or drain strip
+ISLAND_GAP = 400       # diffusion break
+CUT = 170              # licon and mcon
+CUT_PITCH = 360
+GATE_CUT = 235         # poly contact from the diffusion edge
+TRACK = 140            # metal 2 track width
+SUPPLY_TRACK = 400
+PAD_HALF = 140         # half height of a via pad on a track
+TRACK_GAP = 150
+SPINE = 330
+SUPPLY_SPINE = 800
+SPINE_GAP = 300
+RING = 340             # guard ring tap and metal width
+RING_MARGIN = 800      # ring to rows and tracks
+GROUP_GAP = 1800
+BAR_GAP = 300          # tap bar to the tracks on either side
+CAP_GAP = 1300         # metal 3 beside a capacitor's bottom plate
+
+
+def nm(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+def snap(value):
+    return int(round(value / 5)) * 5
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cut_span(y1, y2):
+    """First and last edge of a column of cuts centred between y1 and y2."""
+    count = max(1, (y2 - y1 - CUT) // CUT_PITCH + 1)
+    start = snap(y1 + (y2 - y1 - (count - 1) * CUT_PITCH - CUT) / 2)
+    return start, start + (count - 1) * CUT_PITCH + CUT
+
+
+def via1(x, y, pad=True):
+    box("via1", x - 75, y - 75, x + 75, y + 75)
+    box("m1", x - 130, y - 160, x + 130, y + 160)
+    if pad:
+        box("m2", x - 160, y - PAD_HALF, x + 160, y + PAD_HALF)
+
+
+def via2(x, y, spine=SPINE, pad=True):
+    box("via2", x - 100, y - 100, x + 100, y + 100)
+    if pad:
+        box("m2", x - 185, y - PAD_HALF, x + 185, y + PAD_HALF)
+    box("m3", x - spine // 2, y - 190, x + spine // 2, y + 190)
+
+
+def pads(y, spans):
+    """Metal 2 pads of one track, merged where a gap would be a notch."""
+    merged = []
+    for left, right in sorted(spans):
+        if merged and left - merged[-1][1] < 300:
+            merged[-1][1] = max(merged[-1][1], right)
+        else:
+            merged.append([left, right])
+    for left, right in merged:
+        box("m2", left, y - PAD_HALF, right, y + PAD_HALF)
+
+
+def via3(x, y, spine=SPINE):
+    box("via3", x - 100, y - 100, x + 100, y + 100)
+    box("m3", x - spine // 2, y - 190, x + spine // 2, y + 190)
+    box("m4", x - 185, y - 185, x + 185, y + 185)
+
+
+# ----------------------------------------------------------------------------
+# Rows of fingers
+# ----------------------------------------------------------------------------
+
+device = {row[0]: dict(zip(("kind", "w", "l", "fingers", "drain", "gate", "source"), row[1:]))
+          for row in DEVICES}
+
+
+def units(name, fingers=None):
+    """Finger pairs that share a drain, then a single finger if one is left."""
+    count = device[name]["fingers"] if fingers is None else fingers
+    return [(name, 2)] * (count // 2) + [(name, 1)] * (count % 2)
+
+
+def arrange(names, arrangement, quad_half):
+    if arrangement == "plain":
+        return [unit for name in names for unit in units(name)]
+    if arrangement == "centroid":
+        halves = [units(name, device[name]["fingers"] // 2) for name in names]
+        order = [unit for k in range(max(map(len, halves))) for half in halves if k < len(half)
+                 for unit in [half[k]]]
+        return order if quad_half == 0 else order[::-1]
+    spread = []
+    for rank, name in enumerate(names):
+        pieces = units(name)
+        spread += [((k + 0.5) / len(pieces), rank, unit) for k, unit in enumerate(pieces)]
+    return [unit for _, _, unit in sorted(spread)]
+
+
+def islands(order, dummies):
+    """Strips and fingers of each diffusion island, sharing strips of one net."""
+    result, current = [], None
+    for name, count in order:
+        spec = device[name]
+        drain, source = spec["drain"], spec["source"]
+        shape = (spec["w"] / spec["fingers"], spec["l"])
+        if count == 2:
+            options = [[source, drain, source], [drain, source, drain]]
+        else:
+            options = [[source, drain], [drain, source]]
+        if current and current["shape"] == shape:
+            fits = [strips for strips in options if strips[0] == current["strips"][-1]]
+            if fits:
+                current["strips"] += fits[0][1:]
+                current["fingers"] += [(name, spec["gate"])] * count
+                continue
+        current = {"shape": shape, "kind": spec["kind"], "strips": list(options[0]),
+                   "fingers": [(name, spec["gate"])] * count}
+        result.append(current)
+    if dummies:
+        for island, end in ((result[0], 0), (result[-1], -1)):
+            net = island["strips"][end]
+            if end == 0:
+                island["strips"].insert(0, net)
+                island["fingers"].insert(0, (None, net))
+            else:
+                island["strips"].append(net)
+                island["fingers"].append((None, net))
+    return result
+
+
+def build_row(group, gates, segments, quad_half):
+    """Row geometry with the gate side at y = 0 and the diffusion below it."""
+    row = {"group": group, "gates": gates, "islands": [], "pins": []}
+    x = 0
+    for names, arrangement in segments:
+        for island in islands(arrange(names, arrangement, quad_half), arrangement == "interdigitate"):
+            island.update(x=x, width=nm(island["shape"][0]), length=nm(island["shape"][1]))
+            row["islands"].append(island)
+            x += len(island["strips"]) * SD + len(island["fingers"]) * island["length"] + ISLAND_GAP
+    row["length"] = x - ISLAND_GAP
+    row["depth"] = max(island["width"] for island in row["islands"])
+    row["kind"] = row["islands"][0]["kind"]
+    return row
+
+
+def strip_x(island, k):
+    return island["x"] + k * (SD + island["length"])
+
+
+def finger_x(island, k):
+    return strip_x(island, k) + SD
+
+
+# ----------------------------------------------------------------------------
+# Channel tracks
+# ----------------------------------------------------------------------------
+# Each row has a band of metal 2 tracks on its gate side and one on its
+# drain side, one track per net. Metal 1 stubs come down from every finger
+# and strip to the track of its net. Supplies take the outermost track.
+
+def band_nets(row, side):
+    nets = []
+    for island in row["islands"]:
+        if side == "gate":
+            items = [gate for name, gate in island["fingers"] if name]
+        else:
+            items = island["strips"]
+        for net in items:
+            if net not in nets:
+                nets.append(net)
+    return sorted(nets, key=lambda net: net in SUPPLIES)
+
+
+def track_offsets(nets, start):
+    """Centre of each track, counted away from the row."""
+    offsets, edge = {}, start
+    for net in nets:
+        half = max((SUPPLY_TRACK if net in SUPPLIES else TRACK) // 2, PAD_HALF)
+        offsets[net] = edge + TRACK_GAP + half
+        edge = offsets[net] + half
+    return offsets, edge + TRACK_GAP
+
+
+GATE_TOP = GATE_CUT + CUT + 80    # poly pad above the diffusion
+
+
+def row_extent(row):
+    gate_tracks, gate_edge = track_offsets(band_nets(row, "gate"), GATE_TOP + 120)
+    sd_tracks, sd_edge = track_offsets(band_nets(row, "sd"), row["depth"] + 130 + 120)
+    row.update(gate_tracks=gate_tracks, sd_tracks=sd_tracks)
+    return gate_edge, sd_edge
+
+
+def place_rows(rows):
+    """Stack the rows from y = 0 upward, with rings between groups."""
+    y, previous, rings = 0, None, []
+    for row in rows:
+        gate_edge, sd_edge = row_extent(row)
+        below, above = (gate_edge, sd_edge) if row["gates"] == "down" else (sd_edge, gate_edge)
+        if row["group"] != previous:
+            if previous is not None:
+                rings[-1]["top"] = y + RING_MARGIN + RING
+                y += RING_MARGIN + RING + GROUP_GAP
+            rings.append({"group": row["group"], "bottom": y, "rows": [], "bars": []})
+            y += RING + RING_MARGIN
+            previous = row["group"]
+        elif rings[-1]["rows"]:
+            rings[-1]["bars"].append(y + BAR_GAP)
+            y += 2 * BAR_GAP + RING
+        row["origin"] = y + below
+        row["flip"] = -1 if row["gates"] == "down" else 1
+        y += below + above
+        rings[-1]["rows"].append(row)
+    rings[-1]["top"] = y + RING_MARGIN + RING
+    return rings
+
+
+# ----------------------------------------------------------------------------
+# Devices, stubs and tracks of one row
+# ----------------------------------------------------------------------------
+
+def draw_row(row, x0, pins):
+    flip, origin = row["flip"], row["origin"]
+
+    def Y(local):
+        return origin + flip * local
+
+    def rect(layer, x1, y1, x2, y2):
+        box(layer, x0 + x1, Y(y1), x0 + x2, Y(y2))
+
+    kind = row["kind"]
+    for island in row["islands"]:
+        width, length = island["width"], island["length"]
+        count = len(island["fingers"])
+        right = strip_x(island, count) + SD
+        rect("diff", island["x"], -width, right, 0)
+
+        # gates and poly contacts
+        for k, (name, gate) in enumerate(island["fingers"]):
+            left = finger_x(island, k)
+            centre = left + length // 2
+            rect("poly", left, -width - 130, left + length, GATE_TOP)
+            rect("licon", centre - CUT // 2, GATE_CUT, centre + CUT // 2, GATE_CUT + CUT)
+            rect("li", centre - CUT // 2, GATE_CUT - 90, centre + CUT // 2, GATE_CUT + CUT + 90)
+            if kind == "v":
+                rect("lvid", left - 100, -width - 100, left + length + 100, 100)
+            if name is None:
+                tie = strip_x(island, 0 if k == 0 else count) + SD // 2
+                rect("li", min(tie, centre) - CUT // 2, GATE_CUT - 90, max(tie, centre) + CUT // 2,
+                     GATE_CUT + CUT + 90)
+                rect("li", tie - CUT // 2, -width + 60, tie + CUT // 2, GATE_CUT + CUT + 90)
+                continue
+            rect("mcon", centre - CUT // 2, GATE_CUT, centre + CUT // 2, GATE_CUT + CUT)
+            track = row["gate_tracks"][gate]
+            rect("m1", centre - 130, GATE_CUT - 60, centre + 130, track + 160)
+            pins.append((gate, x0 + centre, Y(track), row, "gate"))
+        rect("npc", finger_x(island, 0) - 50, GATE_CUT - 100,
+             finger_x(island, count - 1) + length + 50, GATE_CUT + CUT + 100)
+
+        # source and drain contacts
+        for k, net in enumerate(island["strips"]):
+            centre = strip_x(island, k) + SD // 2
+            low, high = cut_span(-width + 60, -200)
+            for y in range(low, high, CUT_PITCH):
+                rect("licon", centre - CUT // 2, y, centre + CUT // 2, y + CUT)
+                rect("mcon", centre - CUT // 2, y, centre + CUT // 2, y + CUT)
+            rect("li", centre - CUT // 2, low - 80, centre + CUT // 2, high + 80)
+            track = row["sd_tracks"][net]
+            rect("m1", centre - 130, -track - 160, centre + 130, high + 60)
+            pins.append((net, x0 + centre, Y(-track), row, "sd"))
+
+    # implants over the whole row
+    left, right = 0, row["length"]
+    bottom = -row["depth"]
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(implant, left - 125, bottom - 125, right + 125, 125)
+    if kind in ("p", "v"):
+        rect("lvtn", left - 180, bottom - 180, right + 180, 180)
+    if kind == "v":
+        rect("hvntm", left - 185, bottom - 185, right + 185, 185)
+
+
+def draw_tracks(pins, spines):
+    """Metal 2 tracks from the first to the last pin of each band."""
+    bands = {}
+    for net, x, y, row, side in pins:
+        bands.setdefault((id(row), side, net), []).append((x, y))
+    for (_, _, net), points in bands.items():
+        y = points[0][1]
+        xs = [x for x, _ in points]
+        if net in spines:
+            xs.append(spines[net]["x"])
+        half = (SUPPLY_TRACK if net in SUPPLIES else TRACK) // 2
+        box("m2", min(xs) - 160, y - half, max(xs) + 160, y + half)
+        spans = []
+        for x, _ in points:
+            via1(x, y, pad=False)
+            spans.append((x - 160, x + 160))
+        if net in spines:
+            via2(spines[net]["x"], y, spines[net]["width"], pad=False)
+            spans.append((spines[net]["x"] - 185, spines[net]["x"] + 185))
+        pads(y, spans)
+
+
+# ----------------------------------------------------------------------------
+# Guard rings
+# ----------------------------------------------------------------------------
+
+# Tap bars between the rows of a group keep every diffusion within the
+# latch-up distance of a tap. They carry no metal 1, so the stubs of the
+# rows on either side stay clear of them.
+
+def draw_ring(x1, y1, x2, y2, group, bars):
+    net = GROUPS[group]
+    implant = "nsdm" if net == "vdd" else "psdm"
+    sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+             (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)]
+    for bar in bars:
+        box("tap", x1 + RING, bar, x2 - RING, bar + RING)
+        box("li", x1 + RING, bar, x2 - RING, bar + RING)
+        box(implant, x1 + RING, bar - 125, x2 - RING, bar + RING + 125)
+        for x in range(x1 + RING + 200, x2 - RING - 200 - CUT, CUT_PITCH):
+            box("licon", x, bar + 85, x + CUT, bar + 85 + CUT)
+    for k, (a, b, c, d) in enumerate(sides):
+        box("tap", a, b, c, d)
+        box("li", a, b, c, d)
+        box("m1", a, b, c, d)
+        middle = (a + c) // 2 if k >= 2 else (b + d) // 2
+        if k < 2:
+            for x in range(a + 200, c - 200 - CUT, CUT_PITCH):
+                for layer in ("licon", "mcon"):
+                    box(layer, x, middle - CUT // 2, x + CUT, middle + CUT // 2)
+        else:
+            for y in range(b + 200, d - 200 - CUT, CUT_PITCH):
+                for layer in ("licon", "mcon"):
+                    box(layer, middle - CUT // 2, y, middle + CUT // 2, y + CUT)
+    box(implant, x1 - 125, y1 - 125, x2 + 125, y1 + RING + 125)
+    box(implant, x1 - 125, y2 - RING - 125, x2 + 125, y2 + 125)
+    box(implant, x1 - 125, y1 - 125, x1 + RING + 125, y2 + 125)
+    box(implant, x2 - RING - 125, y1 - 125, x2 + 125, y2 + 125)
+    if group == "pmos":
+        box("nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
+    if group == "native":
+        box("hvi", x1 - 185, y1 - 185, x2 + 185, y2 + 185)
+    return [(net, (x1 + x2) // 2, (y1 + y1 + RING) // 2), (net, (x1 + x2) // 2, (y2 + y2 - RING) // 2)]
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+# The bottom plate is reached by via3 on its metal 3 beside the capacitor,
+# as in the kit's own cell. That contact is kept to the lower corner so that
+# the top plate's metal 4 strap can pass above it.
+
+def draw_capacitor(x, y, width, length):
+    """cap_mim_m3_1 with its capm corner at (x, y); returns the terminal points."""
+    box("capm", x, y, x + width, y + length)
+    box("m3", x - 1660, y - 200, x + width + 200, y + length + 200)
+    for vx in range(x + 260, x + width - 260 - 200 + 1, 400):
+        for vy in range(y + 260, y + length - 260 - 200 + 1, 400):
+            box("via3", vx, vy, vx + 200, vy + 200)
+    box("m4", x + 195, y + 195, x + width - 195, y + length - 195)
+    contact = x - 1160 - 480
+    for vy in range(y + 140, y + 1200 - 140 - 200 + 1, 400):
+        box("via3", contact + 140, vy, contact + 340, vy + 200)
+    box("m4", contact, y, contact + 480, y + 1200)
+    return (x + 600, y + length - 500), (contact + 240, y + 500)
+
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+# A net that reaches more than one band, ring or capacitor gets one vertical
+# metal 3 spine, placed nearest the middle of its pins where it clears the
+# spines already placed.
+
+def place_spines(points, limit):
+    wanted = {}
+    for net, x, y in points:
+        wanted.setdefault(net, []).append((x, y))
+    spines = {}
+    order = sorted(wanted, key=lambda net: (net not in SUPPLIES, -len(wanted[net])))
+    for net in order:
+        places = wanted[net]
+        if len({y for _, y in places}) < 2:
+            continue
+        width = SUPPLY_SPINE if net in SUPPLIES else SPINE
+        low = min(y for _, y in places) - 300
+        high = max(y for _, y in places) + 300
+        target = snap(sum(x for x, _ in places) / len(places))
+
+        def clear(x):
+            if x - width // 2 < limit[0] or x + width // 2 > limit[1]:
+                return False
+            for other in spines.values():
+                if other["low"] - SPINE_GAP < high and low < other["high"] + SPINE_GAP and \
+                        abs(other["x"] - x) < (other["width"] + width) // 2 + SPINE_GAP:
+                    return False
+            return True
+
+        for step in range(4000):
+            x = target + (step + 1) // 2 * 10 * (1 if step % 2 else -1)
+            if clear(x):
+                break
+        else:
+            sys.exit(f"ota_core.py: no room for the spine of {net}")
+        spines[net] = {"x": x, "low": low, "high": high, "width": width}
+    return spines
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+def main(path):
+    rows, halves = [], {}
+    for group, gates, segments in ROWS:
+        key = tuple(tuple(names) for names, _ in segments)
+        half = halves.get(key, 0)
+        halves[key] = half + 1
+        rows.append(build_row(group, gates, segments, half))
+
+    rings = place_rows(rows)
+    width = max(row["length"] for row in rows)
+    inner = RING + RING_MARGIN
+    x_right = width + 2 * inner
+
+    # rows centred in a common column
+    pins, ring_points = [], []
+    for ring in rings:
+        for row in ring["rows"]:
+            draw_row(row, inner + (width - row["length"]) // 2, pins)
+        ring_points += draw_ring(0, ring["bottom"], x_right, ring["top"], ring["group"], ring["bars"])
+
+    # capacitors in a column beside the rows
+    cap_points = []
+    cap_x = x_right + CAP_GAP + 1660
+    cap_y = rings[1]["bottom"] if len(rings) > 1 else 0
+    for name, cap_w, cap_l, top_net, bottom_net in CAPACITORS:
+        top_point, bottom_point = draw_capacitor(cap_x, cap_y, nm(cap_w), nm(cap_l))
+        cap_points += [(top_net, top_point), (bottom_net, bottom_point)]
+        cap_y += nm(cap_l) + 2000
+
+    points = [(net, x, y) for net, x, y, _, _ in pins]
+    points += [(net, x_right // 2, y) for net, _, y in ring_points if any(p[0] == net for p in points)]
+    points += [(net, x_right, y) for net, (_, y) in cap_points]
+    spines = place_spines(points, (0, x_right))
+    draw_tracks(pins, spines)
+
+    for net, spine in spines.items():
+        box("m3", spine["x"] - spine["width"] // 2, spine["low"], spine["x"] + spine["width"] // 2, spine["high"])
+    for net, x, y in ring_points:
+        if net in spines:
+            via1(spines[net]["x"], y)
+            via2(spines[net]["x"], y, spines[net]["width"])
+    for net, (x, y) in cap_points:
+        spine = spines[net]
+        via3(spine["x"], y, spine["width"])
+        box("m4", spine["x"], y - 165, x, y + 165)
+
+    # port labels on metal
+    for net in PORTS:
+        if net in spines:
+            spine = spines[net]
+            x, y, layer = spine["x"], (spine["low"] + spine["high"]) // 2, "m3"
+            half = spine["width"] // 2
+        else:
+            x, y = next((px, py) for n, px, py, _, _ in pins if n == net)
+            layer, half = "m2", 65
+        top.shapes(index[layer + "label"]).insert(db.Text(net, db.Trans(db.Vector(x, y))))
+        box(layer + "pin", x - half, y - half, x + half, y + half)
+
+    bbox = top.bbox()
+    box("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    print(f"ota_core.py: {path}, {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds")
