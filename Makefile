@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff stage bench design review pending cpu-times clean
+.PHONY: check test layout layout-plot signoff stage bench design review pending cpu-times clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -14,6 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check:
 	$(MAKE) test
+	$(MAKE) layout
 	@status=0; $(MAKE) signoff || status=1; $(MAKE) pending; \
 	  $(MAKE) cpu-times || status=1; exit $$status
 
@@ -33,6 +34,19 @@ pending:
 
 cpu-times:
 	$(PYTHON) scripts/cpu_times.py build/signoff
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/ota_core.py build/gds/ota_core.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/ota_core.gds \
+	  -rd png=doc/plots/ota_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Design runs

@@ -100,24 +100,24 @@ CAPACITORS = [
 
 ROWS = [
     # group     gates   segments
+    ("pmos",    "down", [(["xm11"], "interdigitate")]),
+    ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
+    ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate")]),
     ("nmos",    "up",   [(["xm5a", "xm6a", "xm5b", "xm6b", "xm5c", "xm6c"], "interdigitate")]),
     ("nmos",    "down", [(["xm3d"], "plain"), (["xm5", "xm6"], "interdigitate"), (["xm4d"], "plain")]),
-    ("native",  "down", [(["xmr1", "xmr3", "xshortn", "xmr4", "xmr2"], "plain")]),
-    ("native",  "up",   [(["xrtpn", "xctpn", "xcbpn", "xrbpn", "xrbnn", "xcbnn", "xctnn", "xrtnn"], "plain")]),
-    ("pmos",    "down", [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
+    ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmr4", "xmr2"], "plain")]),
+    ("native",  "down", [(["xrtpn", "xctpn", "xcbpn", "xrbpn", "xrbnn", "xcbnn", "xctnn", "xrtnn"], "plain")]),
+    ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),
-    ("pmos",    "up",   [(["xm7a", "xm8a", "xm7b", "xm8b"], "interdigitate"), (["xm7", "xm8"], "interdigitate")]),
-    ("pmos",    "down", [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
-    ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
-    ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
-    ("pmos",    "up",   [(["xm11"], "interdigitate")]),
+    ("switch",  "down", [(["xm7a", "xm8a", "xm7b", "xm8b"], "interdigitate"), (["xm7", "xm8"], "interdigitate")]),
+    ("switch",  "up",   [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
 ]
 
 PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi "
          "phi1 phi1b phi2 phi2b").split()
 SUPPLIES = {"vss": "n", "vdd": "p"}
-GROUPS = {"nmos": "vss", "native": "vss", "pmos": "vdd"}
+GROUPS = {"nmos": "vss", "native": "vss", "pmos": "vdd", "switch": "vdd"}
 
 # ----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -145,6 +145,7 @@ TRACK_GAP = 150
 SPINE = 330
 SUPPLY_SPINE = 800
 SPINE_GAP = 300
+SIGNAL_GAP = 600       # between signal spines, against coupling
 RING = 340             # guard ring tap and metal width
 RING_MARGIN = 800      # ring to rows and tracks
 GROUP_GAP = 1800
@@ -484,7 +485,7 @@ def draw_ring(x1, y1, x2, y2, group, bars):
     box(implant, x1 - 125, y2 - RING - 125, x2 + 125, y2 + 125)
     box(implant, x1 - 125, y1 - 125, x1 + RING + 125, y2 + 125)
     box(implant, x2 - RING - 125, y1 - 125, x2 + 125, y2 + 125)
-    if group == "pmos":
+    if net == "vdd":
         box("nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
     if group == "native":
         box("hvi", x1 - 185, y1 - 185, x2 + 185, y2 + 185)
@@ -520,6 +521,10 @@ def draw_capacitor(x, y, width, length):
 # metal 3 spine, placed nearest the middle of its pins where it clears the
 # spines already placed.
 
+def gap(net, other):
+    return SPINE_GAP if net in SUPPLIES or other in SUPPLIES else SIGNAL_GAP
+
+
 def place_spines(points, limit):
     wanted = {}
     for net, x, y in points:
@@ -540,7 +545,7 @@ def place_spines(points, limit):
                 return False
             for other in spines.values():
                 if other["low"] - SPINE_GAP < high and low < other["high"] + SPINE_GAP and \
-                        abs(other["x"] - x) < (other["width"] + width) // 2 + SPINE_GAP:
+                        abs(other["x"] - x) < (other["width"] + width) // 2 + gap(net, other["net"]):
                     return False
             return True
 
@@ -550,7 +555,7 @@ def place_spines(points, limit):
                 break
         else:
             sys.exit(f"ota_core.py: no room for the spine of {net}")
-        spines[net] = {"x": x, "low": low, "high": high, "width": width}
+        spines[net] = {"x": x, "low": low, "high": high, "width": width, "net": net}
     return spines
 
 
@@ -581,7 +586,7 @@ def main(path):
     # capacitors in a column beside the rows
     cap_points = []
     cap_x = x_right + CAP_GAP + 1660
-    cap_y = rings[1]["bottom"] if len(rings) > 1 else 0
+    cap_y = next(ring["bottom"] for ring in rings if ring["group"] == "native")
     for name, cap_w, cap_l, top_net, bottom_net in CAPACITORS:
         top_point, bottom_point = draw_capacitor(cap_x, cap_y, nm(cap_w), nm(cap_l))
         cap_points += [(top_net, top_point), (bottom_net, bottom_point)]
