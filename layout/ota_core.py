@@ -117,6 +117,11 @@ ROWS = [
 PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi "
          "phi1 phi1b phi2 phi2b").split()
 SUPPLIES = {"vss": "n", "vdd": "p"}
+
+# Nets of the two halves, kept apart on tracks and spines
+HALVES = ("fold1 a1 b1 ga1 gb1 d3a d3b d3c d9 d9a d9b outn rtopn rbotn".split(),
+          "fold2 a2 b2 ga2 gb2 d4a d4b d4c d10 d10a d10b outp rtopp rbotp".split())
+PARTNERS = dict(zip(HALVES[0], HALVES[1])) | dict(zip(HALVES[1], HALVES[0]))
 GROUPS = {"nmos": "vss", "native": "vss", "pmos": "vdd", "switch": "vdd"}
 
 # ----------------------------------------------------------------------------
@@ -146,6 +151,7 @@ SPINE = 330
 SUPPLY_SPINE = 800
 SPINE_GAP = 300
 SIGNAL_GAP = 600       # between signal spines, against coupling
+PARTNER_GAP = 1500     # between the spines of a net and its partner
 RING = 340             # guard ring tap and metal width
 RING_MARGIN = 800      # ring to rows and tracks
 GROUP_GAP = 1800
@@ -315,7 +321,11 @@ def band_nets(row, side):
         for net in items:
             if net not in nets:
                 nets.append(net)
-    return sorted(nets, key=lambda net: net in SUPPLIES)
+    def place(net):
+        if net in SUPPLIES:
+            return 3
+        return 0 if net in HALVES[0] else 2 if net in HALVES[1] else 1
+    return sorted(nets, key=place)
 
 
 def track_offsets(nets, start):
@@ -522,7 +532,9 @@ def draw_capacitor(x, y, width, length):
 # spines already placed.
 
 def gap(net, other):
-    return SPINE_GAP if net in SUPPLIES or other in SUPPLIES else SIGNAL_GAP
+    if net in SUPPLIES or other in SUPPLIES:
+        return SPINE_GAP
+    return PARTNER_GAP if PARTNERS.get(net) == other else SIGNAL_GAP
 
 
 def place_spines(points, limit):
