@@ -106,37 +106,70 @@ vsln   sln   0  pwl(
 
 .include stage_fixture.spice
 
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Start levels
+* ----------------------------------------------------------------------------
+* A first run of 40 ns in phi1 lets the common-mode loop settle the CMFB
+* node at the level that the balancing sources need. The run below starts
+* there, with the sensing capacitors at t4 - vbcm, the charge that the
+* refresh capacitors bring them to. Its initial operating point then is the
+* charge solution of both loops, with nothing joined to the stage.
+
+tran 0.02n 40n 0 0.1n
+meas tran start_t4    find v(xdut.xcore.t4)    at=0
+meas tran start_vbcm  find v(xdut.xcore.vbcm)  at=0
+meas tran start_cmfb  find v(xdut.cmfb)        at=40n
+let start_out = start_cmfb + start_t4 - start_vbcm
+alterparam outp_start = $&start_out
+alterparam outn_start = $&start_out
+alterparam cmfb_start = $&start_cmfb
+reset
+
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-.control
-set num_threads=1
 save vdd vdd_dc sinp sinn srefp srefn vrefp vrefn voutp voutn d1 d0 i(vsupply)
 + xloadp.sample ltopp xloadn.sample ltopn xdut.xcore.t4
-tran 0.02n 1600n 0 0.1n
+tran 0.02n 1601n 0 0.1n
 
 let power = -v(vdd)*i(vsupply)
 meas tran power_w avg power from=200n to=1600n
 let power_mw = power_w*1e3
 print power_mw
 
+* ----------------------------------------------------------------------------
+* Samples per conversion
+* ----------------------------------------------------------------------------
+* The held residue is the voltage across the load's capacitors, taken after
+* the load's phi1e has fallen (94.25 ns) and as its extremes over the last
+* 2 ns before (92 ns to 94 ns). The output extremes cover both non-overlap
+* gaps with 0.5 ns for the clock edges at each end.
+
+let held  = (v(xloadp.sample) - v(ltopp)) - (v(xloadn.sample) - v(ltopn))
+let cmout = (v(voutp) + v(voutn))/2
+
 meas tran s_vdd find v(vdd_dc) at=1n
 echo "supply $&s_vdd" > stage_samples.txt
-echo "conversion vin d1 d0 held vout cm t4 vref_pins vref_source" >> stage_samples.txt
+echo "conversion vin d1 d0 held held_min held_max vout cm t4 vref_pins vref_source" >> stage_samples.txt
+echo "conversion gap cm_min cm_max outp_min outp_max outn_min outn_max" > stage_gaps.txt
 let k = 0
 while k < 16
   let t_in   = k*100n + 46.9n
   let t_code = k*100n + 90n
+  let t_late = k*100n + 92n
+  let t_open = k*100n + 94n
   let t_hold = k*100n + 94.25n
   meas tran s_inp  find v(sinp)  at=$&t_in
   meas tran s_inn  find v(sinn)  at=$&t_in
   meas tran s_d1   find v(d1)    at=$&t_code
   meas tran s_d0   find v(d0)    at=$&t_code
-  meas tran s_ap   find v(xloadp.sample) at=$&t_hold
-  meas tran s_tp   find v(ltopp) at=$&t_hold
-  meas tran s_an   find v(xloadn.sample) at=$&t_hold
-  meas tran s_tn   find v(ltopn) at=$&t_hold
+  meas tran s_held find held     at=$&t_hold
+  meas tran s_hmin min  held     from=$&t_late to=$&t_open
+  meas tran s_hmax max  held     from=$&t_late to=$&t_open
   meas tran s_op   find v(voutp) at=$&t_hold
   meas tran s_on   find v(voutn) at=$&t_hold
   meas tran s_t4   find v(xdut.xcore.t4) at=$&t_hold
@@ -145,12 +178,27 @@ while k < 16
   meas tran s_sp   find v(srefp) at=$&t_hold
   meas tran s_sn   find v(srefn) at=$&t_hold
   let s_vin  = s_inp - s_inn
-  let s_held = (s_ap - s_tp) - (s_an - s_tn)
   let s_vout = s_op - s_on
   let s_cm   = (s_op + s_on)/2
   let s_pins = s_rp - s_rn
   let s_src  = s_sp - s_sn
-  echo "$&k $&s_vin $&s_d1 $&s_d0 $&s_held $&s_vout $&s_cm $&s_t4 $&s_pins $&s_src" >> stage_samples.txt
+  echo "$&k $&s_vin $&s_d1 $&s_d0 $&s_held $&s_hmin $&s_hmax $&s_vout $&s_cm $&s_t4 $&s_pins $&s_src" >> stage_samples.txt
+
+  * gaps after phi1 (46.5 ns to 50 ns) and after phi2 (94 ns to 100.5 ns)
+  let gap = 0
+  while gap < 2
+    let t_from = k*100n + 46.5n + gap*47.5n
+    let t_to   = t_from + 3.5n + gap*3n
+    let g_start = 46.5 + gap*47.5
+    meas tran g_cmin min cmout   from=$&t_from to=$&t_to
+    meas tran g_cmax max cmout   from=$&t_from to=$&t_to
+    meas tran g_pmin min v(voutp) from=$&t_from to=$&t_to
+    meas tran g_pmax max v(voutp) from=$&t_from to=$&t_to
+    meas tran g_nmin min v(voutn) from=$&t_from to=$&t_to
+    meas tran g_nmax max v(voutn) from=$&t_from to=$&t_to
+    echo "$&k $&g_start $&g_cmin $&g_cmax $&g_pmin $&g_pmax $&g_nmin $&g_nmax" >> stage_gaps.txt
+    let gap = gap + 1
+  end
   let k = k + 1
 end
 shell sh $ROOT/scripts/ngspice_cpu.sh

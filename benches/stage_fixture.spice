@@ -69,16 +69,16 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 +       phi1 phi1b phi1 phi1b 0 vdd 0 vdd  sampler
 
 * ----------------------------------------------------------------------------
-* Start-up fixture
+* Start
 * ----------------------------------------------------------------------------
-* The CMFB sensing capacitors and the floating load top plates get a DC path
-* for the initial operating point. A time constant of 1 ms leaves the run
-* alone and stays clear of gmin. The sensing capacitors start at the steady
-* charge t4 - vbcm.
+* Both plates of every floating capacitor get a level, because .ic only
+* holds a node during the initial operating point and the charge that the
+* run starts with is set by the two plates together. The including deck
+* derives the levels from a first run and sets them with alterparam.
 
-ecmp    voutp  fixp  xdut.xcore.t4  xdut.xcore.vbcm  1
-ecmn    voutn  fixn  xdut.xcore.t4  xdut.xcore.vbcm  1
-rcmp    fixp   xdut.cmfb  3.3e9
-rcmn    fixn   xdut.cmfb  3.3e9
-rltopp  ltopp  lvcmi  1e9
-rltopn  ltopn  lvcmi  1e9
+.param outp_start = {vdd/2}       outn_start = {vdd/2}
+.param cmfb_start = {vdd/2-0.15}  sum_start  = {lvcmi}
+
+.ic v(voutp)={outp_start}  v(voutn)={outn_start}  v(xdut.cmfb)={cmfb_start}
+.ic v(xdut.sump)={sum_start}  v(xdut.sumn)={sum_start}
+.ic v(ltopp)={lvcmi}  v(ltopn)={lvcmi}

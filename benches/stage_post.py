@@ -9,13 +9,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-COLUMNS = ["conversion", "vin", "d1", "d0", "held", "vout", "cm", "t4",
-           "vref_pins", "vref_source"]
+COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_min", "held_max",
+           "vout", "cm", "t4", "vref_pins", "vref_source"]
+GAP_COLUMNS = ["conversion", "gap", "cm_min", "cm_max", "outp_min", "outp_max",
+               "outn_min", "outn_max"]
+GAPS = (46.5, 94.0)      # ns into the conversion where each gap window starts
 CONVERSIONS = 16
 CM_STEP_LIMIT = 1e-3     # V per conversion before figures count
 CM_SETTLE_BY = 2         # last conversion allowed to start the judged run
 HALF = 8                 # the ripple polarity turns over at this conversion
 FULL_SCALE = 0.79        # |expected residue| of a full-scale conversion, V
+SWING = 0.45             # V, each output against t4 in a gap
+CM_WINDOW = 50e-3        # V, output common mode against t4 in a gap
 
 
 class SampleError(Exception):
@@ -28,6 +33,8 @@ class Conversion:
     vin: float
     code: int
     held: float
+    held_min: float
+    held_max: float
     vout: float
     cm: float
     t4: float
@@ -41,6 +48,24 @@ class Conversion:
     @property
     def error(self):
         return self.held - self.expected
+
+    @property
+    def settle_error(self):
+        """Worst error over the window before the hold and at the hold."""
+        return max(abs(self.held_min - self.expected), abs(self.held_max - self.expected),
+                   abs(self.error))
+
+
+@dataclass
+class Gap:
+    conversion: int
+    start: float
+    cm_min: float
+    cm_max: float
+    outp_min: float
+    outp_max: float
+    outn_min: float
+    outn_max: float
 
 
 def logic_level(value, vdd, name):
@@ -80,13 +105,64 @@ def read_samples(path):
     for row in rows:
         if len(row) != len(COLUMNS):
             raise SampleError(f"{path}: row with {len(row)} fields")
-        index, vin, d1, d0, held, vout, cm, t4, pins, source = row
+        index, vin, d1, d0, held, held_min, held_max, vout, cm, t4, pins, source = row
+        if held_min > held_max:
+            raise SampleError(f"{path}: conversion {index:g} has held_min above held_max")
         code = stage_code(logic_level(d1, vdd, "d1"), logic_level(d0, vdd, "d0"))
-        conversions.append(Conversion(int(index), vin, code, held, vout, cm, t4,
-                                      pins, source))
+        conversions.append(Conversion(int(index), vin, code, held, held_min, held_max,
+                                      vout, cm, t4, pins, source))
     if [c.index for c in conversions] != list(range(CONVERSIONS)):
         raise SampleError(f"{path}: expected conversions 0 to {CONVERSIONS - 1}")
     return conversions
+
+
+def read_gaps(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SampleError(f"no gaps file: {path}")
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines or lines[0] != GAP_COLUMNS:
+        raise SampleError(f"{path}: unexpected header {lines[0] if lines else None}")
+    gaps = []
+    for line in lines[1:]:
+        if len(line) != len(GAP_COLUMNS):
+            raise SampleError(f"{path}: row with {len(line)} fields")
+        try:
+            values = [float(field) for field in line]
+        except ValueError as error:
+            raise SampleError(f"{path}: unparsed value ({error})")
+        if not all(math.isfinite(value) for value in values):
+            raise SampleError(f"{path}: value that is not finite")
+        gap = Gap(int(values[0]), *values[1:])
+        if (gap.cm_min > gap.cm_max or gap.outp_min > gap.outp_max
+                or gap.outn_min > gap.outn_max):
+            raise SampleError(f"{path}: conversion {gap.conversion} gap {gap.start:g} ns "
+                              "has a minimum above its maximum")
+        gaps.append(gap)
+    expected = [(index, start) for index in range(CONVERSIONS) for start in GAPS]
+    if [(gap.conversion, gap.start) for gap in gaps] != expected:
+        raise SampleError(f"{path}: expected gaps at {', '.join(f'{g:g}' for g in GAPS)} ns "
+                          f"of conversions 0 to {CONVERSIONS - 1}")
+    return gaps
+
+
+def gap_faults(conversions, gaps):
+    """Outputs or common mode outside their window in a gap, as text."""
+    faults = []
+    for gap in gaps:
+        t4 = conversions[gap.conversion].t4
+        where = f"conversion {gap.conversion}, gap from {gap.start:g} ns"
+        for name, low, high in (("voutp", gap.outp_min, gap.outp_max),
+                                ("voutn", gap.outn_min, gap.outn_max)):
+            if low < t4 - SWING or high > t4 + SWING:
+                faults.append(f"{where}: {name} spans {low:.4f} V to {high:.4f} V, "
+                              f"outside t4 +- {SWING} V (t4 = {t4:.4f} V)")
+        if gap.cm_min < t4 - CM_WINDOW or gap.cm_max > t4 + CM_WINDOW:
+            faults.append(f"{where}: common mode spans {(gap.cm_min - t4) * 1e3:+.1f} mV to "
+                          f"{(gap.cm_max - t4) * 1e3:+.1f} mV from t4, outside "
+                          f"+- {CM_WINDOW * 1e3:.0f} mV")
+    return faults
 
 
 def first_settled(conversions):
@@ -101,7 +177,11 @@ def first_settled(conversions):
     return len(conversions)
 
 
-def figures(conversions):
+def figures(conversions, gaps):
+    faults = gap_faults(conversions, gaps)
+    if faults:
+        more = f" (and {len(faults) - 1} more)" if len(faults) > 1 else ""
+        raise SampleError(f"output out of its window in a non-overlap gap: {faults[0]}{more}")
     start = first_settled(conversions)
     if start > CM_SETTLE_BY:
         raise SampleError(f"common mode still moving at conversion {start}")
@@ -113,37 +193,49 @@ def figures(conversions):
             raise SampleError(f"conversions {half.start} to {half.stop - 1} lack a "
                               "judged full-scale residue of each sign")
     residue = max(abs(c.error) for c in judged)
-    settle = max(abs(c.error) for c in full_scale)
+    settle = max(c.settle_error for c in full_scale)
     return start, residue * 1e3, settle * 1e3
 
 
-def report(conversions, start):
+def report(conversions, gaps, start):
     print(f"{'conv':>4} {'vin':>8} {'D':>3} {'held':>10} {'expected':>10} "
-          f"{'error_mv':>9} {'vout':>10} {'cm':>8} {'vref_pins':>10}")
+          f"{'error_mv':>9} {'settle_mv':>9} {'vout':>10} {'cm':>8} {'vref_pins':>10}")
     for c in conversions:
         mark = " " if c.index >= start else "*"
         print(f"{c.index:>4} {c.vin:>8.4f} {c.code:>3d} {c.held:>10.6f} "
-              f"{c.expected:>10.6f} {c.error * 1e3:>9.3f} {c.vout:>10.6f} "
-              f"{c.cm:>8.4f} {c.vref_pins:>10.6f}{mark}")
+              f"{c.expected:>10.6f} {c.error * 1e3:>9.3f} {c.settle_error * 1e3:>9.3f} "
+              f"{c.vout:>10.6f} {c.cm:>8.4f} {c.vref_pins:>10.6f}{mark}")
     if start:
         print(f"conversions before {start} (*) are not judged: common mode settling")
+    print("settle_mv: worst error from 92 ns to 94 ns and at the hold")
+    print()
+    print("non-overlap gaps, common mode against t4 and each output")
+    print(f"{'conv':>4} {'gap_ns':>6} {'cm_min_mv':>10} {'cm_max_mv':>10} {'outp_min':>9} "
+          f"{'outp_max':>9} {'outn_min':>9} {'outn_max':>9}")
+    for gap in gaps:
+        t4 = conversions[gap.conversion].t4
+        print(f"{gap.conversion:>4} {gap.start:>6.1f} {(gap.cm_min - t4) * 1e3:>10.1f} "
+              f"{(gap.cm_max - t4) * 1e3:>10.1f} {gap.outp_min:>9.4f} {gap.outp_max:>9.4f} "
+              f"{gap.outn_min:>9.4f} {gap.outn_max:>9.4f}")
 
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) > 1 else folder / "stage_samples.txt"
+    gaps_path = Path(argv[2]) if len(argv) > 2 else path.parent / "stage_gaps.txt"
     try:
         conversions = read_samples(path)
+        gaps = read_gaps(gaps_path)
     except SampleError as error:
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
     try:
-        start, residue, settle = figures(conversions)
+        start, residue, settle = figures(conversions, gaps)
     except SampleError as error:
-        report(conversions, len(conversions))
+        report(conversions, gaps, first_settled(conversions))
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
-    report(conversions, start)
+    report(conversions, gaps, start)
     print(f"residue_error_mv = {residue:.4f}")
     print(f"settle_error_mv = {settle:.4f}")
     return 0
