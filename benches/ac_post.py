@@ -10,10 +10,32 @@ import sys
 from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
-VOD_LIMIT = 5e-3          # V, differential output of a valid operating point
-CM_LIMIT = 20e-3          # V, output common mode against t4
+SWING = 0.45              # V, each output against t4
+VDS_FLOOR = 0.075         # V, least drain-source voltage of a signal-path device
+FULL_SWING = 0.8          # V, differential output of the full-swing gain cases
+SWING_TOLERANCE = 0.05    # V
 SAMPLING_CAP = 2e-12      # F per side, Cs + Cf
 STAGE_GAIN = 2.0
+
+# Signal-path devices of ota_core as (type, drain, source), by the nets that
+# the decks print. The switches and the deep-triode devices are left out.
+DEVICES = {
+    "xm11": ("p", "tail", "vdd"),
+    "xm1": ("p", "fold1", "tail"), "xm1a": ("p", "a1", "tail"),
+    "xm2": ("p", "fold2", "tail"), "xm2a": ("p", "a2", "tail"),
+    "xm3a": ("n", "d3a", "vss"), "xm3b": ("n", "d3b", "vss"),
+    "xm3": ("n", "fold2", "vss"), "xm3c": ("n", "d3c", "vss"),
+    "xm5a": ("n", "a1", "d3a"), "xm5b": ("n", "a1", "d3b"), "xm5c": ("n", "b1", "d3c"),
+    "xm4a": ("n", "d4a", "vss"), "xm4b": ("n", "d4b", "vss"),
+    "xm4": ("n", "fold1", "vss"), "xm4c": ("n", "d4c", "vss"),
+    "xm6a": ("n", "a2", "d4a"), "xm6b": ("n", "a2", "d4b"), "xm6c": ("n", "b2", "d4c"),
+    "xm9a": ("p", "d9a", "vdd"), "xm9b": ("p", "d9b", "vdd"), "xm9": ("p", "d9", "vdd"),
+    "xm7a": ("p", "b1", "d9a"), "xm7b": ("p", "b1", "d9b"), "xm7": ("p", "voutn", "d9"),
+    "xm10a": ("p", "d10a", "vdd"), "xm10b": ("p", "d10b", "vdd"), "xm10": ("p", "d10", "vdd"),
+    "xm8a": ("p", "b2", "d10a"), "xm8b": ("p", "b2", "d10b"), "xm8": ("p", "voutp", "d10"),
+    "xm5": ("n", "voutn", "fold1"), "xm6": ("n", "voutp", "fold2"),
+    "xm3d": ("n", "fold1", "vss"), "xm4d": ("n", "fold2", "vss"),
+}
 
 
 class BenchError(Exception):
@@ -90,18 +112,49 @@ def value_at(table, name, frequency):
 # Operating point gate
 # ----------------------------------------------------------------------------
 
+def drain_source(values):
+    """Drain-source voltage of each signal-path device, positive when on."""
+    levels = dict(values, vss=0.0)
+    result = {}
+    for name, (kind, drain, source) in DEVICES.items():
+        for net in (drain, source):
+            if net not in levels:
+                raise BenchError(f"operating point lacks {net}")
+        vds = levels[drain] - levels[source]
+        result[name] = vds if kind == "n" else -vds
+    return result
+
+
 def check_operating_point(values):
-    for name in ("vod", "cm", "t4"):
+    """Refuse an operating point that the loops do not hold.
+
+    Mismatch offset is a valid operating point. The gate refuses an output
+    out of its swing, or a signal-path device whose drain-source voltage is
+    under VDS_FLOOR, which lies below the saturation voltage of every one of
+    them at every corner (least 77 mV, xm5b at ss_cold, schematic). The
+    saturation voltage itself is not printed, because the devices of an
+    extracted core are renumbered and only its nets can be probed.
+    """
+    for name in ("vod", "cm", "t4", "voutp", "voutn", "vdd"):
         if name not in values:
             raise BenchError(f"operating point lacks {name}")
+    vds = drain_source(values)
+    least = min(vds, key=vds.get)
     print(f"operating point: vod {values['vod'] * 1e3:.3f} mV, "
-          f"cm {values['cm']:.4f} V, t4 {values['t4']:.4f} V")
-    if abs(values["vod"]) >= VOD_LIMIT:
-        raise BenchError(f"differential output {values['vod'] * 1e3:.2f} mV at the "
-                         f"operating point, limit {VOD_LIMIT * 1e3:.0f} mV")
-    if abs(values["cm"] - values["t4"]) >= CM_LIMIT:
-        raise BenchError(f"output common mode {values['cm']:.4f} V is "
-                         f"{(values['cm'] - values['t4']) * 1e3:.1f} mV from t4")
+          f"cm {(values['cm'] - values['t4']) * 1e3:+.2f} mV from t4 {values['t4']:.4f} V, "
+          f"least vds {vds[least] * 1e3:.0f} mV ({least})")
+    faults = []
+    for name in ("voutp", "voutn"):
+        offset = values[name] - values["t4"]
+        if abs(offset) > SWING:
+            faults.append(f"{name} is {offset * 1e3:+.1f} mV from t4, outside "
+                          f"+- {SWING * 1e3:.0f} mV")
+    low = [name for name in vds if vds[name] < VDS_FLOOR]
+    if low:
+        listed = ", ".join(f"{name} {vds[name] * 1e3:.0f} mV" for name in low)
+        faults.append(f"drain-source voltage under {VDS_FLOOR * 1e3:.0f} mV: {listed}")
+    if faults:
+        raise BenchError("operating point not held by the loops: " + "; ".join(faults))
 
 
 # ----------------------------------------------------------------------------
@@ -159,10 +212,26 @@ def thermal_noise(temperature_c, capacitance=SAMPLING_CAP):
 # ----------------------------------------------------------------------------
 
 def gain(folder):
-    check_operating_point(read_values(folder / "op.txt"))
-    table = read_complex(folder / "gain.txt")
-    ratio = value_at(table, "a", 10.0)
-    print(f"dc_gain_db = {20 * math.log10(abs(ratio)):.3f}")
+    check_operating_point(read_values(folder / "op_mid.txt"))
+    table = read_complex(folder / "gain_mid.txt")
+    print(f"dc_gain_db = {20 * math.log10(abs(value_at(table, 'a', 10.0))):.3f}")
+
+    # Full swing: printed, judged by no row
+    for case, sign in (("plus", 1), ("minus", -1)):
+        values = read_values(folder / f"op_{case}.txt")
+        try:
+            check_operating_point(values)
+            if abs(values["vod"] - sign * FULL_SWING) > SWING_TOLERANCE:
+                raise BenchError(f"differential output {values['vod']:.4f} V, not "
+                                 f"{sign * FULL_SWING:+.1f} V")
+        except BenchError as error:
+            message = f"{case} swing: no dc_gain_{case}_db, {error}"
+            print(message)
+            print(f"ac_post gain: {message}", file=sys.stderr)
+            continue
+        table = read_complex(folder / f"gain_{case}.txt")
+        ratio = abs(value_at(table, "a", 10.0))
+        print(f"dc_gain_{case}_db = {20 * math.log10(ratio):.3f}")
 
 
 def loop(folder):

@@ -233,6 +233,7 @@ def main(argv):
         start, residue, settle = figures(conversions, gaps)
     except SampleError as error:
         report(conversions, gaps, first_settled(conversions))
+        sys.stdout.flush()
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
     report(conversions, gaps, start)

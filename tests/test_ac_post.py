@@ -16,6 +16,38 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ac_post  # noqa: E402
 
 OP = ROOT / "tests" / "cases" / "op_valid.txt"
+OP_SWING = ROOT / "tests" / "cases" / "op_full_swing.txt"
+
+
+def values(path=OP):
+    return dict(line.split() for line in Path(path).read_text().splitlines())
+
+
+def write_values(path, entries):
+    path.write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
+
+
+def flipped(entries):
+    """The full-swing point with its two sides exchanged."""
+    swapped = dict(entries)
+    for left, right in (("voutp", "voutn"), ("fold1", "fold2"), ("a1", "a2"), ("b1", "b2"),
+                        ("d3a", "d4a"), ("d3b", "d4b"), ("d3c", "d4c"), ("d9a", "d10a"),
+                        ("d9b", "d10b"), ("d9", "d10")):
+        swapped[left], swapped[right] = entries[right], entries[left]
+    swapped["vod"] = str(-float(entries["vod"]))
+    return swapped
+
+
+def gain_folder(tmp_path, mid=-4000 + 1j, plus=-1400 + 0j, minus=-1420 + 0j,
+                swing=None):
+    shutil.copy(OP, tmp_path / "op_mid.txt")
+    swing = values(OP_SWING) if swing is None else swing
+    write_values(tmp_path / "op_plus.txt", swing)
+    write_values(tmp_path / "op_minus.txt", flipped(swing))
+    for case, ratio in (("mid", mid), ("plus", plus), ("minus", minus)):
+        write_table(tmp_path / f"gain_{case}.txt", [1.0, 10.0, 100.0],
+                    {"a": [2 * ratio, ratio, ratio * 0.999]})
+    return tmp_path
 
 
 def write_table(path, frequencies, vectors):
@@ -112,13 +144,27 @@ def test_lower_common_mode_margin_in_both_orders(tmp_path):
 
 
 def test_gain_known_answer(tmp_path):
-    shutil.copy(OP, tmp_path / "op.txt")
-    write_table(tmp_path / "gain.txt", [1.0, 10.0, 100.0],
-                {"a": [-8000 + 0j, -4000 + 1j, -3999 + 10j]})
-    result = run("gain", tmp_path)
+    result = run("gain", gain_folder(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "dc_gain_db") == pytest.approx(72.04, abs=0.01)
+    assert figure(result.stdout, "dc_gain_plus_db") == pytest.approx(62.92, abs=0.01)
+    assert figure(result.stdout, "dc_gain_minus_db") == pytest.approx(63.05, abs=0.01)
+
+
+def test_full_swing_sides_are_not_swapped(tmp_path):
+    folder = gain_folder(tmp_path)
+    (folder / "op_plus.txt").write_text((folder / "op_minus.txt").read_text())
+    result = run("gain", folder)
+    assert "differential output -0.8007 V, not +0.8 V" in result.stderr
+    assert "dc_gain_plus_db" not in result.stdout.replace("no dc_gain_plus_db", "")
+    assert figure(result.stdout, "dc_gain_minus_db") == pytest.approx(63.05, abs=0.01)
     assert figure(result.stdout, "dc_gain_db") == pytest.approx(72.04, abs=0.01)
 
 
+def test_full_swing_needs_its_files(tmp_path):
+    folder = gain_folder(tmp_path)
+    (folder / "gain_minus.txt").unlink()
+    assert run("gain", folder).returncode != 0
 def test_psrr_known_answer(tmp_path):
     shutil.copy(OP, tmp_path / "op.txt")
     write_table(tmp_path / "psrr.txt", [1e5, 1e6], {"h": [0.5 + 0j, 0.0012 + 0.0016j]})
@@ -137,22 +183,82 @@ def test_noise_known_answer(tmp_path):
     assert figure(result.stdout, "input_noise_uv") == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("content, message", [
-    ("vod 0.006\ncm 0.9\nt4 0.9\n", "differential output"),
-    ("vod -0.006\ncm 0.9\nt4 0.9\n", "differential output"),
-    ("vod 0.001\ncm 0.925\nt4 0.9\n", "common mode"),
-    ("vod 0.001\ncm 0.875\nt4 0.9\n", "common mode"),
-    ("vod 0.001\ncm 0.9\n", "lacks t4"),
-    ("vod 0.001\ncm 0.9 0.1\nt4 0.9\n", "unparsed line"),
-    ("vod 0.001\ncm nan\nt4 0.9\n", "not finite"),
+def offset(entries, vod, cm):
+    """Move the outputs as a loop-held offset would, inner nets unchanged."""
+    moved = dict(entries)
+    middle = float(entries["t4"]) + cm
+    moved.update(vod=str(vod), cm=str(middle), voutp=str(middle + vod / 2),
+                 voutn=str(middle - vod / 2))
+    return moved
+
+
+def psrr_folder(tmp_path, entries):
+    write_values(tmp_path / "op.txt", entries)
+    write_table(tmp_path / "psrr.txt", [1e5, 1e6], {"h": [0.5 + 0j, 0.0012 + 0.0016j]})
+    return tmp_path
+
+
+@pytest.mark.parametrize("vod, cm", [(0.020, 0.025), (-0.020, -0.025), (0.0156, 0.031)])
+def test_gate_passes_mismatch_offset(tmp_path, vod, cm):
+    result = run("psrr", psrr_folder(tmp_path, offset(values(), vod, cm)))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "psrr_db") == pytest.approx(60.0, abs=0.01)
+
+
+def test_gate_passes_full_swing():
+    ac_post.check_operating_point({key: float(value) for key, value in values(OP_SWING).items()})
+
+
+@pytest.mark.parametrize("change, message", [
+    # an output 10 mV past the swing, on either side
+    ({"voutp": "1.36"}, "voutp is +460.0 mV from t4"),
+    ({"voutn": "0.44"}, "voutn is -460.0 mV from t4"),
+    # railed: outp at the top, its PMOS cascode and source with no headroom
+    ({"voutp": "1.52", "voutn": "0.30", "d10": "1.55", "vod": "1.22", "fold2": "0.31"},
+     "xm8 30 mV"),
+    # one stack device squeezed under the floor, outputs inside the swing
+    ({"d3c": "0.25", "b1": "0.31"}, "xm5c 60 mV"),
+    ({"d9": "1.73"}, "xm9 70 mV"),
 ])
-def test_operating_point_gate(tmp_path, content, message):
-    (tmp_path / "op.txt").write_text(content)
-    write_table(tmp_path / "gain.txt", [10.0], {"a": [-4000 + 0j]})
-    result = run("gain", tmp_path)
+def test_gate_refuses_what_the_loops_do_not_hold(tmp_path, change, message):
+    entries = values()
+    entries.update(change)
+    result = run("psrr", psrr_folder(tmp_path, entries))
     assert result.returncode != 0
     assert message in result.stderr
-    assert "dc_gain_db" not in result.stdout
+    assert "psrr_db" not in result.stdout
+
+
+def test_gate_floor_edge():
+    entries = {key: float(value) for key, value in values().items()}
+    entries["d9"] = entries["vdd"] - 0.076
+    ac_post.check_operating_point(entries)
+    entries["d9"] = entries["vdd"] - 0.074
+    with pytest.raises(ac_post.BenchError, match="xm9 74 mV"):
+        ac_post.check_operating_point(entries)
+
+
+@pytest.mark.parametrize("missing", ["t4", "voutn", "vdd", "fold1", "d10b", "tail"])
+def test_gate_needs_every_entry(tmp_path, missing):
+    entries = values()
+    del entries[missing]
+    result = run("psrr", psrr_folder(tmp_path, entries))
+    assert result.returncode != 0
+    assert f"lacks {missing}" in result.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("cm 0.9 0.1", "unparsed line"),
+    ("cm nan", "not finite"),
+    ("cm 0.9o", "unparsed value"),
+])
+def test_gate_garbled_fails(tmp_path, damage, message):
+    lines = [line for line in OP.read_text().splitlines() if not line.startswith("cm ")]
+    (tmp_path / "op.txt").write_text("\n".join(lines + [damage]) + "\n")
+    write_table(tmp_path / "psrr.txt", [1e6], {"h": [0.001 + 0j]})
+    result = run("psrr", tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
 
 
 @pytest.mark.parametrize("bench", ["gain", "loop", "psrr", "noise"])
@@ -163,13 +269,13 @@ def test_missing_files_fail(tmp_path, bench):
 
 
 def test_garbled_table_fails(tmp_path):
-    shutil.copy(OP, tmp_path / "op.txt")
-    (tmp_path / "gain.txt").write_text("frequency a a\n10 -4000 0 7\n")
-    assert run("gain", tmp_path).returncode != 0
-    (tmp_path / "gain.txt").write_text("frequency a a\n10 -4000 zero\n")
-    assert run("gain", tmp_path).returncode != 0
-    (tmp_path / "gain.txt").write_text("frequency a a\n20 -4000 0\n")
-    assert "no point at 10 Hz" in run("gain", tmp_path).stderr
+    folder = gain_folder(tmp_path)
+    (folder / "gain_mid.txt").write_text("frequency a a\n10 -4000 0 7\n")
+    assert run("gain", folder).returncode != 0
+    (folder / "gain_mid.txt").write_text("frequency a a\n10 -4000 zero\n")
+    assert run("gain", folder).returncode != 0
+    (folder / "gain_mid.txt").write_text("frequency a a\n20 -4000 0\n")
+    assert "no point at 10 Hz" in run("gain", folder).stderr
 
 
 def test_noise_without_temperature_fails(tmp_path):
