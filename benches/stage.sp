@@ -114,9 +114,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * A first run of 40 ns in phi1 lets the common-mode loop settle the CMFB
 * node at the level that the balancing sources need. The run below starts
-* there, with the sensing capacitors at t4 - vbcm, the charge that the
-* refresh capacitors bring them to. Its initial operating point then is the
-* charge solution of both loops, with nothing joined to the stage.
+* there, with t4 - vbcm across the sensing capacitors, the charge that the
+* refresh capacitors give them. Switch charge moves the steady charge a few
+* mV from this, which the first two conversions take up.
 
 tran 0.02n 40n 0 0.1n
 meas tran start_t4    find v(xdut.xcore.t4)    at=0

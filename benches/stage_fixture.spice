@@ -71,14 +71,12 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 * ----------------------------------------------------------------------------
 * Start
 * ----------------------------------------------------------------------------
-* Both plates of every floating capacitor get a level, because .ic only
-* holds a node during the initial operating point and the charge that the
-* run starts with is set by the two plates together. The including deck
-* derives the levels from a first run and sets them with alterparam.
+* Both plates of each floating capacitor get a level, because .ic holds a
+* node only in the initial operating point and the charge the run starts
+* with follows from the two plates. The summing nodes start at vcmi through
+* the closed reset switches. The including deck sets the levels.
 
-.param outp_start = {vdd/2}       outn_start = {vdd/2}
-.param cmfb_start = {vdd/2-0.15}  sum_start  = {lvcmi}
+.param outp_start = {vdd/2}  outn_start = {vdd/2}  cmfb_start = {vdd/2-0.15}
 
 .ic v(voutp)={outp_start}  v(voutn)={outn_start}  v(xdut.cmfb)={cmfb_start}
-.ic v(xdut.sump)={sum_start}  v(xdut.sumn)={sum_start}
 .ic v(ltopp)={lvcmi}  v(ltopn)={lvcmi}

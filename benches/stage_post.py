@@ -207,7 +207,7 @@ def report(conversions, gaps, start):
               f"{c.vout:>10.6f} {c.cm:>8.4f} {c.vref_pins:>10.6f}{mark}")
     if start:
         print(f"conversions before {start} (*) are not judged: common mode settling")
-    print("settle_mv: worst error from 92 ns to 94 ns and at the hold")
+    print("settle_mv is the worst error from 92 ns to 94 ns and at the hold")
     print()
     print("non-overlap gaps, common mode against t4 and each output")
     print(f"{'conv':>4} {'gap_ns':>6} {'cm_min_mv':>10} {'cm_max_mv':>10} {'outp_min':>9} "
