@@ -4,11 +4,13 @@
 
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 import reference  # noqa: E402
 
 
@@ -31,6 +33,16 @@ def test_weak_inversion_limit_is_n_ut_ln_k():
 
 def test_typical_current_known_answer():
     assert reference.corner_current_ua("tt") == pytest.approx(13.3, abs=0.1)
+
+
+def test_skewed_hot_current_known_answer():
+    assert reference.corner_current_ua("fs_hot") == pytest.approx(15.1, abs=0.1)
+
+
+def test_every_locked_corner_has_constants():
+    with open(ROOT / "signoff" / "wurfold.limits.toml", "rb") as handle:
+        locked = {entry["name"] for entry in tomllib.load(handle)["corner"]}
+    assert locked <= set(reference.CORNERS)
 
 
 def test_current_falls_as_resistance_doubles():

@@ -27,11 +27,13 @@ xdegen   top   vss   vss  sky130_fd_pr__res_high_po  w=1  l=29.5
 .control
 set num_threads=1
 op
+let vgs_1ua = v(d1)
+let vgs_5ua = v(d5)
+let vgs_20ua = v(d20)
 let r_degen = 1 / abs(i(vres))
-echo "vgs_1ua = $&v(d1)"
-echo "vgs_5ua = $&v(d5)"
-echo "vgs_20ua = $&v(d20)"
-echo "r_degen = $&r_degen"
+
+* print keeps the ten digits of numdgt, where echo rounds to six
+print vgs_1ua vgs_5ua vgs_20ua r_degen
 .endc
 
 .end
