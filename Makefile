@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff stage bench design review pending cpu-times clean
+.PHONY: check test signoff stage bench design review crossings pending cpu-times clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -60,6 +60,89 @@ review:
 	for corner in tt ss_cold; do \
 	  $(MAKE) design BENCH=ota_op CORNER=$$corner; done
 	signoff sim signoff/wurfold.toml psrr --corner tt --samples 10
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# ----------------------------------------------------------------------------
+
+# Each block's shortest testbench at every corner of scripts/crossings.toml,
+# and the stage at the corners marked stage there, in a scratch copy of the
+# configuration. One line a run goes to build/crossings/results.txt. A run
+# that gives no verdict or no figure fails the target, after the others.
+CROSSING_DIR     := build/crossings
+CROSSING_BLOCKS  := ota_core:ota_op bias:bias_op sampler:switch_ron \
+                    ladder:ladder_taps comparator:comparator_timing decode:decode_truth
+CROSSING_TIMEOUT := 1800
+STAGE_FIGURES    := residue_error_mv settle_error_mv power_mw
+
+crossings:
+	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
+	@corners=$$($(PYTHON) scripts/header.py --crossings) || exit 1; \
+	stages=$$($(PYTHON) scripts/header.py --crossings --stage) || exit 1; \
+	runs=""; for corner in $$corners; do for pair in $(CROSSING_BLOCKS); do \
+	  runs="$$runs $(CROSSING_DIR)/$${pair#*:}.$$corner.line"; done; done; \
+	status=0; \
+	$(MAKE) --no-print-directory -k -j2 $$runs $(CROSSING_DIR)/stage.lines \
+	  STAGE_CROSSINGS="$$stages" || status=1; \
+	{ echo "# make crossings on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff scripts || echo ' with local changes'), schematic"; \
+	  for run in $$runs $(CROSSING_DIR)/stage.lines; do \
+	    cat $$run 2>/dev/null || { echo "$$run: no result"; status=1; }; done; \
+	} > $(CROSSING_DIR)/results.txt; \
+	cat $(CROSSING_DIR)/results.txt; \
+	echo "crossings: $$(grep -c ' pass ' $(CROSSING_DIR)/results.txt) pass," \
+	  "$$(grep -c ' fail ' $(CROSSING_DIR)/results.txt) fail," \
+	  "$$(grep -c -e ' no verdict' -e ' no figure' -e ': no result' $(CROSSING_DIR)/results.txt) could not run"; \
+	exit $$status
+
+# Block run: BENCH.CORNER.line. The decks include ../../../cells, so each run
+# folder sits at the depth of build/design/BENCH.
+$(CROSSING_DIR)/%.line:
+	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
+	block=$$(for pair in $(CROSSING_BLOCKS); do \
+	  case $$pair in *:$$bench) echo $${pair%%:*};; esac; done); block=$${block:-none}; \
+	run=$(CROSSING_DIR)/$*; mkdir -p $$run; \
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n' > $$run/.spiceinit; \
+	if ! $(PYTHON) scripts/header.py $$corner > $$run/hdr.spice; then \
+	  printf '%-14s %-11s %-18s no verdict (no model header)\n' $$corner $$block $$bench > $@; exit 1; fi; \
+	(cd $$run && timeout $(CROSSING_TIMEOUT) ngspice -b ../../../benches/design/$$bench.sp > run.log 2>&1); \
+	rc=$$?; \
+	verdict=$$(awk '/^verdict /{ count++; line = $$0 } \
+	  END { if (count != 1) exit 1; n = split(line, field, " "); \
+	        if (field[2] != "pass" && field[2] != "fail") exit 1; \
+	        for (i = 3; i <= n; i++) if (field[i] !~ /^[a-z0-9_]+=[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/) exit 1; \
+	        sub(/^verdict /, "", line); print line }' $$run/run.log); \
+	if [ $$rc -eq 0 ] && [ -n "$$verdict" ]; then \
+	  printf '%-14s %-11s %-18s %s\n' $$corner $$block $$bench "$$verdict" > $@; \
+	else \
+	  printf '%-14s %-11s %-18s no verdict (ngspice exit %s, %s)\n' $$corner $$block $$bench $$rc $$run/run.log > $@; \
+	  exit 1; \
+	fi
+
+# Stage runs, one after the other, because signoff empties its run folder
+# at every run. The scratch configuration has its own name, so that design
+# runs of the real one keep their folders.
+$(CROSSING_DIR)/stage.lines:
+	@config=$(CROSSING_DIR)/wurfold.toml; \
+	{ sed 's/^name    = "wurfold"$$/name    = "wurfold_crossings"/' signoff/wurfold.toml; \
+	  $(PYTHON) scripts/header.py --entry $(STAGE_CROSSINGS); } > $$config || exit 1; \
+	grep -q '^name    = "wurfold_crossings"' $$config || { echo "stage: name not replaced in $$config" > $@; exit 1; }; \
+	signoff validate $$config > $(CROSSING_DIR)/validate.log 2>&1 || \
+	  { echo "stage: $$config not valid, see $(CROSSING_DIR)/validate.log" > $@; exit 1; }; \
+	status=0; : > $@; \
+	for corner in $(STAGE_CROSSINGS); do \
+	  log=$(CROSSING_DIR)/stage.$$corner.log; \
+	  timeout $(CROSSING_TIMEOUT) signoff sim $$config stage --corner $$corner > $$log 2>&1; rc=$$?; \
+	  cp -r build/signoff/wurfold_crossings.sim.stage/spec/stage/$$corner $(CROSSING_DIR)/stage.$$corner 2>/dev/null; \
+	  figures=""; for name in $(STAGE_FIGURES); do \
+	    value=$$(sed -n "s/^stage $$corner: .*\b$$name=\([-+0-9.eE]*\).*/\1/p" $$log); \
+	    [ -n "$$value" ] && figures="$$figures $$name=$$value"; done; \
+	  if [ $$rc -eq 0 ] && [ $$(echo $$figures | wc -w) -eq $(words $(STAGE_FIGURES)) ]; then \
+	    printf '%-14s %-11s %-18s figures%s\n' $$corner stage stage "$$figures" >> $@; \
+	  else \
+	    printf '%-14s %-11s %-18s no figure (signoff exit %s, %s)\n' $$corner stage stage $$rc $$log >> $@; \
+	    status=1; \
+	  fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build

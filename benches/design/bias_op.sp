@@ -60,6 +60,12 @@ echo "ncascode_source_mv = $&nsource_mv"
 echo "pmargin_mv = $&pmargin_mv"
 echo "nmargin_mv = $&nmargin_mv"
 echo "tail_margin_mv = $&tailmargin_mv"
+set pload = "$&pload_ua"
+set nload = "$&nload_ua"
+set nmargin = "$&nmargin_mv"
+set tailmargin = "$&tailmargin_mv"
+set pmargin = "$&pmargin_mv"
+
 tran 0.1n 200n 0 0.2n
 meas tran vcmi_rest find v(vcmi) at=99n
 meas tran vcmi_5ns  find v(vcmi) at=105.2n
@@ -68,6 +74,27 @@ let kick_5ns_mv  = (vcmi_5ns - vcmi_rest) * 1000
 let kick_40ns_mv = (vcmi_40ns - vcmi_rest) * 1000
 echo "kick_5ns_mv = $&kick_5ns_mv"
 echo "kick_40ns_mv = $&kick_40ns_mv"
+
+* Verdict
+* Each unit load must carry its 10 uA within 30%, the density that the
+* amplifier is sized for and the tolerance that the start-up testbench
+* holds the reference to. The N unit and the amplifier tail must be
+* saturated. The P unit margin and the kick are printed, not judged,
+* because both are open failures of the cell, and the P load current still
+* shows whether that mirror holds.
+let pload = $pload
+let nload = $nload
+let nmargin = $nmargin
+let tailmargin = $tailmargin
+let pmargin = $pmargin
+let pload_off = abs(pload - 10) / 10
+let nload_off = abs(nload - 10) / 10
+echo
+if pload_off le 0.3 and nload_off le 0.3 and nmargin ge 0 and tailmargin ge 0
+  echo "verdict pass pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+else
+  echo "verdict fail pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+end
 .endc
 
 .end

@@ -106,6 +106,8 @@ let splith = abs(v(xcomph.outa) - v(xcomph.outb))
 let splitl = abs(v(xcompl.outa) - v(xcompl.outb))
 
 * latch resolution and output delay from the rising clock edge
+let unresolved = 0
+let slowest = 0
 let cycle = 1
 while cycle < 9
   let edge = cycle * 100n + 46.5n
@@ -124,11 +126,43 @@ while cycle < 9
   let output_ns = (output - edge) * 1e9
   if resolve < edge
     echo decision cycle $&cycle unresolved
+    let unresolved = unresolved + 1
   else
     if output < edge or output > next
       echo decision cycle $&cycle resolve_ns $&resolve_ns output_ns none
     else
       echo decision cycle $&cycle resolve_ns $&resolve_ns output_ns $&output_ns
+      if output_ns > slowest
+        let slowest = output_ns
+      end
+    end
+  end
+  let cycle = cycle + 1
+end
+
+* decisions against the input, read in the amplify phase, a 1 above 90 %
+* of the supply and a 0 below 10 %
+compose want_h values 1 0 1 0 0 0 0 0
+compose want_l values 1 1 1 1 0 1 0 1
+compose judged values 1 1 0 0 1 1 0 0
+let wrong_5mv = 0
+let wrong_1mv = 0
+let cycle = 1
+while cycle < 9
+  let instant = cycle * 100n + 56.5n
+  meas tran level_h find v(h) at=$&instant
+  meas tran level_l find v(l) at=$&instant
+  let index = cycle - 1
+  let wanth = want_h[index]
+  let wantl = want_l[index]
+  let bad_h = (wanth eq 1 and level_h lt 0.9 * supply) or (wanth eq 0 and level_h gt 0.1 * supply)
+  let bad_l = (wantl eq 1 and level_l lt 0.9 * supply) or (wantl eq 0 and level_l gt 0.1 * supply)
+  if bad_h or bad_l
+    echo wrong decision cycle $&cycle h $&level_h l $&level_l
+    if judged[index] eq 1
+      let wrong_5mv = wrong_5mv + 1
+    else
+      let wrong_1mv = wrong_1mv + 1
     end
   end
   let cycle = cycle + 1
@@ -147,6 +181,19 @@ meas tran threshold_at_edge find thresholds at=346.4n
 meas tran charge integ i(vsupply) from=100n to=900n
 let power_uw = -charge * supply / 800n * 1e6
 echo power_uw = $&power_uw
+
+* Verdict
+* Every decision must resolve, and h and l must cross mid-supply within
+* 3 ns of the clock edge, before phi2 rises and the decode passes the code
+* to the DAC switches. The 5 mV cycles must decide right, because the
+* threshold budget keeps only 13 mV of the 50 mV beyond ladder mismatch,
+* random offset and kickback. The 1 mV cycles are printed, not judged.
+echo
+if unresolved eq 0 and slowest le 3 and wrong_5mv eq 0
+  echo "verdict pass slowest_output_ns=$&slowest wrong_5mv=$&wrong_5mv wrong_1mv=$&wrong_1mv unresolved=$&unresolved"
+else
+  echo "verdict fail slowest_output_ns=$&slowest wrong_5mv=$&wrong_5mv wrong_1mv=$&wrong_1mv unresolved=$&unresolved"
+end
 .endc
 
 .end

@@ -65,6 +65,7 @@ let half = supply / 2
 let low = supply / 10
 let high = supply * 0.9
 
+let wrong = 0
 let step = 0
 while step < 8
   let instant = step * 10n + 9n
@@ -80,8 +81,35 @@ while step < 8
   meas tran vd1 find v(d1) at=$&instant
   meas tran vd0 find v(d0) at=$&instant
   echo state $&step h $&vh l $&vl phi2 $&vphi2 dacp $&vdacp dacpb $&vdacpb dacn $&vdacn dacnb $&vdacnb dacz $&vdacz daczb $&vdaczb d1 $&vd1 d0 $&vd0
+
+  * truth table, a 1 above 90 % of the supply and a 0 below 10 %
+  let hi = vh gt half
+  let lo = vl gt half
+  let on = vphi2 gt half
+  let want_dacp = hi * lo * on
+  let want_dacn = (1 - hi) * (1 - lo) * on
+  let want_dacz = (hi ne lo) * on
+  let want_d1 = hi * lo
+  let want_d0 = hi ne lo
+  foreach name dacp dacn dacz d1 d0
+    let want = want_{$name}
+    let got = v{$name}
+    if (want eq 1 and got lt high) or (want eq 0 and got gt low)
+      echo wrong state $&step $name $&got
+      let wrong = wrong + 1
+    end
+  end
+  foreach name dacp dacn dacz
+    let want = 1 - want_{$name}
+    let got = v{$name}b
+    if (want eq 1 and got lt high) or (want eq 0 and got gt low)
+      echo wrong state $&step {$name}b $&got
+      let wrong = wrong + 1
+    end
+  end
   let step = step + 1
 end
+echo wrong_outputs = $&wrong
 
 * select line delays from phi2 (50 %) and edges (10 % to 90 %)
 meas tran delay_dacn_rise trig v(phi2) val=$&half rise=1 targ v(dacn) val=$&half rise=1
@@ -107,6 +135,27 @@ let onz = (v(dacz) gt half) or (v(daczb) lt half)
 let positions = onp + onn + onz
 let most = vecmax(positions)
 echo positions_on_max = $&most
+
+* Verdict
+* Every output must match the truth table in every state, no two positions
+* may conduct at once, and each select line must follow phi2 within the
+* 2.5 ns non-overlap gap, so that no line reaches into a neighbouring phase.
+let delays = vector(8)
+let delays[0] = delay_dacn_rise
+let delays[1] = delay_dacnb_fall
+let delays[2] = delay_dacz_rise
+let delays[3] = delay_daczb_fall
+let delays[4] = delay_dacp_rise
+let delays[5] = delay_dacpb_fall
+let delays[6] = delay_dacp_fall
+let delays[7] = delay_dacpb_rise
+let slowest_ns = vecmax(delays) * 1e9
+echo
+if wrong eq 0 and most le 1 and slowest_ns le 2.5
+  echo "verdict pass wrong_outputs=$&wrong positions_on_max=$&most slowest_select_ns=$&slowest_ns"
+else
+  echo "verdict fail wrong_outputs=$&wrong positions_on_max=$&most slowest_select_ns=$&slowest_ns"
+end
 .endc
 
 .end

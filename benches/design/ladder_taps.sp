@@ -30,6 +30,17 @@ echo "t5 = $&v(t5)"
 echo "spread_mv = $&spread_mv"
 echo "t4_offset_mv = $&t4_offset_mv"
 echo "current_ua = $&current_ua"
+
+* Verdict
+* The threshold pair and the common-mode tap must each stay within the
+* 2 mV that the threshold budget gives the ladder.
+let spread_error_mv = abs(spread_mv - 200)
+echo
+if spread_error_mv le 2 and abs(t4_offset_mv) le 2
+  echo "verdict pass spread_mv=$&spread_mv t4_offset_mv=$&t4_offset_mv current_ua=$&current_ua"
+else
+  echo "verdict fail spread_mv=$&spread_mv t4_offset_mv=$&t4_offset_mv current_ua=$&current_ua"
+end
 .endc
 
 .end

@@ -72,6 +72,9 @@ alter vqcp dc = $&qcm
 alter vqcn dc = $&qcm
 
 * mid-scale, then outp low, then outp high
+* The tallies are shell variables, because every op opens a new plot.
+set worst_all = 1
+set static_error = 0
 foreach offset 0 0.2 -0.2
   alter voffp dc = $offset
   let negative = -$offset
@@ -105,6 +108,15 @@ foreach offset 0 0.2 -0.2
     end
   end
   echo "worst_vds_margin  $&worst"
+  let tally = $worst_all
+  if worst lt tally
+    set worst_all = "$&worst"
+  end
+  let swing_error = abs(abs(outp_v - outn_v) - 4 * abs($offset))
+  let tally = $static_error
+  if swing_error gt tally
+    set static_error = "$&swing_error"
+  end
 
   * deep-triode devices
   echo "device   vgs          vth          gds_us       r_kohm"
@@ -115,6 +127,20 @@ foreach offset 0 0.2 -0.2
     let res = 1e3/gds
     echo "$d  $&vgs  $&vth  $&gds  $&res"
   end
+end
+
+* Verdict
+* Every device of the signal path must be saturated at mid-scale and at
+* both full swings. The bench closes the loop with a DC feedback factor of
+* 1/2 rather than the stage's 0.43, so the 0.7 mV static share of the
+* settling budget is 0.60 mV of full-swing error here.
+let margin_mv = 1000 * $worst_all
+let static_error_mv = 1000 * $static_error
+echo
+if margin_mv ge 0 and static_error_mv le 0.60
+  echo "verdict pass worst_vds_margin_mv=$&margin_mv static_error_mv=$&static_error_mv"
+else
+  echo "verdict fail worst_vds_margin_mv=$&margin_mv static_error_mv=$&static_error_mv"
 end
 .endc
 

@@ -60,12 +60,30 @@ let worst8 = vecmax(ron8)
 let worst12 = vecmax(ron12)
 echo ron8_max_ohm = $&worst8
 echo ron12_max_ohm = $&worst12
+set worst8 = "$&worst8"
+set worst12 = "$&worst12"
 
 op
 let leak_low = abs(i(vlowb))
 let leak_high = abs(i(vhighb))
 echo leak_native_low_a = $&leak_low
 echo leak_native_high_a = $&leak_high
+
+* Verdict
+* A switch in series with 1 pF must keep its time constant under a tenth of
+* the loop's, 4.5 ns at the 35 MHz crossover that the settling budget
+* assumes, so neither pair may exceed 450 ohm anywhere in the signal range.
+* The leakage is printed, not judged, because in the amplify phase an open
+* native switch faces a driven node, or the CMFB node, where it moves only
+* the common mode.
+let worst8 = $worst8
+let worst12 = $worst12
+echo
+if worst8 le 450 and worst12 le 450
+  echo "verdict pass ron8_max_ohm=$&worst8 ron12_max_ohm=$&worst12 leak_native_low_a=$&leak_low"
+else
+  echo "verdict fail ron8_max_ohm=$&worst8 ron12_max_ohm=$&worst12 leak_native_low_a=$&leak_low"
+end
 .endc
 
 .end
