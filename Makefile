@@ -118,26 +118,29 @@ $(CROSSING_DIR)/%.line:
 	  exit 1; \
 	fi
 
-# Stage runs, one after the other, because signoff empties its run folder
-# at every run. The scratch configuration has its own name, so that design
-# runs of the real one keep their folders.
+# Stage runs, one after the other and each on one core, so that with a block
+# run beside them no more than two simulations run at once. signoff also
+# runs the ripple case of the stage at every corner it is given, and its
+# figure is kept. signoff exits non-zero when a row misses, so a run counts
+# as made when its figures are printed.
 $(CROSSING_DIR)/stage.lines:
 	@config=$(CROSSING_DIR)/wurfold.toml; \
-	{ sed 's/^name    = "wurfold"$$/name    = "wurfold_crossings"/' signoff/wurfold.toml; \
-	  $(PYTHON) scripts/header.py --entry $(STAGE_CROSSINGS); } > $$config || exit 1; \
-	grep -q '^name    = "wurfold_crossings"' $$config || { echo "stage: name not replaced in $$config" > $@; exit 1; }; \
+	{ cat signoff/wurfold.toml; $(PYTHON) scripts/header.py --entry $(STAGE_CROSSINGS); } > $$config \
+	  || { echo "stage: no scratch configuration" > $@; exit 1; }; \
 	signoff validate $$config > $(CROSSING_DIR)/validate.log 2>&1 || \
 	  { echo "stage: $$config not valid, see $(CROSSING_DIR)/validate.log" > $@; exit 1; }; \
 	status=0; : > $@; \
 	for corner in $(STAGE_CROSSINGS); do \
 	  log=$(CROSSING_DIR)/stage.$$corner.log; \
-	  timeout $(CROSSING_TIMEOUT) signoff sim $$config stage --corner $$corner > $$log 2>&1; rc=$$?; \
-	  cp -r build/signoff/wurfold_crossings.sim.stage/spec/stage/$$corner $(CROSSING_DIR)/stage.$$corner 2>/dev/null; \
+	  timeout $(CROSSING_TIMEOUT) signoff sim -j 1 --out $(CROSSING_DIR)/stage.$$corner \
+	    $$config stage --corner $$corner > $$log 2>&1; rc=$$?; \
 	  figures=""; for name in $(STAGE_FIGURES); do \
 	    value=$$(sed -n "s/^stage $$corner: .*\b$$name=\([-+0-9.eE]*\).*/\1/p" $$log); \
 	    [ -n "$$value" ] && figures="$$figures $$name=$$value"; done; \
-	  if [ $$rc -eq 0 ] && [ $$(echo $$figures | wc -w) -eq $(words $(STAGE_FIGURES)) ]; then \
-	    printf '%-14s %-11s %-18s figures%s\n' $$corner stage stage "$$figures" >> $@; \
+	  ripple=$$(sed -n "s/^stage $$corner ripple=0.1: .*\bsettle_error_mv=\([-+0-9.eE]*\).*/\1/p" $$log); \
+	  if [ $$(echo $$figures | wc -w) -eq $(words $(STAGE_FIGURES)) ]; then \
+	    printf '%-14s %-11s %-18s figures%s ripple_settle_error_mv=%s\n' \
+	      $$corner stage stage "$$figures" "$${ripple:-none}" >> $@; \
 	  else \
 	    printf '%-14s %-11s %-18s no figure (signoff exit %s, %s)\n' $$corner stage stage $$rc $$log >> $@; \
 	    status=1; \

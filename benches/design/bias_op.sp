@@ -67,6 +67,11 @@ set tailmargin = "$&tailmargin_mv"
 set pmargin = "$&pmargin_mv"
 
 tran 0.1n 200n 0 0.2n
+let stopped = time[length(time) - 1]
+if stopped < 199n
+  echo "error: the transient stopped at $&stopped s, no verdict"
+  quit 1
+end
 meas tran vcmi_rest find v(vcmi) at=99n
 meas tran vcmi_5ns  find v(vcmi) at=105.2n
 meas tran vcmi_40ns find v(vcmi) at=140.2n

@@ -9,8 +9,10 @@ comparator_timing: sub-ADC decision time, kickback and power
 .include ../../../cells/sampler.spice
 
 * Trapezoidal integration stops at the first phi2 fall, where the sampler
-* bottom plates are left floating, so Gear is used.
-.option method=gear
+* bottom plates are left floating, so Gear is used. At 1.62 V and 85 C Gear
+* still stops at the second fall unless reltol is tightened to the 1e-4 that
+* the sign-off configuration uses.
+.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supply and clocks
@@ -102,6 +104,11 @@ tran 0.02n 900n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
+let stopped = time[length(time) - 1]
+if stopped < 899n
+  echo "error: the transient stopped at $&stopped s, no verdict"
+  quit 1
+end
 let splith = abs(v(xcomph.outa) - v(xcomph.outb))
 let splitl = abs(v(xcompl.outa) - v(xcompl.outb))
 

@@ -62,6 +62,11 @@ tran 0.01n 82n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
+let stopped = time[length(time) - 1]
+if stopped < 81n
+  echo "error: the transient stopped at $&stopped s, no verdict"
+  quit 1
+end
 let low = supply / 10
 let high = supply * 0.9
 
