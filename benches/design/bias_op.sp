@@ -60,7 +60,18 @@ echo "ncascode_source_mv = $&nsource_mv"
 echo "pmargin_mv = $&pmargin_mv"
 echo "nmargin_mv = $&nmargin_mv"
 echo "tail_margin_mv = $&tailmargin_mv"
+set pload = "$&pload_ua"
+set nload = "$&nload_ua"
+set nmargin = "$&nmargin_mv"
+set tailmargin = "$&tailmargin_mv"
+set pmargin = "$&pmargin_mv"
+
 tran 0.1n 200n 0 0.2n
+let stopped = time[length(time) - 1]
+if stopped < 199n
+  echo "error: the transient stopped at $&stopped s, no verdict"
+  quit 1
+end
 meas tran vcmi_rest find v(vcmi) at=99n
 meas tran vcmi_5ns  find v(vcmi) at=105.2n
 meas tran vcmi_40ns find v(vcmi) at=140.2n
@@ -68,6 +79,26 @@ let kick_5ns_mv  = (vcmi_5ns - vcmi_rest) * 1000
 let kick_40ns_mv = (vcmi_40ns - vcmi_rest) * 1000
 echo "kick_5ns_mv = $&kick_5ns_mv"
 echo "kick_40ns_mv = $&kick_40ns_mv"
+
+* Verdict
+* The reference must be running, with both unit loads above 1 uA (a tenth
+* of the design current, far above the leakage of the zero state) and
+* within 10% of each other, and the N unit and the amplifier tail must be
+* saturated. The current itself is printed, not judged, because the stage
+* meets its rows at ss_cold with the units 31% under their 10 uA. The P unit
+* margin and the kick are printed too, as open failures of the cell.
+let pload = $pload
+let nload = $nload
+let nmargin = $nmargin
+let tailmargin = $tailmargin
+let pmargin = $pmargin
+let split = abs(pload - nload) / ((pload + nload) / 2)
+echo
+if pload gt 1 and nload gt 1 and split le 0.1 and nmargin ge 0 and tailmargin ge 0
+  echo "verdict pass pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+else
+  echo "verdict fail pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+end
 .endc
 
 .end
