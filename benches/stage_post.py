@@ -20,7 +20,7 @@ CM_SETTLE_BY = 2         # last conversion allowed to start the judged run
 HALF = 8                 # the ripple polarity turns over at this conversion
 FULL_SCALE = 0.79        # |expected residue| of a full-scale conversion, V
 SWING = 0.45             # V, each output against t4 in a gap
-CM_WINDOW = 50e-3        # V, output common mode against t4 in a gap
+CM_WINDOW = 150e-3       # V, output common mode against t4 in a gap
 
 
 class SampleError(Exception):

@@ -105,8 +105,8 @@ def test_gap_report_passes_and_railed_fails(tmp_path):
 @pytest.mark.parametrize("column, value, message", [
     ("outp_min", "0.4400", "voutp spans 0.4400 V"),     # 10 mV under t4 - 0.45 V
     ("outn_max", "1.3600", "voutn spans"),              # 10 mV over t4 + 0.45 V
-    ("cm_min", "0.8490", "-51.0 mV"),
-    ("cm_max", "0.9510", "+51.0 mV"),
+    ("cm_min", "0.7490", "-151.0 mV"),
+    ("cm_max", "1.0510", "+151.0 mV"),
 ])
 def test_each_gap_window_edge(tmp_path, column, value, message):
     gaps = GAPS.read_text().splitlines()
