@@ -69,16 +69,14 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 +       phi1 phi1b phi1 phi1b 0 vdd 0 vdd  sampler
 
 * ----------------------------------------------------------------------------
-* Start-up fixture
+* Start
 * ----------------------------------------------------------------------------
-* The CMFB sensing capacitors and the floating load top plates get a DC path
-* for the initial operating point. A time constant of 1 ms leaves the run
-* alone and stays clear of gmin. The sensing capacitors start at the steady
-* charge t4 - vbcm.
+* Both plates of each floating capacitor get a level, because .ic holds a
+* node only in the initial operating point and the charge the run starts
+* with follows from the two plates. The summing nodes start at vcmi through
+* the closed reset switches. The including deck sets the levels.
 
-ecmp    voutp  fixp  xdut.xcore.t4  xdut.xcore.vbcm  1
-ecmn    voutn  fixn  xdut.xcore.t4  xdut.xcore.vbcm  1
-rcmp    fixp   xdut.cmfb  3.3e9
-rcmn    fixn   xdut.cmfb  3.3e9
-rltopp  ltopp  lvcmi  1e9
-rltopn  ltopn  lvcmi  1e9
+.param outp_start = {vdd/2}  outn_start = {vdd/2}  cmfb_start = {vdd/2-0.15}
+
+.ic v(voutp)={outp_start}  v(voutn)={outn_start}  v(xdut.cmfb)={cmfb_start}
+.ic v(ltopp)={lvcmi}  v(ltopn)={lvcmi}
