@@ -14,70 +14,82 @@ import klayout.db as db
 # table; rows, tracks, rings and spines are computed from it.
 
 DEVICES = [
-    # name      kind   w      l     fingers  drain   gate   source
-    ("xm11",    "p",   72,    0.5,  18,      "tail",  "vbp",  "vdd"),
-    ("xm1",     "p",   22,    0.5,  4,       "fold1", "inp",  "tail"),
-    ("xm1a",    "p",   22,    0.5,  4,       "a1",    "inp",  "tail"),
-    ("xm2",     "p",   22,    0.5,  4,       "fold2", "inn",  "tail"),
-    ("xm2a",    "p",   22,    0.5,  4,       "a2",    "inn",  "tail"),
+    # name      model            w      l     nf   drain    gate     source
+    ("xm11",    "pfet_01v8_lvt", 104,   0.5,  26,  "tail",  "vbp",   "vdd"),
+    ("xm1",     "pfet_01v8_lvt", 16,    1,    2,   "fold1", "inp",   "tail"),
+    ("xm1a",    "pfet_01v8_lvt", 16,    1,    2,   "a1",    "inp",   "tail"),
+    ("xm2",     "pfet_01v8_lvt", 16,    1,    2,   "fold2", "inn",   "tail"),
+    ("xm2a",    "pfet_01v8_lvt", 16,    1,    2,   "a2",    "inn",   "tail"),
 
-    ("xm3a",    "n",   10.4,  0.5,  4,       "d3a",   "ga1",  "vss"),
-    ("xm3b",    "n",   5.2,   0.5,  2,       "d3b",   "a2",   "vss"),
-    ("xm3",     "n",   23.4,  0.5,  9,       "fold2", "a1",   "vss"),
-    ("xm3c",    "n",   10.4,  0.5,  4,       "d3c",   "a1",   "vss"),
-    ("xm5a",    "n",   16.8,  0.5,  4,       "a1",    "vbnc", "d3a"),
-    ("xm5b",    "n",   8.4,   0.5,  2,       "a1",    "vbnc", "d3b"),
-    ("xm5c",    "n",   16.8,  0.5,  4,       "b1",    "vbnc", "d3c"),
-    ("xmr1",    "v",   0.7,   0.9,  1,       "a1",    "vdd",  "ga1"),
-    ("xm4a",    "n",   10.4,  0.5,  4,       "d4a",   "ga2",  "vss"),
-    ("xm4b",    "n",   5.2,   0.5,  2,       "d4b",   "a1",   "vss"),
-    ("xm4",     "n",   23.4,  0.5,  9,       "fold1", "a2",   "vss"),
-    ("xm4c",    "n",   10.4,  0.5,  4,       "d4c",   "a2",   "vss"),
-    ("xm6a",    "n",   16.8,  0.5,  4,       "a2",    "vbnc", "d4a"),
-    ("xm6b",    "n",   8.4,   0.5,  2,       "a2",    "vbnc", "d4b"),
-    ("xm6c",    "n",   16.8,  0.5,  4,       "b2",    "vbnc", "d4c"),
-    ("xmr2",    "v",   0.7,   0.9,  1,       "a2",    "vdd",  "ga2"),
+    ("xm3a",    "nfet_01v8",     10.4,  0.5,  4,   "d3a",   "ga1",   "vss"),
+    ("xm3b",    "nfet_01v8",     5.2,   0.5,  2,   "d3b",   "a2",    "vss"),
+    ("xm3",     "nfet_01v8",     23.4,  0.5,  9,   "fold2", "a1",    "vss"),
+    ("xm3c",    "nfet_01v8",     10.4,  0.5,  4,   "d3c",   "a1",    "vss"),
+    ("xm5a",    "nfet_01v8",     16.8,  0.5,  4,   "a1",    "vbnc",  "d3a"),
+    ("xm5b",    "nfet_01v8",     8.4,   0.5,  2,   "a1",    "vbnc",  "d3b"),
+    ("xm5c",    "nfet_01v8",     16.8,  0.5,  4,   "b1",    "vbnc",  "d3c"),
+    ("xmr1",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "a1",    "vbr",   "ga1"),
+    ("xmrp",    "pfet_01v8_lvt", 4,     0.5,  1,   "vbr",   "vbp",   "vdd"),
+    ("xmrd",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "vbr",   "vbr",   "ar"),
+    ("xmra",    "nfet_01v8",     2.6,   0.5,  1,   "ar",    "ar",    "vss"),
+    ("xm4a",    "nfet_01v8",     10.4,  0.5,  4,   "d4a",   "ga2",   "vss"),
+    ("xm4b",    "nfet_01v8",     5.2,   0.5,  2,   "d4b",   "a1",    "vss"),
+    ("xm4",     "nfet_01v8",     23.4,  0.5,  9,   "fold1", "a2",    "vss"),
+    ("xm4c",    "nfet_01v8",     10.4,  0.5,  4,   "d4c",   "a2",    "vss"),
+    ("xm6a",    "nfet_01v8",     16.8,  0.5,  4,   "a2",    "vbnc",  "d4a"),
+    ("xm6b",    "nfet_01v8",     8.4,   0.5,  2,   "a2",    "vbnc",  "d4b"),
+    ("xm6c",    "nfet_01v8",     16.8,  0.5,  4,   "b2",    "vbnc",  "d4c"),
+    ("xmr2",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "a2",    "vbr",   "ga2"),
 
-    ("xm9a",    "p",   18,    0.5,  4,       "d9a",   "gb1",  "vdd"),
-    ("xm9b",    "p",   9,     0.5,  2,       "d9b",   "b2",   "vdd"),
-    ("xm9",     "p",   45,    0.5,  10,      "d9",    "b1",   "vdd"),
-    ("xm7a",    "p",   22,    0.5,  4,       "b1",    "vbpc", "d9a"),
-    ("xm7b",    "p",   11,    0.5,  2,       "b1",    "vbpc", "d9b"),
-    ("xm7",     "p",   112,   1.0,  8,       "outn",  "vbpc", "d9"),
-    ("xmr3",    "v",   8,     0.5,  1,       "b1",    "vdd",  "gb1"),
-    ("xm10a",   "p",   18,    0.5,  4,       "d10a",  "gb2",  "vdd"),
-    ("xm10b",   "p",   9,     0.5,  2,       "d10b",  "b1",   "vdd"),
-    ("xm10",    "p",   45,    0.5,  10,      "d10",   "b2",   "vdd"),
-    ("xm8a",    "p",   22,    0.5,  4,       "b2",    "vbpc", "d10a"),
-    ("xm8b",    "p",   11,    0.5,  2,       "b2",    "vbpc", "d10b"),
-    ("xm8",     "p",   112,   1.0,  8,       "outp",  "vbpc", "d10"),
-    ("xmr4",    "v",   8,     0.5,  1,       "b2",    "vdd",  "gb2"),
+    ("xm9a",    "pfet_01v8_lvt", 27,    1,    4,   "d9a",   "gb1",   "vdd"),
+    ("xm9b",    "pfet_01v8_lvt", 13.5,  1,    2,   "d9b",   "b2",    "vdd"),
+    ("xm9",     "pfet_01v8_lvt", 67.5,  1,    10,  "d9",    "b1",    "vdd"),
+    ("xm7a",    "pfet_01v8_lvt", 22,    0.5,  4,   "b1",    "vbpc",  "d9a"),
+    ("xm7b",    "pfet_01v8_lvt", 11,    0.5,  2,   "b1",    "vbpc",  "d9b"),
+    ("xm7",     "pfet_01v8_lvt", 112,   1,    8,   "outn",  "vbpc",  "d9"),
+    ("xmr3",    "nfet_03v3_nvt", 8,     0.5,  1,   "b1",    "vdd",   "gb1"),
+    ("xm10a",   "pfet_01v8_lvt", 27,    1,    4,   "d10a",  "gb2",   "vdd"),
+    ("xm10b",   "pfet_01v8_lvt", 13.5,  1,    2,   "d10b",  "b1",    "vdd"),
+    ("xm10",    "pfet_01v8_lvt", 67.5,  1,    10,  "d10",   "b2",    "vdd"),
+    ("xm8a",    "pfet_01v8_lvt", 22,    0.5,  4,   "b2",    "vbpc",  "d10a"),
+    ("xm8b",    "pfet_01v8_lvt", 11,    0.5,  2,   "b2",    "vbpc",  "d10b"),
+    ("xm8",     "pfet_01v8_lvt", 112,   1,    8,   "outp",  "vbpc",  "d10"),
+    ("xmr4",    "nfet_03v3_nvt", 8,     0.5,  1,   "b2",    "vdd",   "gb2"),
 
-    ("xm5",     "n",   28,    0.5,  7,       "outn",  "vbnc", "fold1"),
-    ("xm6",     "n",   28,    0.5,  7,       "outp",  "vbnc", "fold2"),
-    ("xm3d",    "n",   5.65,  0.5,  2,       "fold1", "cmi",  "vss"),
-    ("xm4d",    "n",   5.65,  0.5,  2,       "fold2", "cmi",  "vss"),
+    ("xm5",     "nfet_01v8",     28,    0.5,  7,   "outn",  "vbnc",  "fold1"),
+    ("xm6",     "nfet_01v8",     28,    0.5,  7,   "outp",  "vbnc",  "fold2"),
+    ("xm3d",    "nfet_01v8",     5.4,   1,    2,   "fold1", "cmi",   "vss"),
+    ("xm4d",    "nfet_01v8",     5.4,   1,    2,   "fold2", "cmi",   "vss"),
 
-    ("xshortn", "v",   4,     0.5,  1,       "outp",  "phi2b", "outn"),
-    ("xshortp", "p",   4,     0.35, 1,       "outp",  "phi2",  "outn"),
+    ("xshortn", "nfet_03v3_nvt", 4,     0.5,  1,   "outp",  "phi2b", "outn"),
+    ("xshortp", "pfet_01v8_lvt", 4,     0.35, 1,   "outp",  "phi2",  "outn"),
 
-    ("xrtpn",   "v",   1,     0.5,  1,       "rtopp", "phi1",  "vcmo"),
-    ("xrtpp",   "p",   1,     0.35, 1,       "rtopp", "phi1b", "vcmo"),
-    ("xrbpn",   "v",   1,     0.5,  1,       "rbotp", "phi1",  "vbcm"),
-    ("xrbpp",   "p",   1,     0.35, 1,       "rbotp", "phi1b", "vbcm"),
-    ("xrtnn",   "v",   1,     0.5,  1,       "rtopn", "phi1",  "vcmo"),
-    ("xrtnp",   "p",   1,     0.35, 1,       "rtopn", "phi1b", "vcmo"),
-    ("xrbnn",   "v",   1,     0.5,  1,       "rbotn", "phi1",  "vbcm"),
-    ("xrbnp",   "p",   1,     0.35, 1,       "rbotn", "phi1b", "vbcm"),
-    ("xctpn",   "v",   1,     0.5,  1,       "rtopp", "phi2",  "outp"),
-    ("xctpp",   "p",   1,     0.35, 1,       "rtopp", "phi2b", "outp"),
-    ("xcbpn",   "v",   1,     0.5,  1,       "rbotp", "phi2",  "cmo"),
-    ("xcbpp",   "p",   1,     0.35, 1,       "rbotp", "phi2b", "cmo"),
-    ("xctnn",   "v",   1,     0.5,  1,       "rtopn", "phi2",  "outn"),
-    ("xctnp",   "p",   1,     0.35, 1,       "rtopn", "phi2b", "outn"),
-    ("xcbnn",   "v",   1,     0.5,  1,       "rbotn", "phi2",  "cmo"),
-    ("xcbnp",   "p",   1,     0.35, 1,       "rbotn", "phi2b", "cmo"),
+    ("xrtpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopp", "phi1",  "vcmo"),
+    ("xrtpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi1b", "vcmo"),
+    ("xrbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi1",  "vbcm"),
+    ("xrbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi1b", "vbcm"),
+    ("xrtnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopn", "phi1",  "vcmo"),
+    ("xrtnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopn", "phi1b", "vcmo"),
+    ("xrbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi1",  "vbcm"),
+    ("xrbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi1b", "vbcm"),
+    ("xctpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopp", "phi2",  "outp"),
+    ("xctpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi2b", "outp"),
+    ("xcbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi2",  "cmo"),
+    ("xcbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi2b", "cmo"),
+    ("xctnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopn", "phi2",  "outn"),
+    ("xctnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopn", "phi2b", "outn"),
+    ("xcbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi2",  "cmo"),
+    ("xcbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi2b", "cmo"),
 ]
+
+# Layers that tell the kit's models apart
+MODELS = {
+    # model            implant  lvtn   native
+    "nfet_01v8":      ("nsdm",  False, False),
+    "pfet_01v8":      ("psdm",  False, False),
+    "pfet_01v8_lvt":  ("psdm",  True,  False),
+    "nfet_03v3_nvt":  ("nsdm",  True,  True),
+}
 
 # cap_mim_m3_1, top plate first
 CAPACITORS = [
@@ -92,25 +104,29 @@ CAPACITORS = [
 # Placement
 # ----------------------------------------------------------------------------
 # Rows run from the bottom of the cell up, each inside the guard ring of its
-# group. A row is a list of segments (devices, arrangement); "interdigitate"
-# spreads the devices' finger pairs evenly and closes the segment with
-# dummies, "centroid" splits each device over the two rows of a quad, and
-# "plain" keeps the listed order. The gate side of each row is "up" or
-# "down"; its drains and sources leave on the other side.
+# group. A row is a list of segments (devices, arrangement). "interdigitate"
+# spreads the devices' finger pairs evenly, "centroid" splits each device
+# over the two rows of a quad, and "plain" keeps the listed order. A row
+# with any matched segment ends in a shorted dummy at each side. The gate
+# side of each row is "up" or "down", and its drains and sources leave on
+# the other side.
 
 ROWS = [
     # group     gates   segments
-    ("pmos",    "down", [(["xm11"], "interdigitate")]),
+    ("pmos",    "down", [(["xm11"], "interdigitate"), (["xmrp"], "plain")]),
     ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
-    ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate")]),
-    ("nmos",    "up",   [(["xm5a", "xm6a", "xm5b", "xm6b", "xm5c", "xm6c"], "interdigitate")]),
-    ("nmos",    "down", [(["xm3d"], "plain"), (["xm5", "xm6"], "interdigitate"), (["xm4d"], "plain")]),
-    ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmr4", "xmr2"], "plain")]),
+    ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate"),
+                         (["xmra"], "plain")]),
+    ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xm6c"], "plain"),
+                         (["xm6b", "xm6a"], "interdigitate")]),
+    ("nmos",    "down", [(["xm3d", "xm5", "xm6", "xm4d"], "plain")]),
+    ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmrd", "xmr4", "xmr2"], "plain")]),
     ("native",  "down", [(["xrtpn", "xctpn", "xcbpn", "xrbpn", "xrbnn", "xcbnn", "xctnn", "xrtnn"], "plain")]),
     ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),
-    ("switch",  "down", [(["xm7a", "xm8a", "xm7b", "xm8b"], "interdigitate"), (["xm7", "xm8"], "interdigitate")]),
+    ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xm8"], "plain"),
+                         (["xm8b", "xm8a"], "interdigitate")]),
     ("switch",  "up",   [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
 ]
 
@@ -224,7 +240,7 @@ def via3(x, y, spine=SPINE):
 # Rows of fingers
 # ----------------------------------------------------------------------------
 
-device = {row[0]: dict(zip(("kind", "w", "l", "fingers", "drain", "gate", "source"), row[1:]))
+device = {row[0]: dict(zip(("model", "w", "l", "fingers", "drain", "gate", "source"), row[1:]))
           for row in DEVICES}
 
 
@@ -242,57 +258,83 @@ def arrange(names, arrangement, quad_half):
         order = [unit for k in range(max(map(len, halves))) for half in halves if k < len(half)
                  for unit in [half[k]]]
         return order if quad_half == 0 else order[::-1]
-    spread = []
+
+    # Single fingers go to the ends, where they break no shared diffusion.
+    spread, singles = [], []
     for rank, name in enumerate(names):
         pieces = units(name)
-        spread += [((k + 0.5) / len(pieces), rank, unit) for k, unit in enumerate(pieces)]
-    return [unit for _, _, unit in sorted(spread)]
+        singles += [unit for unit in pieces if unit[1] == 1]
+        pairs = [unit for unit in pieces if unit[1] == 2]
+        spread += [((k + 0.5) / len(pairs), rank, unit) for k, unit in enumerate(pairs)]
+    middle = [unit for _, _, unit in sorted(spread)]
+    return singles[0::2] + middle + singles[1::2][::-1]
 
 
-def islands(order, dummies):
+def options(unit):
+    name, count = unit
+    drain, source = device[name]["drain"], device[name]["source"]
+    if count == 2:
+        return [[source, drain, source], [drain, source, drain]]
+    return [[source, drain], [drain, source]]
+
+
+def shape(name):
+    """Finger width, length and model, which every finger of an island shares."""
+    spec = device[name]
+    return nm(spec["w"] / spec["fingers"]), nm(spec["l"]), spec["model"]
+
+
+def islands(order):
     """Strips and fingers of each diffusion island, sharing strips of one net."""
     result, current = [], None
-    for name, count in order:
-        spec = device[name]
-        drain, source = spec["drain"], spec["source"]
-        shape = (spec["w"] / spec["fingers"], spec["l"])
-        if count == 2:
-            options = [[source, drain, source], [drain, source, drain]]
-        else:
-            options = [[source, drain], [drain, source]]
-        if current and current["shape"] == shape:
-            fits = [strips for strips in options if strips[0] == current["strips"][-1]]
+    for k, unit in enumerate(order):
+        name, count = unit
+        choices = options(unit)
+        fingers = [(name, device[name]["gate"])] * count
+        if current and current["shape"] == shape(name):
+            fits = [strips for strips in choices if strips[0] == current["strips"][-1]]
             if fits:
                 current["strips"] += fits[0][1:]
-                current["fingers"] += [(name, spec["gate"])] * count
+                current["fingers"] += fingers
                 continue
-        current = {"shape": shape, "kind": spec["kind"], "strips": list(options[0]),
-                   "fingers": [(name, spec["gate"])] * count}
+
+        # a new island faces the units that follow with the net most of them share
+        following = [strips for later in order[k + 1:] if shape(later[0]) == shape(name)
+                     for strips in options(later)]
+        choices = sorted(choices, key=lambda strips: -sum(later[0] == strips[-1] for later in following))
+        current = {"shape": shape(name), "model": device[name]["model"],
+                   "strips": list(choices[0]), "fingers": fingers}
         result.append(current)
-    if dummies:
-        for island, end in ((result[0], 0), (result[-1], -1)):
-            net = island["strips"][end]
-            if end == 0:
-                island["strips"].insert(0, net)
-                island["fingers"].insert(0, (None, net))
-            else:
-                island["strips"].append(net)
-                island["fingers"].append((None, net))
     return result
+
+
+def add_dummies(first, last):
+    """A shorted dummy finger on the outer strip at each end of a row."""
+    net = first["strips"][0]
+    first["strips"].insert(0, net)
+    first["fingers"].insert(0, (None, net))
+    net = last["strips"][-1]
+    last["strips"].append(net)
+    last["fingers"].append((None, net))
 
 
 def build_row(group, gates, segments, quad_half):
     """Row geometry with the gate side at y = 0 and the diffusion below it."""
     row = {"group": group, "gates": gates, "islands": [], "pins": []}
-    x = 0
     for names, arrangement in segments:
-        for island in islands(arrange(names, arrangement, quad_half), arrangement == "interdigitate"):
-            island.update(x=x, width=nm(island["shape"][0]), length=nm(island["shape"][1]))
-            row["islands"].append(island)
-            x += len(island["strips"]) * SD + len(island["fingers"]) * island["length"] + ISLAND_GAP
+        row["islands"] += islands(arrange(names, arrangement, quad_half))
+    if any(arrangement != "plain" for _, arrangement in segments):
+        add_dummies(row["islands"][0], row["islands"][-1])
+    x = 0
+    for island in row["islands"]:
+        island.update(x=x, width=island["shape"][0], length=island["shape"][1])
+        x += len(island["strips"]) * SD + len(island["fingers"]) * island["length"] + ISLAND_GAP
     row["length"] = x - ISLAND_GAP
     row["depth"] = max(island["width"] for island in row["islands"])
-    row["kind"] = row["islands"][0]["kind"]
+    implants = {MODELS[island["model"]][0] for island in row["islands"]}
+    if len(implants) > 1:
+        raise ValueError(f"ota_core.py: a row mixes {' and '.join(sorted(implants))}")
+    row["implant"] = implants.pop()
     return row
 
 
@@ -385,8 +427,8 @@ def draw_row(row, x0, pins):
     def rect(layer, x1, y1, x2, y2):
         box(layer, x0 + x1, Y(y1), x0 + x2, Y(y2))
 
-    kind = row["kind"]
     for island in row["islands"]:
+        native = MODELS[island["model"]][2]
         width, length = island["width"], island["length"]
         count = len(island["fingers"])
         right = strip_x(island, count) + SD
@@ -399,7 +441,7 @@ def draw_row(row, x0, pins):
             rect("poly", left, -width - 130, left + length, GATE_TOP)
             rect("licon", centre - CUT // 2, GATE_CUT, centre + CUT // 2, GATE_CUT + CUT)
             rect("li", centre - CUT // 2, GATE_CUT - 90, centre + CUT // 2, GATE_CUT + CUT + 90)
-            if kind == "v":
+            if native:
                 rect("lvid", left - 100, -width - 100, left + length + 100, 100)
             if name is None:
                 tie = strip_x(island, 0 if k == 0 else count) + SD // 2
@@ -426,15 +468,24 @@ def draw_row(row, x0, pins):
             rect("m1", centre - 130, -track - 160, centre + 130, high + 60)
             pins.append((net, x0 + centre, Y(-track), row, "sd"))
 
-    # implants over the whole row
-    left, right = 0, row["length"]
+    # implant over the whole row
     bottom = -row["depth"]
-    implant = "psdm" if kind == "p" else "nsdm"
-    rect(implant, left - 125, bottom - 125, right + 125, 125)
-    if kind in ("p", "v"):
-        rect("lvtn", left - 180, bottom - 180, right + 180, 180)
-    if kind == "v":
-        rect("hvntm", left - 185, bottom - 185, right + 185, 185)
+    rect(row["implant"], -125, bottom - 125, row["length"] + 125, 125)
+
+    # threshold layers over each run of islands that takes them
+    runs = []
+    for island in row["islands"]:
+        layers = MODELS[island["model"]][1:]
+        right = strip_x(island, len(island["fingers"])) + SD
+        if runs and runs[-1][0] == layers:
+            runs[-1][2] = right
+        else:
+            runs.append([layers, island["x"], right])
+    for (lvtn, native), left, right in runs:
+        if lvtn:
+            rect("lvtn", left - 180, bottom - 180, right + 180, 180)
+        if native:
+            rect("hvntm", left - 185, bottom - 185, right + 185, 185)
 
 
 def draw_tracks(pins, spines):
