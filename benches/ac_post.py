@@ -181,7 +181,13 @@ def unwrapped_phases(values):
 
 
 def phase_margin(frequencies, gains):
-    """Phase margin at the first crossing of unity, interpolated in log f."""
+    """Worst phase margin over every downward crossing of unity.
+
+    A loop whose gain peaks back above unity after its first crossing (a
+    resonant pole pair beyond crossover) is judged at its worst crossing,
+    since the closed loop rings at that one. Each crossing is interpolated
+    in log f; the crossover returned is the one with the least margin.
+    """
     magnitudes = [abs(gain) for gain in gains]
     if magnitudes[0] <= 1:
         raise BenchError(f"loop gain {magnitudes[0]:.3g} at {frequencies[0]:g} Hz, "
@@ -190,16 +196,20 @@ def phase_margin(frequencies, gains):
     if abs(phases[0]) > 90:
         raise BenchError(f"loop gain phase {phases[0]:.1f} deg at {frequencies[0]:g} Hz, "
                          "the loop is not negative feedback there")
+    crossings = []
     for index in range(1, len(frequencies)):
-        if magnitudes[index] <= 1:
+        if magnitudes[index - 1] > 1 >= magnitudes[index]:
             low, high = index - 1, index
             span = math.log(magnitudes[low]) - math.log(magnitudes[high])
             share = math.log(magnitudes[low]) / span
             log_f = (math.log(frequencies[low])
                      + share * (math.log(frequencies[high]) - math.log(frequencies[low])))
             phase = phases[low] + share * (phases[high] - phases[low])
-            return math.exp(log_f), 180 + phase
-    raise BenchError("loop gain never falls to unity")
+            crossings.append((180 + phase, math.exp(log_f)))
+    if not crossings:
+        raise BenchError("loop gain never falls to unity")
+    margin, crossover = min(crossings)
+    return crossover, margin
 
 
 def thermal_noise(temperature_c, capacitance=SAMPLING_CAP):

@@ -107,7 +107,7 @@ CAPACITORS = [
 # group. A row is a list of segments (devices, arrangement). "interdigitate"
 # spreads the devices' finger pairs evenly, "centroid" splits each device
 # over the two rows of a quad, and "plain" keeps the listed order. A row
-# with any matched segment ends in a shorted dummy at each side. The gate
+# with any matched segment ends in a dummy on the rail at each side. The gate
 # side of each row is "up" or "down", and its drains and sources leave on
 # the other side.
 
@@ -135,8 +135,8 @@ PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi "
 SUPPLIES = {"vss": "n", "vdd": "p"}
 
 # Nets of the two halves, kept apart on tracks and spines
-HALVES = ("fold1 a1 b1 ga1 gb1 d3a d3b d3c d9 d9a d9b outn rtopn rbotn".split(),
-          "fold2 a2 b2 ga2 gb2 d4a d4b d4c d10 d10a d10b outp rtopp rbotp".split())
+HALVES = ("inp fold1 a1 b1 ga1 gb1 d3a d3b d3c d9 d9a d9b outn rtopn rbotn".split(),
+          "inn fold2 a2 b2 ga2 gb2 d4a d4b d4c d10 d10a d10b outp rtopp rbotp".split())
 PARTNERS = dict(zip(HALVES[0], HALVES[1])) | dict(zip(HALVES[1], HALVES[0]))
 GROUPS = {"nmos": "vss", "native": "vss", "pmos": "vdd", "switch": "vdd"}
 
@@ -308,14 +308,22 @@ def islands(order):
     return result
 
 
-def add_dummies(first, last):
-    """A shorted dummy finger on the outer strip at each end of a row."""
-    net = first["strips"][0]
-    first["strips"].insert(0, net)
-    first["fingers"].insert(0, (None, net))
-    net = last["strips"][-1]
-    last["strips"].append(net)
-    last["fingers"].append((None, net))
+def add_dummies(row):
+    """A dummy finger at each end of a row, on its own island at the rail.
+
+    The dummy repeats the end finger's shape one diffusion break away, with
+    its gate and both strips on the group's rail. Sharing the end strip
+    instead would hang a dummy's gate and junction on whichever net ends
+    the row, and only one net of each matched pair ends a row, so a supply
+    step would reach the two halves unequally.
+    """
+    rail = GROUPS[row["group"]]
+
+    def dummy(end):
+        return {"shape": end["shape"], "model": end["model"],
+                "strips": [rail, rail], "fingers": [(None, rail)]}
+
+    row["islands"] = [dummy(row["islands"][0])] + row["islands"] + [dummy(row["islands"][-1])]
 
 
 def build_row(group, gates, segments, quad_half):
@@ -324,7 +332,7 @@ def build_row(group, gates, segments, quad_half):
     for names, arrangement in segments:
         row["islands"] += islands(arrange(names, arrangement, quad_half))
     if any(arrangement != "plain" for _, arrangement in segments):
-        add_dummies(row["islands"][0], row["islands"][-1])
+        add_dummies(row)
     x = 0
     for island in row["islands"]:
         island.update(x=x, width=island["shape"][0], length=island["shape"][1])
@@ -579,8 +587,12 @@ def draw_capacitor(x, y, width, length):
 # Spines
 # ----------------------------------------------------------------------------
 # A net that reaches more than one band, ring or capacitor gets one vertical
-# metal 3 spine, placed nearest the middle of its pins where it clears the
-# spines already placed.
+# metal 3 spine. vdd runs up the middle of the cell. The two nets of each
+# matched pair then take mirror places about it, over the same span, so
+# that a step on the supply or a neighbour reaches both halves alike. A
+# greedy placement put a1 beside vdd and a2 four microns away, and a supply
+# step reached the output as a differential error of 6 mV. Other nets go
+# nearest the middle of their pins where they clear the spines placed.
 
 def gap(net, other):
     if net in SUPPLIES or other in SUPPLIES:
@@ -592,33 +604,64 @@ def place_spines(points, limit):
     wanted = {}
     for net, x, y in points:
         wanted.setdefault(net, []).append((x, y))
+    wanted = {net: places for net, places in wanted.items() if len({y for _, y in places}) > 1}
+    middle = snap((limit[0] + limit[1]) / 2)
     spines = {}
-    order = sorted(wanted, key=lambda net: (net not in SUPPLIES, -len(wanted[net])))
+
+    def span(net):
+        nets = [net] + ([PARTNERS[net]] if PARTNERS.get(net) in wanted else [])
+        ys = [y for name in nets for _, y in wanted[name]]
+        return min(ys) - 300, max(ys) + 300
+
+    def clear(net, x, low, high, width):
+        if x - width // 2 < limit[0] or x + width // 2 > limit[1]:
+            return False
+        for other in spines.values():
+            if other["low"] - SPINE_GAP < high and low < other["high"] + SPINE_GAP and \
+                    abs(other["x"] - x) < (other["width"] + width) // 2 + gap(net, other["net"]):
+                return False
+        return True
+
+    def put(net, x, low, high, width):
+        spines[net] = {"x": x, "low": low, "high": high, "width": width, "net": net}
+
+    def target(net):
+        return snap(sum(x for x, _ in wanted[net]) / len(wanted[net]))
+
+    order = sorted(wanted, key=lambda net: (net != "vdd", net not in SUPPLIES,
+                                            net not in PARTNERS, -len(wanted[net])))
     for net in order:
-        places = wanted[net]
-        if len({y for _, y in places}) < 2:
+        if net in spines:
             continue
         width = SUPPLY_SPINE if net in SUPPLIES else SPINE
-        low = min(y for _, y in places) - 300
-        high = max(y for _, y in places) + 300
-        target = snap(sum(x for x, _ in places) / len(places))
-
-        def clear(x):
-            if x - width // 2 < limit[0] or x + width // 2 > limit[1]:
-                return False
-            for other in spines.values():
-                if other["low"] - SPINE_GAP < high and low < other["high"] + SPINE_GAP and \
-                        abs(other["x"] - x) < (other["width"] + width) // 2 + gap(net, other["net"]):
-                    return False
-            return True
-
+        low, high = span(net)
+        partner = PARTNERS.get(net) if PARTNERS.get(net) in wanted else None
+        if net == "vdd":
+            if not clear(net, middle, low, high, width):
+                sys.exit("ota_core.py: no room for vdd in the middle")
+            put(net, middle, low, high, width)
+            continue
+        if partner:
+            # net at middle - offset, partner at middle + offset
+            start = snap(((middle - target(net)) + (target(partner) - middle)) / 2)
+            for step in range(4000):
+                offset = start + (step + 1) // 2 * 10 * (1 if step % 2 else -1)
+                a, b = middle - offset, middle + offset
+                if abs(a - b) >= width + PARTNER_GAP and clear(net, a, low, high, width) \
+                        and clear(partner, b, low, high, width):
+                    break
+            else:
+                sys.exit(f"ota_core.py: no room for the spines of {net} and {partner}")
+            put(net, a, low, high, width)
+            put(partner, b, low, high, width)
+            continue
         for step in range(4000):
-            x = target + (step + 1) // 2 * 10 * (1 if step % 2 else -1)
-            if clear(x):
+            x = target(net) + (step + 1) // 2 * 10 * (1 if step % 2 else -1)
+            if clear(net, x, low, high, width):
                 break
         else:
             sys.exit(f"ota_core.py: no room for the spine of {net}")
-        spines[net] = {"x": x, "low": low, "high": high, "width": width, "net": net}
+        put(net, x, low, high, width)
     return spines
 
 

@@ -124,6 +124,40 @@ def test_phase_margin_of_a_third_pole():
     assert 40 < margin < 50
 
 
+def test_phase_margin_of_a_peak_beyond_crossover():
+    # A resonant pair at 300 MHz with a Q of 20 lifts the loop gain back
+    # above unity after the 50 MHz crossing; the loop rings there, so the
+    # margin is the one at the later crossing, not the 60 deg of the first.
+    def peaked(frequency):
+        ratio = frequency / 300e6
+        return two_pole(frequency) / (1 - ratio * ratio + 1j * ratio / 20)
+
+    frequencies = sweep()
+    crossover, margin = ac_post.phase_margin(frequencies, [peaked(f) for f in frequencies])
+    assert 250e6 < crossover < 350e6
+    assert margin < 0
+
+
+def synthetic(points):
+    frequencies = [point[0] for point in points]
+    gains = [point[1] * cmath.exp(1j * math.radians(point[2])) for point in points]
+    return frequencies, gains
+
+
+def test_worst_crossing_in_both_orders():
+    # Two downward crossings: 30 deg then 60 deg, and 60 deg then 30 deg.
+    first_worse = synthetic([(1e3, 10, -10), (1e6, 10, -150), (2e6, 0.1, -150),
+                             (3e6, 10, -120), (4e6, 0.1, -120)])
+    second_worse = synthetic([(1e3, 10, -10), (1e6, 10, -120), (2e6, 0.1, -120),
+                              (3e6, 10, -150), (4e6, 0.1, -150)])
+    crossover, margin = ac_post.phase_margin(*first_worse)
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert 1e6 < crossover < 2e6
+    crossover, margin = ac_post.phase_margin(*second_worse)
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert 3e6 < crossover < 4e6
+
+
 def test_inverted_loop_fails():
     frequencies = sweep()
     with pytest.raises(ac_post.BenchError, match="not negative feedback"):

@@ -63,13 +63,27 @@ def test_quad_shares_one_centroid(script):
     assert max(offsets) - min(offsets) < 1
 
 
-def test_interdigitated_rows_end_in_shorted_dummies(script):
-    for row, (_, _, segments) in zip(rows(script), script.ROWS):
-        if segments[0][1] != "interdigitate":
+def test_matched_rows_end_in_dummies_on_the_rail(script):
+    for row, (group, _, segments) in zip(rows(script), script.ROWS):
+        if all(arrangement == "plain" for _, arrangement in segments):
             continue
-        first = row["islands"][0]
-        assert first["fingers"][0][0] is None
-        assert first["strips"][0] == first["strips"][1] == first["fingers"][0][1]
+        rail = script.GROUPS[group]
+        for end in (row["islands"][0], row["islands"][-1]):
+            assert end["fingers"] == [(None, rail)]
+            assert end["strips"] == [rail, rail]
+
+
+def test_partner_spines_mirror_about_vdd(script):
+    points = [("vdd", 500, 0), ("vdd", 500, 9000),
+              ("a1", 300, 0), ("a1", 300, 5000),
+              ("a2", 900, 1000), ("a2", 900, 6000),
+              ("tail", 450, 0), ("tail", 450, 4000)]
+    spines = script.place_spines(points, (0, 20000))
+    middle = spines["vdd"]["x"]
+    assert middle == 10000
+    assert spines["a1"]["x"] + spines["a2"]["x"] == 2 * middle
+    assert (spines["a1"]["low"], spines["a1"]["high"]) == (spines["a2"]["low"], spines["a2"]["high"])
+    assert spines["a1"]["x"] != spines["a2"]["x"]
 
 
 def test_shared_strips_keep_their_nets(script):

@@ -60,6 +60,10 @@ voffn    gaten topn   0
 .control
 set num_threads=1
 
+* PMOS devices by model
+set pfet_lvt = ( xm11 xm1 xm1a xm2 xm2a xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8 )
+set pfet_std = ( )
+
 * bias levels into the charge sources
 op
 let qtop = v(vcmi) - v(vcmo)
@@ -97,11 +101,21 @@ foreach offset 0 0.2 -0.2
       let worst = mar
     end
   end
-  foreach d xm11 xm1 xm1a xm2 xm2a xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8
+  foreach d $pfet_lvt
     let id  = -1e6*@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[id]
     let vgs = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vgs]
     let vth = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vth]
     let mar = abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    if mar lt worst
+      let worst = mar
+    end
+  end
+  foreach d $pfet_std
+    let id  = -1e6*@m.xota.{$d}.msky130_fd_pr__pfet_01v8[id]
+    let vgs = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[vgs]
+    let vth = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[vth]
+    let mar = abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
     echo "$d  $&id  $&vgs  $&vth  $&mar"
     if mar lt worst
       let worst = mar
