@@ -51,15 +51,15 @@ xclnslow  onslow  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
 
 * Each probe is a cascoded vbp unit, so it reads the reference current as
 * the amplifier's current sources copy it.
-xprobefast   sfast  vbpfast   vddfast  vddfast  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobefast   sfast  vbpfast   vddfast  vddfast  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xprobefastc  dfast  vbpcfast  sfast    vddfast  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 vmeterfast   dfast  vss  0
 
-xprobeslow   sslow  vbpslow   vddslow  vddslow  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobeslow   sslow  vbpslow   vddslow  vddslow  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xprobeslowc  dslow  vbpcslow  sslow    vddslow  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 vmeterslow   dslow  vss  0
 
-xprobepin    spin   vbppin    vddpin   vddpin   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprobepin    spin   vbppin    vddpin   vddpin   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xprobepinc   dpin   vbpcpin   spin     vddpin   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 vmeterpin    dpin   vss  0
 
