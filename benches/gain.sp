@@ -4,7 +4,7 @@ wurfold gain: open-loop differential gain in the amplify phase
 * ============================================================================
 
 .include ../cells/wurfold_stage.spice
-
+.include ac_fixture.spice
 .include gain_sweep.spice
 
 .end
