@@ -48,14 +48,14 @@ xpcastri    ptop     vbpcb     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=
 * multiplier's own overdrive, so the output stacks keep their margin at
 * every corner.
 xpnsrc      vbnc     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit feeds 10 uA
-xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=71                                               $ I R sets the sink drain voltage
+xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=52                                               $ I R sets the sink drain voltage, low enough for xm5 and xm6 at full swing
 xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=4.2   l=0.5    ad=1.218   as=1.218   pd=8.98   ps=8.98   $ one xm5a finger
 xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=2.6   l=0.5    ad=0.754   as=0.754   pd=5.78   ps=5.78   $ one xm3a finger
 
 xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
 xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=59                                               $ I R sets the mirror drain voltage
-xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ xm7a density
-xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=9.8   l=1      ad=2.842   as=2.842   pd=19.98  ps=19.98  $ xm9a density
+xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=8     l=0.5    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ xm7a density, standard threshold as xm7a
+xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=9.8   l=1      ad=2.842   as=2.842   pd=19.98  ps=19.98  $ xm9a density, standard threshold as xm9a
 
 * ----------------------------------------------------------------------------
 * Input common mode

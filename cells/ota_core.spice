@@ -25,7 +25,10 @@ xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 p
 * the shared finger keeps the mirrors matched at any current density.
 * xmr1 and xmr3 were set for phase margin in the loop bench, not by
 * relation 16 of the improved recycling paper (section 2.5): its R1 gave a
-* peaking loop and its R2 cost 10 degrees.
+* peaking loop and its R2 cost 10 degrees. At w = 1.4 the mirror pair
+* lifted the loop gain back to unity near 230 MHz at fs_hot (49 deg);
+* w = 1.0 left the cold corners unstable, and w = 2.0 keeps 62 deg or more
+* at every corner.
 xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   ad=3.016  as=3.016  pd=21.38   ps=21.38   $ diode, Ia / 3 at 6 uA/um
 xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=5.2   l=0.5   nf=2   ad=1.508  as=1.508  pd=10.98   ps=10.98   $ m = 0.5, cross-coupled
 xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=23.4  l=0.5   nf=9   ad=6.786  as=6.786  pd=47.38   ps=47.38   $ k = 2.25 into the other folding node
@@ -33,7 +36,7 @@ xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   a
 xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ cascode near the vbnc unit density
 xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=8.4   l=0.5  nf=2   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ half of xm5a
 xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ same as xm5a
-xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=1.4  l=0.9  ad=0.203  as=0.203  pd=1.98    ps=1.98    $ deep triode, overdrive from xmrd
+xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
 
 * The gate of xmr1 and xmr2 sits one native diode drop above a replica of
 * the mirror diode, so their resistance follows 1/gm of the mirror over
@@ -50,28 +53,33 @@ xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   a
 xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ matches xm5a
 xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=8.4   l=0.5  nf=2   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm5b
 xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ matches xm5c
-xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=1.4  l=0.9  ad=0.203  as=0.203  pd=1.98    ps=1.98    $ matches xmr1
+xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ matches xmr1
 
 * ----------------------------------------------------------------------------
 * Upper mirrors
 * ----------------------------------------------------------------------------
 
-* One 4.5 um finger per unit sets n = 1/2 and q = 5/2. The density stays
-* near 2 uA/um to leave xm9 its saturation voltage.
-xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
-xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
-xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
-xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8_lvt  w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ cascode near the vbpc unit density
-xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8_lvt  w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ half of xm7a
-xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8_lvt  w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain, xm9 sits near triode
+* Fingers of 6.75 um, four to the diode, set n = 1/2 and q = 5/2. The mirrors and
+* their cascodes are standard-threshold devices. With low-threshold ones
+* the diode's source-gate voltage fell to 0.48 V at fs_hot, less than the
+* saturation voltages of xm9a and xm7a stacked under it, so xm7a ran
+* 112 mV into triode and the DC gain fell to 69 dB. Mirror and cascode
+* keep one threshold type, because the vbpc generator sets xm9's drain
+* from their difference.
+xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
+xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
+xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
+xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ cascode near the vbpc unit density
+xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ half of xm7a
+xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
-xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
-xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
-xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9
-xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8_lvt  w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ matches xm7a
-xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8_lvt  w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm7b
-xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8_lvt  w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ matches xm7
+xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
+xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
+xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9
+xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ matches xm7a
+xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm7b
+xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ matches xm7
 xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58    $ matches xmr3
 
 * ----------------------------------------------------------------------------
@@ -80,8 +88,8 @@ xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 
 xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ 0.56 Ia, L = 0.5 keeps the folding pole high
 xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ matches xm5
-xm3d   fold1  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=5.4   l=1  nf=2  ad=1.639  as=1.639  pd=11.88  ps=11.88   $ sets the output common mode at t4 with cmo at vbcm, tt
-xm4d   fold2  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=5.4   l=1  nf=2  ad=1.639  as=1.639  pd=11.88  ps=11.88   $ matches xm3d
+xm3d   fold1  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=4  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ four vbcm units at the unit's density, so cmi at vbcm holds the outputs at t4
+xm4d   fold2  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=4  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ matches xm3d
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low

@@ -61,8 +61,8 @@ voffn    gaten topn   0
 set num_threads=1
 
 * PMOS devices by model
-set pfet_lvt = ( xm11 xm1 xm1a xm2 xm2a xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8 )
-set pfet_std = ( )
+set pfet_lvt = ( xm11 xm1 xm1a xm2 xm2a )
+set pfet_std = ( xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8 )
 
 * bias levels into the charge sources
 op

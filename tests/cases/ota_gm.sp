@@ -13,7 +13,7 @@ ota_gm: device gm and short-circuit Gm of ota_core at mid-scale
 xbp      vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 ibp      vbp   0     10u
 vpc      pcs   0     {vdd-0.25}
-xbpc     vbpc  vbpc  pcs   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xbpc     vbpc  vbpc  pcs   vdd  sky130_fd_pr__pfet_01v8      w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 ibpc     vbpc  0     10u
 vnc      ncs   0     0.25
 xbnc     vbnc  vbnc  ncs   0    sky130_fd_pr__nfet_01v8      w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -50,8 +50,12 @@ foreach d xm3a xm3b xm3 xm3c
   let g = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[gm]
   echo "gm $d $&g"
 end
-foreach d xm1 xm1a xm9a xm9b xm9
+foreach d xm1 xm1a
   let g = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[gm]
+  echo "gm $d $&g"
+end
+foreach d xm9a xm9b xm9
+  let g = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[gm]
   echo "gm $d $&g"
 end
 ac lin 1 10k 10k
