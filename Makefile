@@ -82,7 +82,8 @@ review:
 # Each block's shortest testbench at every corner of scripts/crossings.toml,
 # and the stage at the corners marked stage there, in a scratch copy of the
 # configuration. One line a run goes to build/crossings/results.txt. A run
-# that gives no verdict or no figure fails the target, after the others.
+# that gives no verdict or no figure fails the target, after the others. The
+# stage runs with the drawn core extracted, so the layout is built first.
 CROSSING_DIR     := build/crossings
 CROSSING_BLOCKS  := ota_core:ota_op bias:bias_op sampler:switch_ron \
                     ladder:ladder_taps comparator:comparator_timing decode:decode_truth
@@ -91,6 +92,8 @@ STAGE_FIGURES    := residue_error_mv settle_error_mv power_mw
 
 crossings:
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
+	@$(MAKE) --no-print-directory layout > $(CROSSING_DIR)/layout.log 2>&1 || \
+	  { echo "crossings: make layout failed, see $(CROSSING_DIR)/layout.log"; exit 1; }
 	@corners=$$($(PYTHON) scripts/header.py --crossings) || exit 1; \
 	stages=$$($(PYTHON) scripts/header.py --crossings --stage) || exit 1; \
 	runs=""; for corner in $$corners; do for pair in $(CROSSING_BLOCKS); do \

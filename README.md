@@ -56,9 +56,11 @@ rows are pending too.
 ## Use
 
 The project needs these tools on the path: `signoff` (the sign-off command
-of this workplace; its last line is the verdict, and only SIGNOFF PASS is
-signed off), ngspice 45, GNU make, patch and Python 3.11 with pytest. The
-SKY130 kit must be under $PDK_ROOT (sky130A).
+installed beside the kit; its last line is the verdict, and only SIGNOFF PASS
+is signed off), ngspice 45, KLayout, Magic and Netgen (which signoff runs
+for DRC, LVS and extraction), GNU make, patch and Python 3.11 with pytest.
+The layout script runs in the Python named by $PYTHON_EXE, which must have
+the klayout module. The SKY130 kit must be under $PDK_ROOT (sky130A).
 
 Run the stage at the typical corner:
 
@@ -80,7 +82,8 @@ The folders are listed below.
 | cells/ | One hand-written SPICE subcircuit a block, and the stage top level wurfold_stage.spice |
 | benches/ | The sign-off testbenches, their shared fixtures and measurement scripts; design/ holds block testbenches run by `make design` |
 | model/ | rfc.py, the recycling folded-cascode relations; reference.py, the bias current per corner |
-| signoff/ | wurfold.toml, the copied limits and the pending list |
-| scripts/ | Model header for design runs, CPU-time report |
+| layout/ | ota_core.py, the klayout.db script that draws the core with its CMFB (`make layout` writes build/gds/ota_core.gds), and plot.py, the layout picture |
+| signoff/ | wurfold.toml (the stage, with the core extracted), ota_core.toml (the drawn core), the copied limits and the pending list |
+| scripts/ | Model header for design runs, the crossings' corners, CPU-time report, plots |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | Datasheet, design review table, design failures |
