@@ -74,6 +74,14 @@ xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2 
 xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
+* During a full-scale slew one upper mirror's gate rises to 1.4 V while the
+* other falls to 0.2 V at ss_hot, and the high one took 12 ns to come back,
+* leaving the full-scale residues 3.4 mV short. Two diodes between the
+* gates limit their difference to one threshold; in the linear range they
+* stay off, since b1 and b2 differ by tens of millivolts there.
+xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
+xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
+
 xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
 xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
 xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9

@@ -39,6 +39,8 @@ DEVICES = [
     ("xm6a",    "nfet_01v8",     16.8,  0.5,  4,   "a2",    "vbnc",  "d4a"),
     ("xm6b",    "nfet_01v8",     8.4,   0.5,  2,   "a2",    "vbnc",  "d4b"),
     ("xm6c",    "nfet_01v8",     16.8,  0.5,  4,   "b2",    "vbnc",  "d4c"),
+    ("xcl1",    "nfet_01v8",     1,     0.5,  1,   "b1",    "b1",    "b2"),
+    ("xcl2",    "nfet_01v8",     1,     0.5,  1,   "b2",    "b2",    "b1"),
     ("xmr2",    "nfet_03v3_nvt", 2.0,   0.9,  1,   "a2",    "vbr",   "ga2"),
 
     ("xm9a",    "pfet_01v8",     27,    1,    4,   "d9a",   "gb1",   "vdd"),
@@ -118,7 +120,7 @@ ROWS = [
     ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate"),
                          (["xmra"], "plain")]),
-    ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xm6c"], "plain"),
+    ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xcl1", "xcl2", "xm6c"], "plain"),
                          (["xm6b", "xm6a"], "interdigitate")]),
     ("nmos",    "down", [(["xm3d", "xm5", "xm6", "xm4d"], "plain")]),
     ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmrd", "xmr4", "xmr2"], "plain")]),

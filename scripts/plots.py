@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ac_post  # noqa: E402
 import stage_post  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot"]
 
 
 def loop_curve(folder, state, mode):
@@ -43,7 +43,7 @@ def loop_plot(run, target):
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylim(-270, 0)
     top.legend(fontsize=8)
-    top.set_title("Differential loop gain, amplify phase (schematic)", fontsize=10)
+    top.set_title("Differential loop gain, amplify phase (core extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -51,7 +51,7 @@ def loop_plot(run, target):
 def stage_plot(run, target):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for name, label in (("tt", "tt"), ("tt_ripple_0.1", "tt, 100 mVpp ripple"),
-                        ("ss_cold", "ss_cold"), ("ss_hot", "ss_hot")):
+                        ("ss_cold", "ss_cold"), ("ss_hot", "ss_hot"), ("fs_hot", "fs_hot")):
         path = run / "spec" / "stage" / name / "stage_samples.txt"
         conversions = stage_post.read_samples(path)
         axis.plot([c.index for c in conversions], [c.error * 1e3 for c in conversions],
@@ -61,7 +61,7 @@ def stage_plot(run, target):
     axis.set_xlabel("conversion")
     axis.set_ylabel("residue error (mV)")
     axis.legend(fontsize=8, ncol=2)
-    axis.set_title("Residue error per conversion (schematic)", fontsize=10)
+    axis.set_title("Residue error per conversion (core extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
