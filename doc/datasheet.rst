@@ -20,10 +20,13 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.5, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet is from the schematic, simulated in ngspice
-with the kit's models, junction areas and estimated wire loads, in the CI
-run of ``signoff run signoff/wurfold.toml`` on this revision, unless a
-section names another run. No part of the stage is drawn yet.
+Every figure in this datasheet comes from the CI run of ``make check`` on
+ad161b5 unless a section names another run. In the stage's testbenches the
+amplifier core (ota_core with its CMFB) is simulated as extracted from its
+drawn layout, capacitance only, and the other blocks as schematics, in
+ngspice with the kit's models and junction areas. The drawn core is signed
+off alone by ``signoff run signoff/ota_core.toml``: DRC (KLayout and
+Magic), LVS (Netgen) and its DC gain row at every corner pass.
 
 2 Ports
 =======
@@ -66,44 +69,49 @@ early switch opens at 94.0 ns.
 =================
 
 The table below gives each figure at each corner. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
-(1.98 V, -40 C), with the passive corner that the limits name. Figures in
-bold miss the specification's limit and stand in the pending list.
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold
+(1.98 V, -40 C) and fs_hot (1.62 V, 85 C), with the passive corner that the
+limits name. Figures in bold miss the specification's limit and stand in
+the pending list; "none" means that the testbench printed no figure.
 
-==========================================  =============  ===========  ===========  ===========  ===========
-Figure                                      Limit          tt           ss_cold      ss_hot       ff_cold
-==========================================  =============  ===========  ===========  ===========  ===========
-Residue error, 16 conversions (mV)          at most 1.6    0.52         0.47         **1.84**     **none**
-Settling error, full scale (mV)             at most 1.6    0.52         0.47         **1.84**     **none**
-Settling error, 100 mVpp ripple (mV)        at most 1.6    1.02
-Analog supply power (mW)                    at most 2.7    1.47
-DC gain at mid-scale (dB)                   at least 72    73.0         74.3         **71.0**     74.5
-Differential phase margin (deg)             at least 55    72.1         68.4         **20.1**     56.3
-Common-mode phase margin (deg)              at least 55    73.9         70.1         74.7         72.1
-Start-up error, fast ramp (%)               at most 1      0.000        0.001        0.000        0.001
-Start-up error, slow ramp (%)               at most 1      0.000        0.000        0.000        0.000
-Input-referred noise, estimate (uV rms)     stretch, 250   **377.6**    **336.4**    **632.2**    **275.1**
-==========================================  =============  ===========  ===========  ===========  ===========
+==========================================  =============  ========  ========  ========  ========  ========
+Figure                                      Limit          tt        ss_cold   ss_hot    ff_cold   fs_hot
+==========================================  =============  ========  ========  ========  ========  ========
+Residue error, 16 conversions (mV)          at most 1.6    0.49      **none**  **none**  0.25      1.06
+Settling error, full scale (mV)             at most 1.6    0.49      **none**  **none**  0.26      1.11
+Settling error, 100 mVpp ripple (mV)        at most 1.6    **none**
+Analog supply power (mW)                    at most 2.7    1.21      0.71      0.95      1.45      1.31
+DC gain at mid-scale (dB)                   at least 72    77.6      80.9      76.2      79.0      73.5
+DC gain at +0.4 V per side (dB)             none           73.5      76.8      57.9      77.3      52.9
+DC gain at -0.4 V per side (dB)             none           73.6      76.8      59.7      77.3      53.6
+Differential phase margin (deg)             at least 55    66.6      69.1      72.7      62.1      73.9
+Common-mode phase margin (deg)              at least 55    75.5      73.1      76.9      73.6      76.8
+Start-up error, fast ramp (%)               at most 1      0.000     0.000     0.001     0.002     0.000
+Start-up error, slow ramp (%)               at most 1      0.000     0.000     0.000     0.000     0.000
+Input-referred noise, estimate (uV rms)     stretch, 250   **405.4** **325.1** **432.4** **365.7** **496.3**
+==========================================  =============  ========  ========  ========  ========  ========
 
-"none" means that the stage testbench printed no figure, because the output
-common mode still moved 1.1 mV between conversions 1 and 2. The common-mode
-margin is the lower of the amplify and sampling phases. The noise is an
-estimate: ngspice's .noise of the amplify phase, referred to the input by
-the stage gain of 2, plus the kT/C noise of 2 pF per side.
+At ss_cold and ss_hot the stage testbench printed no figure: after a
+full-scale slew the common mode moves 9 mV to 17 mV between conversions,
+and the full-scale residues are 2.6 mV and 2.7 mV short at the hold; at
+ss_cold the low output also passes t4 - 0.45 V for about 100 ps after phi2
+falls. Under the ripple at tt the common mode moves more than 1 mV per
+conversion, with errors up to 1.97 mV in the last 2 ns. The power limit
+holds at tt; the other corners are printed for reference. The phase margin
+is the least over every unity crossing, and the common-mode margin the
+lower of the amplify and sampling phases. The noise is an estimate:
+ngspice's .noise of the amplify phase, referred to the input by the stage
+gain of 2, plus the kT/C noise of 2 pF per side.
 
 The figures taken over mismatch at tt are given below.
 
 =======================================  ===============  ==========================
 Figure                                   Limit            tt, over the samples
 =======================================  ===============  ==========================
-Upper threshold, 20 samples (mV)         150 to 250       182.4 to 209.8
-Lower threshold, 20 samples (mV)         -250 to -150     -211.3 to -184.8
-Supply rejection at 1 MHz, 10 samples    at least 50 dB   **4 of 10 measured**, 66.6 to 86.7
+Upper threshold, 20 samples (mV)         150 to 250       188.7 to 209.0
+Lower threshold, 20 samples (mV)         -250 to -150     -223.1 to -185.6
+Supply rejection at 1 MHz, 10 samples    at least 50 dB   62.3 to 82.4
 =======================================  ===============  ==========================
-
-Six psrr samples print no figure, because their operating point has more
-than 5 mV of differential output (the stage's offset) or a common mode more
-than 20 mV from t4.
 
 .. figure:: plots/residue_error.png
 
@@ -116,8 +124,17 @@ than 20 mV from t4.
    Differential loop gain in the amplify phase, by double injection at the
    amplifier's inputs.
 
-Both plots are written by scripts/plots.py from the folder of the CI run
-(build/signoff/wurfold).
+.. figure:: plots/ota_core_layout.png
+
+   The drawn ota_core with its CMFB, 61.2 um by 150.1 um. From the
+   bottom: the tail, the input quad in two common-centroid rows, the NMOS
+   mirrors and cascodes, the native deep-triode devices, output short and
+   CMFB switches, then the PMOS CMFB switches, cascodes and upper mirrors;
+   the CMFB capacitors stand to the right. Written by layout/plot.py
+   (``make layout-plot``).
+
+The first two plots are written by scripts/plots.py from the folder of the
+CI run (build/signoff/wurfold).
 
 5 Blocks
 ========
@@ -128,9 +145,12 @@ cells/.
 ==========  =====  ===============================================================
 Block       Count  Construction
 ==========  =====  ===============================================================
-ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 22/0.5,
-                   tail of 395 uA at tt, native deep-triode devices, SC CMFB with
-                   0.2 pF sensing and 0.1 pF refresh capacitors, phi1 output short
+ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 16/1 and
+                   tail of 104/0.5, standard-threshold upper mirrors and cascodes,
+                   native deep-triode devices with a replica-set gate in the lower
+                   mirrors, CMFB sinks of vbcm units, SC CMFB with 0.2 pF sensing
+                   and 0.1 pF refresh capacitors, output short gated by phi2b;
+                   drawn by layout/ota_core.py
 bias        1      Beta multiplier (K = 4, 10 kohm res_high_po) with wide-swing
                    cascodes, 10 uA units, two start devices; vcmi from a divider
                    of an NMOS diode level and an input-pair replica
@@ -153,30 +173,33 @@ Each row is judged by a plain ngspice testbench in benches/, run by
 below. CPU times depend on the load of the machine, and have differed by
 up to a quarter between CI runs of the same netlists.
 
-==========  ====================================================================  ==========
+==========  ====================================================================  ==============
 Testbench   What it runs                                                          CPU (s)
-==========  ====================================================================  ==========
-stage       16 conversions of the closed stage, with and without ripple           233 (5 runs)
-gain        AC open-loop gain in the amplify phase                                10 (4 runs)
-loop        Double-injection loop gains, amplify and sampling phases              37 (4 runs)
-psrr        AC supply transfer, 10 mismatch samples                               24 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   550 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           344 (4 runs)
-noise       .noise in the amplify phase                                           13 (4 runs)
-==========  ====================================================================  ==========
+==========  ====================================================================  ==============
+stage       16 conversions of the closed stage, with and without ripple           436 (6 runs)
+gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        37 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        38 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              65 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               32 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1091 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1178 (5 runs)
+noise       .noise in the amplify phase                                           20 (5 runs)
+==========  ====================================================================  ==============
 
 The planted start-up fault (both start devices with their gates on their
-sources) reruns the start-up testbench at every corner, in 357 s. It fails
-startup_fast at every corner and startup_slow at ss_cold and ff_cold. On the
-slow ramp at tt and ss_hot the reference still starts without the start
-devices, through leakage that has not been traced yet.
+sources) reruns the start-up testbench at every corner, in 1107 s of CPU.
+It fails startup_slow at ss_cold and ff_cold, which catches it; at tt,
+ss_hot and fs_hot the reference still starts on the slow ramp without the
+start devices, through leakage that has not been traced yet. The planted
+layout fault (a mistyped cascode gate net in layout/ota_core.py) fails LVS.
 
 7 Open items
 ============
 
-The corners other than tt are the next step of the design: the differential
-loop rings at ss_hot, the DC gain is 1 dB short there, and the common mode
-at ff_cold settles one conversion late. The stage's offset under mismatch
-keeps the psrr row open. The real-number model, the logic with its flow,
-and the drawn and extracted core are not built yet. signoff/pending lists
-each of these.
+At ss_hot and ss_cold the standard-threshold upper mirrors recover slowly
+from a full-scale slew, and at ss_cold the low output passes its window in
+the gap after phi2; under the supply ripple at tt the common mode moves
+more than the testbench allows before it judges. The noise stretch row is
+not met. The real-number model and the logic with its flow are not built
+yet. signoff/pending lists each of these with what was seen, and
+doc/failures.rst the attempts made.

@@ -4,10 +4,13 @@ wurfold design review
 
 The plan of the stage was reviewed before design work by readings that
 worked concrete failing cases through it. A second reading of the plan and
-the specification added two cases (R13 and R14). Each finding is kept below
-with the test or run that covers it. Every figure is from the schematic.
-Unless a row or section names another run, its figures come from the CI run
-of ``signoff run signoff/wurfold.toml`` on this revision.
+the specification added two cases (R13 and R14), and the review of the
+landed stage added R15 to R20. Each finding is kept below with the test or
+run that covers it. R1 to R14 were covered on earlier revisions with the
+amplifier core as a schematic, and their figures come from the CI run of
+the revision of the time unless the row names another run. R15 to R20 name
+their runs; "CI run of REV" is ``make check`` in CI on that commit, with
+ota_core simulated as extracted from its drawn layout.
 
 1 Findings
 ==========
@@ -134,6 +137,74 @@ that the covering test or run has been made on the current design.
      - Run: stage testbench at tt with ripple = 0.1. A rising edge gives
        1.02 mV and a falling edge 0.05 mV, so the first polarity sets the
        figure.
+
+   * - R15
+     - At ss_hot the amplify phase ended in a 7.8 mVpp limit cycle near
+       2.9 ns period; the loop gave 20.1 deg there. One sampled instant
+       could pass on the ringing's phase.
+     - serious
+     - Deep-triode gates on a replica of the mirror diode (xmrp, xmrd,
+       xmra), xmr1 and xmr2 at 2.0 um, loop margin judged at the worst of
+       every unity crossing, settling judged as the worst error over the
+       last 2 ns before the load's switch opens.
+     - Run: loop testbench, CI run of ad161b5: least margin 62.1 deg
+       (ff_cold), 66.6 deg at tt. Test: tests/cases/stage_ringing.txt, a
+       ringing that one instant would pass, fails in test_stage_post.py;
+       test_ac_post.py covers a peak beyond crossover and two crossings in
+       both orders. Design failures 18 and 22.
+   * - R16
+     - Loop gain collapsed at full-scale output at the skewed corners (4.4 mV
+       and 5.1 mV short at sf and fs, 1.62 V, 85 C); the cascode generators
+       dropped a fixed 0.25 V.
+     - serious
+     - Cascode generators that replicate a mirror finger under its cascode
+       with I R between their gates; standard-threshold upper mirrors and
+       cascodes; vbnc resistor 52 um. The gain testbench prints the gain at
+       plus and minus 0.4 V per side, unjudged.
+     - Run: CI run of ad161b5: mid-scale gain 73.5 dB (fs_hot) to 80.9 dB
+       (ss_cold); at full swing 52.9 dB at fs_hot and 57.9 dB at ss_hot.
+       fs_hot full-scale residues 1.1 mV. Open: ss_hot and ss_cold full
+       scale (design failure 27); xm7 16 mV into triode at full swing at
+       fs_hot (``make design BENCH=ota_op``). Design failures 19 and 20.
+   * - R17
+     - psrr gave no figure for 6 of 10 samples: the operating-point gate
+       refused ordinary mismatch offset.
+     - serious
+     - The gate refuses only an output outside t4 plus and minus its swing or
+       a signal-path device under its drain-source floor.
+     - Run: CI run of ad161b5: all 10 samples print a figure. Tests:
+       tests/cases/op_valid.txt (offset, passes) and op_full_swing.txt;
+       a railed case fails in test_ac_post.py. Design failure 9.
+   * - R18
+     - No figure at ff_cold and at ff, 1.98 V, 85 C: the CMFB started away
+       from its steady charge, and bench sources tied the outputs to the
+       CMFB node through 3.3 Gohm in the transient.
+     - serious
+     - The stage testbench finds the CMFB's steady charge in a first run
+       and starts the CMFB capacitors and summing nodes there with .ic; no
+       ideal element joins two stage nodes in the transient.
+     - Run: CI run of ad161b5: ff_cold prints its figures. Design failure
+       16.
+   * - R19
+     - The README named signoff as the command of this workplace, and a
+       pending reason said "rings" where the waveform showed an oscillation.
+     - minor
+     - The README calls it the sign-off command installed beside the kit;
+       each pending reason says what the waveform or log showed.
+     - Read: README.md, Use; signoff/pending.
+   * - R20
+     - Between phi2 falling and phi1 rising the open-loop amplifier railed
+       every cycle, and the common mode fell to 0.18 V at ss_cold.
+     - serious
+     - The output short is gated by phi2b, so it also holds the outputs
+       through both non-overlap gaps; the stage testbench checks the common
+       mode (within 150 mV of t4) and each output (within 0.45 V of t4)
+       through each gap.
+     - Run: CI run of ad161b5: no railing; the common mode stays within
+       its window at every corner. Open: at ss_cold the low output passes
+       t4 - 0.45 V for about 100 ps after phi2 falls, so ss_cold prints no
+       stage figure (design failure 24). Tests:
+       tests/cases/stage_gaps.txt passes, stage_gaps_railed.txt fails.
 
 2 Review runs
 =============

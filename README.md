@@ -26,32 +26,46 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 
 ## Results
 
-The table below gives the state of each row of the specification. Every
-figure is from the schematic with the kit's device models, junction areas and
-estimated wire loads, made by the CI run of `signoff run signoff/wurfold.toml`
-on this revision (the stage testbench drives the stage through 50 ohm with
-0.2 ns clock edges and loads it with two more sampler cells). The datasheet, doc/datasheet.rst,
-has the figures per corner.
+The table gives each row of the specification at each corner. Every
+figure comes from the CI run of `make check` on ad161b5: the stage's
+testbenches simulate ota_core as extracted from its drawn layout
+(capacitance only) and the other blocks as schematics, with the kit's device
+models and junction areas; "extracted" marks these figures. The corners
+are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C), ff_cold
+(1.98 V, -40 C) and fs_hot (1.62 V, 85 C). doc/datasheet.rst has the
+conditions of each figure, doc/crossings.rst the runs at the crossings of
+the ranges.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Residue error, 16 conversions (mV) | at most 1.6 | 0.52 | 0.47 | **1.84** | no figure |
-| Settling error, full scale (mV) | at most 1.6 | 0.52 | 0.47 | **1.84** | no figure |
-| Settling error with 100 mVpp ripple (mV) | at most 1.6 | 1.02 | | | |
-| Analog supply power (mW) | at most 2.7 | 1.47 | | | |
-| DC gain (dB) | at least 72 | 73.0 | 74.3 | **71.0** | 74.5 |
-| Differential phase margin (deg) | at least 55 | 72.1 | 68.4 | **20.1** | 56.3 |
-| Common-mode phase margin, lower phase (deg) | at least 55 | 73.9 | 70.1 | 74.7 | 72.1 |
-| Supply rejection at 1 MHz, 10 samples (dB) | at least 50 | **4 of 10 measured**: 66.6 to 86.7 | | | |
-| Upper threshold, 20 samples (mV) | 150 to 250 | 182.4 to 209.8 | | | |
-| Lower threshold, 20 samples (mV) | -250 to -150 | -211.3 to -184.8 | | | |
-| Start-up error, fast and slow ramps (%) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Input-referred noise, estimate (uV rms) | at most 250 (stretch) | **377.6** | **336.4** | **632.2** | **275.1** |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.49 | **none** | **none** | 0.25 | 1.06 |
+| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.49 | **none** | **none** | 0.26 | 1.11 |
+| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **none** | | | | |
+| Analog supply power (mW), extracted | at most 2.7 | 1.21 | | | | |
+| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 77.6 | 80.9 | 76.2 | 79.0 | 73.5 |
+| Differential phase margin, worst crossing (deg), extracted | at least 55 | 66.6 | 69.1 | 72.7 | 62.1 | 73.9 |
+| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 75.5 | 73.1 | 76.9 | 73.6 | 76.8 |
+| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.3 to 82.4 | | | | |
+| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 188.7 to 209.0 | | | | |
+| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -223.1 to -185.6 | | | | |
+| Start-up error, fast and slow ramps (%), schematic bias and core | at most 1 | 0.000 | 0.000 | 0.001 | 0.002 | 0.000 |
+| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **405.4** | **325.1** | **432.4** | **365.7** | **496.3** |
 
-Figures in bold miss their limit, and every miss stands in signoff/pending
-with its reason. The corners other than tt are the next step of the design.
-The model, the logic, its flow and the drawn core are not built yet, so their
-rows are pending too.
+A blank cell is a corner that the row does not name. Figures in bold miss
+their limit, and "none" means that the testbench printed no figure; each
+stands in signoff/pending with what the waveform showed. At ss_hot and
+ss_cold the full-scale residues are 2.6 mV and 2.7 mV short at the hold
+after a slow recovery from the slew, and at ss_cold the low output runs
+past t4 - 0.45 V for about 100 ps in the gap after phi2 (design failures
+24 and 27 of doc/failures.rst). Under the ripple at tt the common mode
+moves more than the 1 mV per conversion the testbench needs before it
+judges. The drawn core, signed off alone by `signoff run
+signoff/ota_core.toml`, passes DRC (KLayout and Magic), LVS (Netgen) and
+its DC gain row at every corner: SIGNOFF PASS in the same CI run. The
+model, the logic and its flow are not built yet, so their rows are pending
+too.
+
+![Drawn ota_core](doc/plots/ota_core_layout.png)
 
 ## Use
 
