@@ -59,13 +59,13 @@ xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.2
 * Upper mirrors
 * ----------------------------------------------------------------------------
 
-* Fingers of 6.75 um, four to the diode, set n = 1/2 and q = 5/2. The mirrors and
-* their cascodes are standard-threshold devices. With low-threshold ones
-* the diode's source-gate voltage fell to 0.48 V at fs_hot, less than the
-* saturation voltages of xm9a and xm7a stacked under it, so xm7a ran
-* 112 mV into triode and the DC gain fell to 69 dB. Mirror and cascode
-* keep one threshold type, because the vbpc generator sets xm9's drain
-* from their difference.
+* Fingers of 6.75 um, four to the diode, set n = 1/2 and q = 5/2. The
+* mirrors and their cascodes are standard-threshold devices. With
+* low-threshold ones the diode's source-gate voltage fell to 0.48 V at
+* fs_hot, less than the saturation voltages of xm9a and xm7a stacked under
+* it, so xm7a ran 112 mV into triode and the DC gain fell to 69 dB. Mirror
+* and cascode keep one threshold type, because the vbpc generator sets
+* xm9's drain from their difference.
 xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
 xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
 xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
@@ -78,7 +78,8 @@ xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 * other falls to 0.2 V at ss_hot, and the high one took 12 ns to come back,
 * leaving the full-scale residues 3.4 mV short. Two diodes between the
 * gates limit their difference to one threshold; in the linear range they
-* stay off, since b1 and b2 differ by tens of millivolts there.
+* stay off, since b1 and b2 differ by tens of millivolts there. With them
+* the residues at ss_hot are still 2.6 mV short at the hold.
 xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
 xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
 
