@@ -161,9 +161,9 @@ comparator  2      StrongARM with signal and threshold pairs, inverters, NOR lat
 decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
-The supply current at tt is 816 uA for the whole stage, of which the
-amplifier takes about 710 uA and the bias 85 uA (``make design
-BENCH=ota_op`` and ``make design BENCH=bias_op``).
+The supply current at tt is 670 uA for the whole stage (1.206 mW in the
+CI run), of which the amplifier with its bias cell takes 656 uA at
+mid-scale (``make design BENCH=ota_op``, schematic).
 
 6 Testbenches
 =============

@@ -240,15 +240,15 @@ run), so the fault is caught, but not at tt on the slow ramp.
 
 Update: with the start-up probe made a whole vbp unit (entry 25), the
 planted fault fails startup_slow at ss_cold and ff_cold, 100 % there, and
-passes at the other three corners (signoff run --only faults on f06fca6).
+passes at the other three corners (CI run of 1b00db7).
 
 18. Loop judged at its first unity crossing (fixed)
 ===================================================
 
 The loop testbench's post-processing read the phase margin where the loop
-gain first fell through unity. With the core of edbe6fa extracted, the gain
+gain first fell through unity. With the core of 829e36a extracted, the gain
 at fs_hot rose back to unity near 227 MHz after crossing at 71 MHz, and the
-margin there was 62.1 deg against 85 deg at the first crossing (CI run of
+margin there was 62.1 deg against about 85 deg at the first crossing (CI run of
 829e36a, which already judged every crossing). A peak that lifts the gain
 above unity again is the one the closed loop rings at.
 
@@ -299,7 +299,7 @@ fs_hot, where xm7 is 16 mV short (``make design BENCH=ota_op``).
 
 The output common mode at the hold sat 24 mV to 33 mV below t4 at ss_cold,
 18 mV below at ss_hot and 4 mV above at tt (stage testbench, core of
-829e36a extracted, scratch runs). The SC CMFB has no gain of its own: the
+0ac7d02 extracted, scratch runs). The SC CMFB has no gain of its own: the
 common mode moves one to one with the difference between vbcm and the gate
 voltage that the sinks need, and xm3d and xm4d were 5.4/1 devices while
 vbcm comes from a 1/0.5 unit.
@@ -309,7 +309,7 @@ Attempts: (1) vbcm from a replica of one xm3d finger fed by two vbp units:
 a two-finger replica: 19 mV and 22 mV low; with a three-finger replica
 14 mV high at tt and 31 mV high at fs_hot, and the wider gates slowed the
 common mode so that tt and ff_cold printed no figure. (3) xm3d at L = 0.5
-and 5.4 um: 58 mV low at fs_hot (ota_op). (4) xm3d and xm4d built of four
+and 5.4 um, with the vbnc resistor at 60 um: 58 mV low at fs_hot (ota_op). (4) xm3d and xm4d built of four
 vbcm units each, 1/0.5, at the unit's own current density.
 
 Fix: attempt 4. With the bias of entry 20, ota_op puts the output common
@@ -361,8 +361,8 @@ When phi2 falls, the charge of the flip switches kicks the summing nodes
 by up to 30 mV, and before the output short holds them the low output
 runs 0.47 V below t4 at ss_cold, past the t4 - 0.45 V that the stage
 testbench allows in a gap, for about 100 ps (0.3386 V with t4 at
-0.8089 V, core of 829e36a extracted). With the common mode low at ss_cold
-(entry 21) the margin was smaller still. The testbench then prints no
+0.8089 V, core of 0ac7d02 extracted, scratch run). With the common mode
+low at ss_cold (entry 21) the margin was smaller still. The testbench then prints no
 figure at ss_cold, and at ss_hot while the common mode sat low there.
 
 Attempts (scratch runs at ss_cold): (1) a native short three times wider:

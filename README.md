@@ -48,12 +48,15 @@ the ranges.
 | Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.3 to 82.4 | | | | |
 | Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 188.7 to 209.0 | | | | |
 | Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -223.1 to -185.6 | | | | |
-| Start-up error, fast and slow ramps (%), schematic bias and core | at most 1 | 0.000 | 0.000 | 0.001 | 0.002 | 0.000 |
+| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.000 | 0.000 | 0.001 | 0.002 | 0.000 |
 | Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **405.4** | **325.1** | **432.4** | **365.7** | **496.3** |
 
 A blank cell is a corner that the row does not name. Figures in bold miss
 their limit, and "none" means that the testbench printed no figure; each
-stands in signoff/pending with what the waveform showed. At ss_hot and
+stands in signoff/pending with what the waveform showed. The figures that
+are met were checked against their waveforms at tt, ff_cold and fs_hot:
+the full-scale residues settle without ringing over the last 14 ns, and
+both outputs stay inside their window through the gaps. At ss_hot and
 ss_cold the full-scale residues are 2.6 mV and 2.7 mV short at the hold
 after a slow recovery from the slew, and at ss_cold the low output runs
 past t4 - 0.45 V for about 100 ps in the gap after phi2 (design failures
