@@ -101,7 +101,7 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 * time constant is kept short of seconds because gmin (1 pS at every
 * junction) would otherwise share the DC path. Each resistor carries the
 * steady charge of its capacitor: the sampled common mode less vcmi on Cs
-* and Cf, and t4 - vbcm on the sensing capacitors (Cc 0.2 pF, with Cr
+* and Cf, and t4 - vbcmf on the sensing capacitors (Cc 0.2 pF, with Cr
 * 0.1 pF across them in phi2). The resistors make no noise.
 
 efcsp   xdut.xsamp.sample    ncsp  sinp     xdut.vcmi  1
@@ -113,8 +113,8 @@ rfcfp   ncfp  topp  1e9  noisy=0
 rfcsn   ncsn  topn  1e9  noisy=0
 rfcfn   ncfn  topn  1e9  noisy=0
 
-ecmp    voutp  fixp  xdut.t4  xdut.vbcm  1
-ecmn    voutn  fixn  xdut.t4  xdut.vbcm  1
+ecmp    voutp  fixp  xdut.t4  xdut.xota.vbcmf  1
+ecmn    voutn  fixn  xdut.t4  xdut.xota.vbcmf  1
 rcmp    fixp   cmo   3.3e9  noisy=0
 rcmn    fixn   cmo   3.3e9  noisy=0
 

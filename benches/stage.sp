@@ -113,20 +113,35 @@ set num_threads=1
 * Start levels
 * ----------------------------------------------------------------------------
 * A first run of 40 ns in phi1 lets the common-mode loop settle the CMFB
-* node at the level that the balancing sources need. The run below starts
-* there, with t4 - vbcm across the sensing capacitors, the charge that the
-* refresh capacitors give them. Switch charge moves the steady charge a few
-* mV from this, which the first two conversions take up.
+* node at the level that the balancing sources need, with t4 - vbcmf across
+* the sensing capacitors, the charge that the refresh capacitors give them.
+* Switch charge moves the steady charge some mV from this, and the
+* switched-capacitor loop takes about half of the rest out per conversion.
+* So conversion 0, whose input is zero, is then run three times, each
+* starting from the output common mode and CMFB node that the one before
+* left at 100 ns, in phi1 as at the start. Only these two carry charge from
+* one conversion to the next: every other floating plate is reset in phi1.
 
 tran 0.02n 40n 0 0.1n
 meas tran start_t4    find v(xdut.xcore.t4)    at=0
-meas tran start_vbcm  find v(xdut.xcore.vbcm)  at=0
+meas tran start_vbcm  find v(xdut.xcore.xota.vbcmf)  at=0
 meas tran start_cmfb  find v(xdut.cmfb)        at=40n
 let start_out = start_cmfb + start_t4 - start_vbcm
 alterparam outp_start = $&start_out
 alterparam outn_start = $&start_out
 alterparam cmfb_start = $&start_cmfb
 reset
+repeat 3
+  tran 0.02n 100.5n 0 0.1n
+  let cmout = (v(voutp) + v(voutn))/2
+  meas tran start_out   find cmout        at=100n
+  meas tran start_cmfb  find v(xdut.cmfb) at=100n
+  echo "start: output common mode $&start_out V, CMFB node $&start_cmfb V"
+  alterparam outp_start = $&start_out
+  alterparam outn_start = $&start_out
+  alterparam cmfb_start = $&start_cmfb
+  reset
+end
 
 * ----------------------------------------------------------------------------
 * Run

@@ -33,14 +33,14 @@ xpin     vddpin   vss  vbppin   vbpcpin   vbncpin   vbcmpin   vcmipin   bias
 
 xladfast  vddfast  vss  t3fast  t4fast  t5fast  vss  ladder
 xotafast  vddfast  vss  vcmifast  vcmifast  opfast  onfast  t4fast
-+         vbpfast  vbpcfast  vbncfast  vbcmfast  cmfast  cmfast
++         vbpfast  vbpcfast  vbncfast  cmfast  cmfast
 +         vss  vddfast  vddfast  vss  ota_core
 xclpfast  opfast  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
 xclnfast  onfast  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
 
 xladslow  vddslow  vss  t3slow  t4slow  t5slow  vss  ladder
 xotaslow  vddslow  vss  vcmislow  vcmislow  opslow  onslow  t4slow
-+         vbpslow  vbpcslow  vbncslow  vbcmslow  cmslow  cmslow
++         vbpslow  vbpcslow  vbncslow  cmslow  cmslow
 +         vss  vddslow  vddslow  vss  ota_core
 xclpslow  opslow  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
 xclnslow  onslow  vss  sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5

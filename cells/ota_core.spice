@@ -2,7 +2,7 @@
 * ota_core.spice: recycling folded-cascode OTA with switched-capacitor CMFB
 * ============================================================================
 
-.subckt ota_core vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi
+.subckt ota_core vdd vss inp inn outp outn vcmo vbp vbpc vbnc cmo cmi
 + phi1 phi1b phi2 phi2b
 
 * ----------------------------------------------------------------------------
@@ -66,9 +66,15 @@ xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.2
 * it, so xm7a ran 112 mV into triode and the DC gain fell to 69 dB. Mirror
 * and cascode keep one threshold type, because the vbpc generator sets
 * xm9's drain from their difference.
-xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
-xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
-xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
+* The mirrors are L = 0.5 at the widths first drawn at L = 1: half the gate
+* area at twice the W/L. At L = 1 the gate of b1 took 10 ns to come back
+* after a full-scale slew at ss_hot and the output overshot by 80 mV; at
+* ss_cold the diode could not carry the slew current within 1.62 V, so the
+* common mode fell 164 mV during the slew and was still 5 mV low at the
+* hold. The cascodes xm7 and xm8 give the output resistance.
+xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27     l=0.5  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
+xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5   l=0.5  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
+xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5   l=0.5  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
 xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ cascode near the vbpc unit density
 xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ half of xm7a
 xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain
@@ -83,9 +89,9 @@ xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
 xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
 
-xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27 l=1  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
-xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5 l=1  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
-xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5 l=1  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9
+xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27     l=0.5  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
+xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5   l=0.5  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
+xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5   l=0.5  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9
 xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ matches xm7a
 xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm7b
 xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ matches xm7
@@ -97,8 +103,20 @@ xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 
 xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ 0.56 Ia, L = 0.5 keeps the folding pole high
 xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ matches xm5
-xm3d   fold1  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=4  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ four vbcm units at the unit's density, so cmi at vbcm holds the outputs at t4
-xm4d   fold2  cmi  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=4  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ matches xm3d
+* The CMFB sinks carry four vbp units at a quarter of the vbcm unit's
+* density, which raises their gm: the amplify-phase common-mode loop was
+* 13 MHz at ss_hot, and the common mode that a full-scale slew pulls down
+* returned too slowly for the hold. Their own unit xmcd, cascoded by xmcc
+* at xm5's density so that its drain sits at the folding nodes' level,
+* sets vbcmf, the CMFB reference, so cmi at vbcmf holds the outputs at t4.
+* Its vbp unit is cascoded too: with 1.07 V across it, it carried 35 %
+* more than a tail unit, and the outputs sat 18 mV low.
+xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ four xmcd units
+xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ matches xm3d
+xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
+xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ xm7a's density, cpd near the tail's level
+xmcc   vbcmf  vbnc   cmr    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ xm5's density, cmr at the folding level
+xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ the sinks' unit
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low
@@ -114,8 +132,8 @@ xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 
-* Cr holds vcmo - vbcm from phi1 and is put across Cc in phi2, so cmo
-* settles at vbcm when the output common mode equals vcmo.
+* Cr holds vcmo - vbcmf from phi1 and is put across Cc in phi2, so cmo
+* settles at vbcmf when the output common mode equals vcmo.
 xccp     outp    cmo      sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ Cc, about 200 fF
 xccn     outn    cmo      sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ matches xccp
 xcrp     rtopp   rbotp    sky130_fd_pr__cap_mim_m3_1  w=7   l=7   $ Cr, about 100 fF
@@ -124,21 +142,27 @@ xcrn     rtopn   rbotn    sky130_fd_pr__cap_mim_m3_1  w=7   l=7   $ matches xcrp
 * refresh in phi1
 xrtpn    rtopp   phi1   vcmo   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mid-rail pair, small charge
 xrtpp    rtopp   phi1b  vcmo   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrbpn    rbotp   phi1   vbcm   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrbpp    rbotp   phi1b  vbcm   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrbpn    rbotp   phi1   vbcmf   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrbpp    rbotp   phi1b  vbcmf   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrtnn    rtopn   phi1   vcmo   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrtnp    rtopn   phi1b  vcmo   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrbnn    rbotn   phi1   vbcm   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrbnp    rbotn   phi1b  vbcm   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrbnn    rbotn   phi1   vbcmf   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrbnp    rbotn   phi1b  vbcmf   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * across Cc in phi2
+* The cmo side is a plain nfet beside the low-threshold pfet, so it opens
+* early in the falling edge of phi2, before the output side does at any
+* output level. With a native device there, it opened after the output side
+* of the high output and before that of the low one, so the charge that
+* reached cmo, and with it the output common mode, moved 12 mV with the
+* residue at ff_cold. At ss_cold the pfet alone carries it.
 xctpn    rtopp   phi2   outp   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xctpp    rtopp   phi2b  outp   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xcbpn    rbotp   phi2   cmo    vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xcbpn    rbotp   phi2   cmo    vss  sky130_fd_pr__nfet_01v8      w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcbpp    rbotp   phi2b  cmo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xctnn    rtopn   phi2   outn   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xctnp    rtopn   phi2b  outn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xcbnn    rbotn   phi2   cmo    vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xcbnn    rbotn   phi2   cmo    vss  sky130_fd_pr__nfet_01v8      w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcbnp    rbotn   phi2b  cmo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends ota_core

@@ -19,9 +19,9 @@ xcf       top  feedback  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF, m
 * ----------------------------------------------------------------------------
 
 xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
-xinsp     in  phi1b  sample    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
+xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
 xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
-xinfp     in  phi1b  feedback  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Top-plate reset
@@ -34,8 +34,15 @@ xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 
 * Flip switch
 * ----------------------------------------------------------------------------
 
-xflipn    feedback  phi2   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
-xflipp    feedback  phi2b  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+* The gates take phi2 through 5 kohm, so the flip switch opens about
+* 0.2 ns after the output short has closed. On a shared edge, the channel
+* charge of the low output's native device kicked that output 40 mV below
+* its held level before the short held it, past t4 - 0.45 V at ss_cold;
+* with the resistors the low point rose 12 mV (scratch run, core extracted).
+xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm with the gate, about 0.2 ns
+xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn
+xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
+xflipp    feedback  phi2bd  out  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------------
 * Reference and zero positions
@@ -44,12 +51,25 @@ xflipp    feedback  phi2b  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  
 * refa and refb swap between the two sides, so each position passes both
 * reference levels. A plain pfet is too weak at 1.21 V on a 1.62 V supply.
 xrefan    sample  sela   refa  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ passes vdd/2 - 0.4 V
-xrefap    sample  selab  refa  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes vdd/2 + 0.4 V
+xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes vdd/2 + 0.4 V
 xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
-xrefbp    sample  selbb  refb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides
-xzerop    sample  selzb  zero  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xzerop    sample  selzb  zero  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------------
+* Switch wells
+* ----------------------------------------------------------------------------
+
+* The pfet wells sit on vdd through 100 kohm and 1 pF, 100 ns. On vdd itself
+* a 100 mV supply step 4 ns before the hold coupled through their junctions
+* onto the capacitor plates, and the settling error under the supply ripple
+* was 2.37 mV at tt; with the filter 1.80 mV (scratch run, core extracted).
+* The wells draw only junction leakage, and no pfet terminal comes within
+* 0.4 V of vdd at the signal levels, so they stay reverse biased.
+xrwell    vdd  nwf  vss  sky130_fd_pr__res_high_po   w=0.35  l=103  $ about 100 kohm
+xcwell    nwf  vss       sky130_fd_pr__cap_mim_m3_1  w=22    l=22   $ about 1 pF
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -31,7 +31,7 @@ xsamn   vdd vss vinn topn voutn vrefn vrefp zero vcmi phi1 phi1b phi1e phi1eb ph
 +       dacp dacpb dacn dacnb dacz daczb                             sampler
 
 * amplifier, P-side summing node on the inverting input
-xota    vdd vss gaten gatep voutp voutn t4 vbp vbpc vbnc vbcm cmo cmi
+xota    vdd vss gaten gatep voutp voutn t4 vbp vbpc vbnc cmo cmi
 +       phi1 phi1b phi2 phi2b                                        ota_core
 
 * wire estimates

@@ -32,6 +32,10 @@ DEVICES = [
     ("xmrp",    "pfet_01v8_lvt", 4,     0.5,  1,   "vbr",   "vbp",   "vdd"),
     ("xmrd",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "vbr",   "vbr",   "ar"),
     ("xmra",    "nfet_01v8",     2.6,   0.5,  1,   "ar",    "ar",    "vss"),
+    ("xmcp",    "pfet_01v8_lvt", 4,     0.5,  1,   "cpd",   "vbp",   "vdd"),
+    ("xmcq",    "pfet_01v8",     8,     0.5,  1,   "vbcmf", "vbpc",  "cpd"),
+    ("xmcc",    "nfet_01v8",     4,     0.5,  1,   "vbcmf", "vbnc",  "cmr"),
+    ("xmcd",    "nfet_01v8",     4,     0.5,  1,   "cmr",   "vbcmf", "vss"),
     ("xm4a",    "nfet_01v8",     10.4,  0.5,  4,   "d4a",   "ga2",   "vss"),
     ("xm4b",    "nfet_01v8",     5.2,   0.5,  2,   "d4b",   "a1",    "vss"),
     ("xm4",     "nfet_01v8",     23.4,  0.5,  9,   "fold1", "a2",    "vss"),
@@ -43,16 +47,16 @@ DEVICES = [
     ("xcl2",    "nfet_01v8",     1,     0.5,  1,   "b2",    "b2",    "b1"),
     ("xmr2",    "nfet_03v3_nvt", 2.0,   0.9,  1,   "a2",    "vbr",   "ga2"),
 
-    ("xm9a",    "pfet_01v8",     27,    1,    4,   "d9a",   "gb1",   "vdd"),
-    ("xm9b",    "pfet_01v8",     13.5,  1,    2,   "d9b",   "b2",    "vdd"),
-    ("xm9",     "pfet_01v8",     67.5,  1,    10,  "d9",    "b1",    "vdd"),
+    ("xm9a",    "pfet_01v8",     27,    0.5,  4,   "d9a",   "gb1",   "vdd"),
+    ("xm9b",    "pfet_01v8",     13.5,  0.5,  2,   "d9b",   "b2",    "vdd"),
+    ("xm9",     "pfet_01v8",     67.5,  0.5,  10,  "d9",    "b1",    "vdd"),
     ("xm7a",    "pfet_01v8",     22,    0.5,  4,   "b1",    "vbpc",  "d9a"),
     ("xm7b",    "pfet_01v8",     11,    0.5,  2,   "b1",    "vbpc",  "d9b"),
     ("xm7",     "pfet_01v8",     112,   1,    8,   "outn",  "vbpc",  "d9"),
     ("xmr3",    "nfet_03v3_nvt", 8,     0.5,  1,   "b1",    "vdd",   "gb1"),
-    ("xm10a",   "pfet_01v8",     27,    1,    4,   "d10a",  "gb2",   "vdd"),
-    ("xm10b",   "pfet_01v8",     13.5,  1,    2,   "d10b",  "b1",    "vdd"),
-    ("xm10",    "pfet_01v8",     67.5,  1,    10,  "d10",   "b2",    "vdd"),
+    ("xm10a",   "pfet_01v8",     27,    0.5,  4,   "d10a",  "gb2",   "vdd"),
+    ("xm10b",   "pfet_01v8",     13.5,  0.5,  2,   "d10b",  "b1",    "vdd"),
+    ("xm10",    "pfet_01v8",     67.5,  0.5,  10,  "d10",   "b2",    "vdd"),
     ("xm8a",    "pfet_01v8",     22,    0.5,  4,   "b2",    "vbpc",  "d10a"),
     ("xm8b",    "pfet_01v8",     11,    0.5,  2,   "b2",    "vbpc",  "d10b"),
     ("xm8",     "pfet_01v8",     112,   1,    8,   "outp",  "vbpc",  "d10"),
@@ -60,27 +64,27 @@ DEVICES = [
 
     ("xm5",     "nfet_01v8",     28,    0.5,  7,   "outn",  "vbnc",  "fold1"),
     ("xm6",     "nfet_01v8",     28,    0.5,  7,   "outp",  "vbnc",  "fold2"),
-    ("xm3d",    "nfet_01v8",     4,     0.5,  4,   "fold1", "cmi",   "vss"),
-    ("xm4d",    "nfet_01v8",     4,     0.5,  4,   "fold2", "cmi",   "vss"),
+    ("xm3d",    "nfet_01v8",     16,    0.5,  4,   "fold1", "cmi",   "vss"),
+    ("xm4d",    "nfet_01v8",     16,    0.5,  4,   "fold2", "cmi",   "vss"),
 
     ("xshortn", "nfet_03v3_nvt", 4,     0.5,  1,   "outp",  "phi2b", "outn"),
     ("xshortp", "pfet_01v8_lvt", 4,     0.35, 1,   "outp",  "phi2",  "outn"),
 
     ("xrtpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopp", "phi1",  "vcmo"),
     ("xrtpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi1b", "vcmo"),
-    ("xrbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi1",  "vbcm"),
-    ("xrbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi1b", "vbcm"),
+    ("xrbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi1",  "vbcmf"),
+    ("xrbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi1b", "vbcmf"),
     ("xrtnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopn", "phi1",  "vcmo"),
     ("xrtnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopn", "phi1b", "vcmo"),
-    ("xrbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi1",  "vbcm"),
-    ("xrbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi1b", "vbcm"),
+    ("xrbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi1",  "vbcmf"),
+    ("xrbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi1b", "vbcmf"),
     ("xctpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopp", "phi2",  "outp"),
     ("xctpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi2b", "outp"),
-    ("xcbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi2",  "cmo"),
+    ("xcbpn",   "nfet_01v8",     1,     0.5,  1,   "rbotp", "phi2",  "cmo"),
     ("xcbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi2b", "cmo"),
     ("xctnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopn", "phi2",  "outn"),
     ("xctnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopn", "phi2b", "outn"),
-    ("xcbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi2",  "cmo"),
+    ("xcbnn",   "nfet_01v8",     1,     0.5,  1,   "rbotn", "phi2",  "cmo"),
     ("xcbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi2b", "cmo"),
 ]
 
@@ -115,24 +119,24 @@ CAPACITORS = [
 
 ROWS = [
     # group     gates   segments
-    ("pmos",    "down", [(["xm11"], "interdigitate"), (["xmrp"], "plain")]),
+    ("pmos",    "down", [(["xm11"], "interdigitate"), (["xmrp", "xmcp"], "plain")]),
     ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate"),
-                         (["xmra"], "plain")]),
+                         (["xmra", "xmcd", "xmcc"], "plain")]),
     ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xcl1", "xcl2", "xm6c"], "plain"),
                          (["xm6b", "xm6a"], "interdigitate")]),
-    ("nmos",    "down", [(["xm3d", "xm5", "xm6", "xm4d"], "plain")]),
+    ("nmos",    "down", [(["xcbpn", "xm3d", "xm5", "xm6", "xm4d", "xcbnn"], "plain")]),
     ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmrd", "xmr4", "xmr2"], "plain")]),
-    ("native",  "down", [(["xrtpn", "xctpn", "xcbpn", "xrbpn", "xrbnn", "xcbnn", "xctnn", "xrtnn"], "plain")]),
+    ("native",  "down", [(["xrtpn", "xctpn", "xrbpn", "xrbnn", "xctnn", "xrtnn"], "plain")]),
     ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),
-    ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xm8"], "plain"),
+    ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xmcq", "xm8"], "plain"),
                          (["xm8b", "xm8a"], "interdigitate")]),
     ("switch",  "up",   [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
 ]
 
-PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmi "
+PORTS = ("vdd vss inp inn outp outn vcmo vbp vbpc vbnc cmo cmi "
          "phi1 phi1b phi2 phi2b").split()
 SUPPLIES = {"vss": "n", "vdd": "p"}
 

@@ -43,7 +43,7 @@ vlow     low   0  0
 * ----------------------------------------------------------------------------
 
 xbias2   vdd 0 vbp2 vbpc2 vbnc2 vbcm2 vcmi2  stand_in
-xota2    vdd 0 gaten gatep outp outn vcmo vbp2 vbpc2 vbnc2 vbcm2 cmo cmi
+xota2    vdd 0 gaten gatep outp outn vcmo vbp2 vbpc2 vbnc2 cmo cmi
 +        low high high low  ota_core
 
 * feedback and sampling capacitors, P side on the inverting input
@@ -94,7 +94,7 @@ iinjc    0     cmi    dc 0  ac 0
 * ----------------------------------------------------------------------------
 
 xbias1   vdd 0 vbp1 vbpc1 vbnc1 vbcm1 vcmi1  stand_in
-xota1    vdd 0 sgaten sgatep soutp soutn vcmo vbp1 vbpc1 vbnc1 vbcm1 scmo scmi
+xota1    vdd 0 sgaten sgatep soutp soutn vcmo vbp1 vbpc1 vbnc1 scmo scmi
 +        high low low high  ota_core
 
 * top plates held at vcmi by the reset switches
@@ -118,7 +118,7 @@ isinjc   0       scmi   dc 0  ac 0
 * ----------------------------------------------------------------------------
 
 xbiasg   vdd 0 vbpg vbpcg vbncg vbcmg vcmig  stand_in
-xotag    vdd 0 ginp ginn goutp goutn vcmo vbpg vbpcg vbncg vbcmg gcm gcm
+xotag    vdd 0 ginp ginn goutp goutn vcmo vbpg vbpcg vbncg gcm gcm
 +        low high high low  ota_core
 vginp    ginp    vcmig  dc 0  ac 0
 vginn    ginn    vcmig  dc 0  ac 0  180
@@ -144,7 +144,7 @@ set num_threads=1
 * bias levels into the charge sources
 op
 let vcmi_now = v(vcmi2)
-let vbcm_now = v(vbcm2)
+let vbcm_now = v(xota2.vbcmf)
 let qtop = vcmi_now - v(vcmo)
 let qcm  = v(vcmo) - vbcm_now
 alter vqfp  dc = $&qtop
@@ -167,11 +167,11 @@ let od_mv  = 1e3*od
 let cm_mv  = 1e3*cm
 let scm_mv = 1e3*scm
 let vcmi_now = v(vcmi2)
-let vbcm_now = v(vbcm2)
+let vbcm_now = v(xota2.vbcmf)
 let ok  = abs(od) lt 5e-3 & abs(cm) lt 20e-3 & abs(scm) lt 20e-3
 echo "op_diff_mv    $&od_mv"
 echo "op_cm_err_mv  $&cm_mv (phi2)  $&scm_mv (phi1)"
-echo "vcmi $&vcmi_now  vbcm $&vbcm_now  cmi $&v(cmi)"
+echo "vcmi $&vcmi_now  vbcmf $&vbcm_now  cmi $&v(cmi)"
 if ok = 0
   echo "error: operating point off mid-scale, no figures"
   quit 1

@@ -26,7 +26,7 @@ vlow     low   0  0
 * Amplify phase around the OTA
 * ----------------------------------------------------------------------------
 
-xota     vdd 0 gaten gatep outp outn vcmo vbp vbpc vbnc vbcm cmo cmo
+xota     vdd 0 gaten gatep outp outn vcmo vbp vbpc vbnc cmo cmo
 +        low high high low  ota_core
 
 xcfp     topp  outp   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
@@ -67,7 +67,7 @@ set pfet_std = ( xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8 )
 * bias levels into the charge sources
 op
 let qtop = v(vcmi) - v(vcmo)
-let qcm  = v(vcmo) - v(vbcm)
+let qcm  = v(vcmo) - v(xota.vbcmf)
 alter vqfp dc = $&qtop
 alter vqsp dc = $&qtop
 alter vqfn dc = $&qtop

@@ -18,8 +18,6 @@ ibpc     vbpc  0     10u
 vnc      ncs   0     0.25
 xbnc     vbnc  vbnc  ncs   0    sky130_fd_pr__nfet_01v8      w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 ibnc     vdd   vbnc  10u
-xbcm     vbcm  vbcm  0     0    sky130_fd_pr__nfet_01v8      w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-ibcm     vdd   vbcm  10u
 vmi      mis   0     {vdd-0.4}
 xcmi     vcmi  vcmi  mis   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 icmi     vcmi  0     4u
@@ -33,15 +31,16 @@ vcmo     vcmo  0     {vdd/2}
 vhigh    high  0     {vdd}
 vlow     low   0     0
 
-xota     vdd 0 inp inn outp outn vcmo vbp vbpc vbnc vbcm cmo cmo
+xota     vdd 0 inp inn outp outn vcmo vbp vbpc vbnc cmo cmo
 +        low high high low  ota_core
 vinp     inp   vcmi  dc 0  ac 0.5
 vinn     inn   vcmi  dc 0  ac 0.5  180
 voutp    outp  vcmo  0
 voutn    outn  vcmo  0
 
-* The held outputs leave cmo no DC path but this one, which puts it at vbcm.
-rcmo     cmo   vbcm  1G
+* The held outputs leave cmo no DC path but this one, which puts it at
+* vbcmf, the CMFB reference of the core.
+rcmo     cmo   xota.vbcmf  1G
 
 .control
 set num_threads=1
