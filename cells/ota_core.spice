@@ -80,12 +80,13 @@ xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2 
 xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
-* During a full-scale slew one upper mirror's gate rises to 1.4 V while the
-* other falls to 0.2 V at ss_hot, and the high one took 12 ns to come back,
-* leaving the full-scale residues 3.4 mV short. Two diodes between the
-* gates limit their difference to one threshold; in the linear range they
-* stay off, since b1 and b2 differ by tens of millivolts there. With them
-* the residues at ss_hot are still 2.6 mV short at the hold.
+* During a full-scale slew one upper mirror's gate rises toward vdd while
+* the other falls to 0.2 V; with the L = 1 mirrors the high one took 12 ns
+* to come back at ss_hot, leaving the full-scale residues 3.4 mV short. Two
+* diodes between the gates limit their difference to one threshold; in the
+* linear range they stay off, since b1 and b2 differ by tens of millivolts
+* there. With them and the L = 0.5 mirrors the full-scale settling error at
+* ss_hot is 1.04 mV (sign-off run of d658665, core extracted).
 xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
 xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
 
@@ -106,11 +107,11 @@ xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad
 * The CMFB sinks carry four vbp units at a quarter of the vbcm unit's
 * density, which raises their gm: the amplify-phase common-mode loop was
 * 13 MHz at ss_hot, and the common mode that a full-scale slew pulls down
-* returned too slowly for the hold. Their own unit xmcd, cascoded by xmcc
+* returned too slowly for the hold; it is 24 MHz there now. Their own unit xmcd, cascoded by xmcc
 * at xm5's density so that its drain sits at the folding nodes' level,
 * sets vbcmf, the CMFB reference, so cmi at vbcmf holds the outputs at t4.
-* Its vbp unit is cascoded too: with 1.07 V across it, it carried 35 %
-* more than a tail unit, and the outputs sat 18 mV low.
+* Its vbp unit is cascoded too: with 1.07 V across it at tt, it carried
+* 35 % more than a tail unit, and the outputs sat 18 mV low.
 xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ four xmcd units
 xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ matches xm3d
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit

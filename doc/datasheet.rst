@@ -20,8 +20,10 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.5, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet comes from the CI run of ``make check`` on
-ad161b5 unless a section names another run. In the stage's testbenches the
+Every figure in this datasheet comes from the sign-off run of d658665,
+``signoff run`` of signoff/wurfold.toml and signoff/ota_core.toml on that
+commit, the command that ``make check`` runs in CI, unless a section names
+another run. In the stage's testbenches the
 amplifier core (ota_core with its CMFB) is simulated as extracted from its
 drawn layout, capacitance only, and the other blocks as schematics, in
 ngspice with the kit's models and junction areas. The drawn core is signed
@@ -77,29 +79,35 @@ the pending list; "none" means that the testbench printed no figure.
 ==========================================  =============  ========  ========  ========  ========  ========
 Figure                                      Limit          tt        ss_cold   ss_hot    ff_cold   fs_hot
 ==========================================  =============  ========  ========  ========  ========  ========
-Residue error, 16 conversions (mV)          at most 1.6    0.49      **none**  **none**  0.25      1.06
-Settling error, full scale (mV)             at most 1.6    0.49      **none**  **none**  0.26      1.11
-Settling error, 100 mVpp ripple (mV)        at most 1.6    **none**
-Analog supply power (mW)                    at most 2.7    1.21      0.71      0.95      1.45      1.31
-DC gain at mid-scale (dB)                   at least 72    77.6      80.9      76.2      79.0      73.5
-DC gain at +0.4 V per side (dB)             none           73.5      76.8      57.9      77.3      52.9
-DC gain at -0.4 V per side (dB)             none           73.6      76.8      59.7      77.3      53.6
-Differential phase margin (deg)             at least 55    66.6      69.1      72.7      62.1      73.9
-Common-mode phase margin (deg)              at least 55    75.5      73.1      76.9      73.6      76.8
-Start-up error, fast ramp (%)               at most 1      0.000     0.000     0.001     0.002     0.000
-Start-up error, slow ramp (%)               at most 1      0.000     0.000     0.000     0.000     0.000
-Input-referred noise, estimate (uV rms)     stretch, 250   **405.4** **325.1** **432.4** **365.7** **496.3**
+Residue error, 16 conversions (mV)          at most 1.6    0.25      0.77      0.95      0.17      0.92
+Settling error, full scale (mV)             at most 1.6    0.27      0.91      1.04      0.18      0.93
+Settling error, 100 mVpp ripple (mV)        at most 1.6    **1.80**
+Analog supply power (mW)                    at most 2.7    1.23      0.72      0.97      1.47      1.34
+DC gain at mid-scale (dB)                   at least 72    80.4      83.1      79.4      81.3      76.6
+DC gain at +0.4 V per side (dB)             none           76.1      79.1      59.3      79.6      55.2
+DC gain at -0.4 V per side (dB)             none           76.3      79.1      61.4      79.6      56.2
+Differential phase margin (deg)             at least 55    65.5      66.9      72.1      57.7      75.8
+Differential loop crossover (MHz)           none           102.7     88.3      87.9      127.7     101.5
+Common-mode phase margin (deg)              at least 55    66.6      65.6      67.3      66.1      66.4
+Start-up error, fast ramp (%)               at most 1      0.0033    0.0005    0.0009    0.0016    0.0000
+Start-up error, slow ramp (%)               at most 1      0.0000    0.0000    0.0000    0.0000    0.0000
+Input-referred noise, estimate (uV rms)     stretch, 250   **475.6** **376.8** **511.2** **430.9** **589.8**
 ==========================================  =============  ========  ========  ========  ========  ========
 
-At ss_cold and ss_hot the stage testbench printed no figure: after a
-full-scale slew the common mode moves 9 mV to 17 mV between conversions,
-and the full-scale residues are 2.6 mV and 2.7 mV short at the hold; at
-ss_cold the low output also passes t4 - 0.45 V for about 100 ps after phi2
-falls. Under the ripple at tt the common mode moves more than 1 mV per
-conversion, with errors up to 1.97 mV in the last 2 ns. The power limit
-holds at tt; the other corners are printed for reference. The phase margin
-is the least over every unity crossing, and the common-mode margin the
-lower of the amplify and sampling phases. The noise is an estimate:
+Under the ripple at tt the 100 mV supply step 4 ns before the hold moves
+the differential output by 1 mV to 2 mV, most in the conversions of code
++1 and -1, and the loop has not taken it out in the last 2 ns. At ss_cold
+and ss_hot the full-scale residues cross their final value once, between
+76 ns and 86 ns, by at most 2.7 mV, and then approach it monotonically;
+the common mode at the hold is 5 mV to 12 mV below t4 at every corner.
+Outside the judged windows, the reset kick at the start of phi1 pulls the
+shorted outputs' common mode 0.5 V to 0.65 V below t4 for about 4 ns, and
+during a full-scale slew at ss_cold and ss_hot the low output overshoots
+to 0.29 V to 0.31 V about 20 ns before the hold (waveforms of the stage
+testbench at ss_cold, ss_hot and tt with the ripple, d658665). The power
+limit holds at tt; the other corners are printed for reference. The phase
+margin is the least over every unity crossing, and the common-mode margin
+the lower of the amplify and sampling phases. The noise is an estimate:
 ngspice's .noise of the amplify phase, referred to the input by the stage
 gain of 2, plus the kT/C noise of 2 pF per side.
 
@@ -108,9 +116,9 @@ The figures taken over mismatch at tt are given below.
 =======================================  ===============  ==========================
 Figure                                   Limit            tt, over the samples
 =======================================  ===============  ==========================
-Upper threshold, 20 samples (mV)         150 to 250       188.7 to 209.0
-Lower threshold, 20 samples (mV)         -250 to -150     -223.1 to -185.6
-Supply rejection at 1 MHz, 10 samples    at least 50 dB   62.3 to 82.4
+Upper threshold, 20 samples (mV)         150 to 250       187.9 to 209.0
+Lower threshold, 20 samples (mV)         -250 to -150     -222.3 to -185.6
+Supply rejection at 1 MHz, 10 samples    at least 50 dB   65.9 to 82.4
 =======================================  ===============  ==========================
 
 .. figure:: plots/residue_error.png
@@ -126,15 +134,16 @@ Supply rejection at 1 MHz, 10 samples    at least 50 dB   62.3 to 82.4
 
 .. figure:: plots/ota_core_layout.png
 
-   The drawn ota_core with its CMFB, 61.2 um by 150.1 um. From the
+   The drawn ota_core with its CMFB, 52.65 um by 155.81 um. From the
    bottom: the tail, the input quad in two common-centroid rows, the NMOS
-   mirrors and cascodes, the native deep-triode devices, output short and
-   CMFB switches, then the PMOS CMFB switches, cascodes and upper mirrors;
+   mirrors and cascodes, the CMFB sinks with their nfet switches, the
+   native deep-triode devices, output short and CMFB switches, then the
+   PMOS CMFB switches, cascodes and upper mirrors;
    the CMFB capacitors stand to the right. Written by layout/plot.py
    (``make layout-plot``).
 
 The first two plots are written by scripts/plots.py from the folder of the
-CI run (build/signoff/wurfold).
+sign-off run (build/signoff/wurfold).
 
 5 Blocks
 ========
@@ -146,60 +155,62 @@ cells/.
 Block       Count  Construction
 ==========  =====  ===============================================================
 ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 16/1 and
-                   tail of 104/0.5, standard-threshold upper mirrors and cascodes,
-                   native deep-triode devices with a replica-set gate in the lower
-                   mirrors, CMFB sinks of vbcm units, SC CMFB with 0.2 pF sensing
-                   and 0.1 pF refresh capacitors, output short gated by phi2b;
-                   drawn by layout/ota_core.py
+                   tail of 104/0.5, standard-threshold upper mirrors at L = 0.5 and
+                   cascodes, native deep-triode devices with a replica-set gate in
+                   the lower mirrors, CMFB sinks at a quarter of the vbcm unit's
+                   density on their own reference unit (vbcmf), SC CMFB with
+                   0.2 pF sensing and 0.1 pF refresh capacitors, output short
+                   gated by phi2b; drawn by layout/ota_core.py
 bias        1      Beta multiplier (K = 4, 10 kohm res_high_po) with wide-swing
                    cascodes, 10 uA units, two start devices; vcmi from a divider
                    of an NMOS diode level and an input-pair replica
-sampler     2 + 2  Cs = Cf = 1 pF cap_mim_m3_1, native and lvt transmission gates
+sampler     2 + 2  Cs = Cf = 1 pF cap_mim_m3_1, native and lvt transmission gates,
+                   pfet wells on an RC-filtered vdd, flip switch gates through 5 kohm
 ladder      1      Eight 5 kohm res_high_po units, 20 uA from its own pins
 comparator  2      StrongARM with signal and threshold pairs, inverters, NOR latch,
                    1 pF on each threshold pin
 decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
-The supply current at tt is 670 uA for the whole stage (1.206 mW in the
-CI run), of which the amplifier with its bias cell takes 656 uA at
+The supply current at tt is 681 uA for the whole stage (1.226 mW in the
+sign-off run), of which the amplifier with its bias cell takes 667 uA at
 mid-scale (``make design BENCH=ota_op``, schematic).
 
 6 Testbenches
 =============
 
 Each row is judged by a plain ngspice testbench in benches/, run by
-``signoff``. The testbenches and their CPU time in the CI run are given
+``signoff``. The testbenches and their CPU time in the sign-off run are given
 below. CPU times depend on the load of the machine, and have differed by
 up to a quarter between CI runs of the same netlists.
 
 ==========  ====================================================================  ==============
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ==============
-stage       16 conversions of the closed stage, with and without ripple           436 (6 runs)
-gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        37 (5 runs)
-ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        38 (5 runs)
-loop        Double-injection loop gains, amplify and sampling phases              65 (5 runs)
-psrr        AC supply transfer, 10 mismatch samples                               32 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   1091 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1178 (5 runs)
-noise       .noise in the amplify phase                                           20 (5 runs)
+stage       16 conversions of the closed stage, with and without ripple           522 (6 runs)
+gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        27 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        30 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              23 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               10 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1006 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1088 (5 runs)
+noise       .noise in the amplify phase                                           11 (5 runs)
 ==========  ====================================================================  ==============
 
 The planted start-up fault (both start devices with their gates on their
-sources) reruns the start-up testbench at every corner, in 1107 s of CPU.
-It fails startup_slow at ss_cold and ff_cold, which catches it; at tt,
-ss_hot and fs_hot the reference still starts on the slow ramp without the
-start devices, through leakage that has not been traced yet. The planted
-layout fault (a mistyped cascode gate net in layout/ota_core.py) fails LVS.
+sources) reruns the start-up testbench at every corner, in 238 s of wall
+time in the sign-off run. It fails startup_slow at tt, ss_cold and ff_cold, which
+catches it; at ss_hot and fs_hot the reference still starts on the slow
+ramp without the start devices, through leakage that has not been traced
+yet. The planted layout fault (a mistyped cascode gate net in
+layout/ota_core.py) fails LVS.
 
 7 Open items
 ============
 
-At ss_hot and ss_cold the standard-threshold upper mirrors recover slowly
-from a full-scale slew, and at ss_cold the low output passes its window in
-the gap after phi2; under the supply ripple at tt the common mode moves
-more than the testbench allows before it judges. The noise stretch row is
-not met. The real-number model and the logic with its flow are not built
-yet. signoff/pending lists each of these with what was seen, and
-doc/failures.rst the attempts made.
+Under the supply ripple at tt the settling error is 1.80 mV against
+1.6 mV. The noise stretch row is not met. At the crossings with 1.62 V and
+85 C the stage misses settling at ff and sf in proportion to the residue,
+not traced yet (doc/crossings.rst). The real-number model and the logic
+with its flow are not built yet. signoff/pending lists each of these with
+what was seen, and doc/failures.rst the attempts made.

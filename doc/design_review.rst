@@ -9,8 +9,10 @@ landed stage added R15 to R20. Each finding is kept below with the test or
 run that covers it. R1 to R14 were covered on earlier revisions with the
 amplifier core as a schematic, and their figures come from the CI run of
 the revision of the time unless the row names another run. R15 to R20 name
-their runs; "CI run of REV" is ``make check`` in CI on that commit, with
-ota_core simulated as extracted from its drawn layout.
+their runs; "CI run of REV" is ``make check`` in CI on that commit, and
+"sign-off run of REV" is ``signoff run`` of signoff/wurfold.toml on that
+commit outside CI, the command that CI runs; both simulate ota_core as
+extracted from its drawn layout.
 
 1 Findings
 ==========
@@ -147,8 +149,8 @@ that the covering test or run has been made on the current design.
        xmra), xmr1 and xmr2 at 2.0 um, loop margin judged at the worst of
        every unity crossing, settling judged as the worst error over the
        last 2 ns before the load's switch opens.
-     - Run: loop testbench, CI run of ad161b5: least margin 62.1 deg
-       (ff_cold), 66.6 deg at tt. Test: tests/cases/stage_ringing.txt, a
+     - Run: loop testbench, sign-off run of d658665: least margin
+       57.7 deg (ff_cold, crossover 128 MHz), 65.5 deg at tt. Test: tests/cases/stage_ringing.txt, a
        ringing that one instant would pass, fails in test_stage_post.py;
        test_ac_post.py covers a peak beyond crossover and two crossings in
        both orders. Design failures 18 and 22.
@@ -161,18 +163,19 @@ that the covering test or run has been made on the current design.
        with I R between their gates; standard-threshold upper mirrors and
        cascodes; vbnc resistor 52 um. The gain testbench prints the gain at
        plus and minus 0.4 V per side, unjudged.
-     - Run: CI run of ad161b5: mid-scale gain 73.5 dB (fs_hot) to 80.9 dB
-       (ss_cold); at full swing 52.9 dB at fs_hot and 57.9 dB at ss_hot.
-       fs_hot full-scale residues 1.1 mV. Open: ss_hot and ss_cold full
-       scale (design failure 27); xm7 16 mV into triode at full swing at
-       fs_hot (``make design BENCH=ota_op``). Design failures 19 and 20.
+     - Run: sign-off run of d658665: mid-scale gain 76.6 dB (fs_hot) to
+       83.1 dB (ss_cold); at plus and minus 0.4 V per side 55.2 dB at
+       fs_hot and 59.3 dB at ss_hot. Full-scale settling errors 0.93 mV at
+       fs_hot, 1.04 mV at ss_hot and 0.91 mV at ss_cold. Open: xm7 19 mV
+       into triode at full swing at fs_hot (``make design BENCH=ota_op``,
+       stack_margin in signoff/pending). Design failures 19, 20 and 27.
    * - R17
      - psrr gave no figure for 6 of 10 samples: the operating-point gate
        refused ordinary mismatch offset.
      - serious
      - The gate refuses only an output outside t4 plus and minus its swing or
        a signal-path device under its drain-source floor.
-     - Run: CI run of ad161b5: all 10 samples print a figure. Tests:
+     - Run: sign-off run of d658665: all 10 samples print a figure. Tests:
        tests/cases/op_valid.txt (offset, passes) and op_full_swing.txt;
        a railed case fails in test_ac_post.py. Design failure 9.
    * - R18
@@ -181,10 +184,11 @@ that the covering test or run has been made on the current design.
        CMFB node through 3.3 Gohm in the transient.
      - serious
      - The stage testbench finds the CMFB's steady charge in a first run
-       and starts the CMFB capacitors and summing nodes there with .ic; no
-       ideal element joins two stage nodes in the transient.
-     - Run: CI run of ad161b5: ff_cold prints its figures. Design failure
-       16.
+       of 40 ns in phi1 and three runs of conversion 0, and starts the
+       CMFB capacitors and outputs there with .ic; no ideal element joins
+       two stage nodes in the transient.
+     - Run: sign-off run of d658665: every corner prints its figures,
+       judged from conversion 1. Design failures 16 and 31.
    * - R19
      - The README named signoff as the command of this workplace, and a
        pending reason said "rings" where the waveform showed an oscillation.
@@ -197,13 +201,15 @@ that the covering test or run has been made on the current design.
        every cycle, and the common mode fell to 0.18 V at ss_cold.
      - serious
      - The output short is gated by phi2b, so it also holds the outputs
-       through both non-overlap gaps; the stage testbench checks the common
+       through both non-overlap gaps, and the flip switches take phi2
+       through 5 kohm, so they open about 0.2 ns after it closes; the
+       stage testbench checks the common
        mode (within 150 mV of t4) and each output (within 0.45 V of t4)
        through each gap.
-     - Run: CI run of ad161b5: no railing; the common mode stays within
-       its window at every corner. Open: at ss_cold the low output passes
-       t4 - 0.45 V for about 100 ps after phi2 falls, so ss_cold prints no
-       stage figure (design failure 24). Tests:
+     - Run: sign-off run of d658665: no railing; each output and the
+       common mode stay within their windows through every gap at every
+       corner, with the flip switches opening after the short closes
+       (design failure 24). Tests:
        tests/cases/stage_gaps.txt passes, stage_gaps_railed.txt fails.
 
 2 Review runs

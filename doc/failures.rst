@@ -12,7 +12,9 @@ entry 18 on, and in the updates of earlier entries, each figure says whether
 the core was the schematic or the extracted layout and names its run: "CI
 run of REV" is the CI run on that commit, and "scratch run" is a signoff
 sim, or a copy of its run.sp with more vectors saved, on a copy of the
-project with the change named in the entry.
+project with the change named in the entry. "Sign-off run of REV" is
+``signoff run`` of signoff/wurfold.toml or signoff/ota_core.toml on that
+commit outside CI, the command that CI runs.
 
 1. Stage code wrong in every AC testbench
 =========================================
@@ -242,6 +244,11 @@ Update: with the start-up probe made a whole vbp unit (entry 25), the
 planted fault fails startup_slow at ss_cold and ff_cold, 100 % there, and
 passes at the other three corners (CI run of 1b00db7).
 
+Update: with the core of entries 27 to 30 the planted fault also fails
+startup_slow at tt (99.999 %), and passes at ss_hot and fs_hot (sign-off
+run of d658665). The path that starts the reference there without its
+start devices is still not traced.
+
 18. Loop judged at its first unity crossing (fixed)
 ===================================================
 
@@ -354,8 +361,23 @@ than 1 mV between conversions under the ripple (up to 6.7 mV where the
 ripple's polarity turns over), so no figure is printed; the errors in the
 window are at most 1.97 mV (CI run of ad161b5).
 
-24. Output past full scale in the gap at ss_cold (open)
-=======================================================
+With the changes of entries 27 to 31 the common mode holds under the
+ripple and the figure is printed: 2.37 mV at tt (scratch run, core
+extracted). The supply step moves the differential output by 1 mV to 2 mV,
+most in the conversions of code +1 and -1, and the loop has not taken it
+out in the last 2 ns. With every wiring capacitance of the drawn core
+removed it was 1.52 mV, so the devices themselves nearly use up the limit.
+With the whole sampler on a clean supply it was 1.79 mV; with the bias
+cell or the core's pfet wells on a clean supply it rose to 3.5 mV and
+3.4 mV, so those paths partly cancel others (scratch runs, diagnostic
+changes that were not kept).
+
+Attempt kept: the pfet wells of the sampler sit on vdd through 100 kohm
+and 1 pF, which gave 1.80 mV (sign-off run of d658665, core extracted).
+The row stays open with that figure.
+
+24. Output past full scale in the gap at ss_cold (fixed)
+========================================================
 
 When phi2 falls, the charge of the flip switches kicks the summing nodes
 by up to 30 mV, and before the output short holds them the low output
@@ -375,8 +397,16 @@ right (entry 21): 0.3459 V, and 0.3484 V with the mirror clamp of entry 27
 raised the low point by 7 mV and leaving the short out lowered it to
 0.267 V (schematic), so the flip switches and the short's timing set it.
 
-Fix: open. The short has to hold the outputs before the flip switches
-open, which the shared phi2 edge does not give.
+(5) The flip switches' gates take phi2 and phi2b through 5 kohm of
+poly, so they open about 0.2 ns after the output short closes: the low
+point rose 12 mV (0.3648 V against 0.3534 V at ss_cold, scratch runs, core
+extracted); 10 kohm gave 0.3677 V but let the common mode fall 162 mV in
+the gap, past its 150 mV window.
+
+Fix: attempt 5 with 5 kohm, together with the common mode held at t4
+(entries 29 and 30). Every output stays within t4 plus and minus 0.45 V
+and the common mode within 150 mV of t4 through every gap at every corner
+(sign-off run of d658665, core extracted).
 
 25. Start-up probe half a unit (fixed)
 ======================================
@@ -400,8 +430,8 @@ Fix: the sweep of the gain testbench is benches/gain_sweep.spice, which
 both the gain and the ota testbenches include; they differ only in where
 the cells come from.
 
-27. Standard-threshold mirrors slow to recover from a full-scale slew (open)
-============================================================================
+27. Standard-threshold mirrors slow to recover from a full-scale slew (fixed)
+=============================================================================
 
 With the mirrors of entry 19, the full-scale residues at ss_hot are 3.4 mV
 to 3.6 mV short at the hold and those at ss_cold about 4 mV (CI run of
@@ -420,4 +450,98 @@ gates, limiting their difference to one threshold: 2.3 mV at ss_hot and
 and 4.1 mV in the last 2 ns and 2.6 mV and 2.7 mV at the hold (CI run of
 ad161b5). Attempt 2 is kept.
 
-Fix: open. What remains is the common mode's slow return after the slew.
+With the core of ad161b5 extracted, at ss_hot the full-scale output still
+overshot by 80 mV after the slew, while b1 came back from 1.32 V over
+10 ns: its gate capacitance of about 0.9 pF (xm9, xm9a through xmr3 and
+xm10b, all L = 1) was discharged by the 40 uA of xm5c alone.
+
+(3) Low-threshold clamp diodes, 4 um and 8 um wide: 1.6 mV to 1.7 mV at
+the hold but 2.3 mV to 2.4 mV in the last 2 ns at ss_hot (scratch runs,
+core extracted), not kept. (4) The upper mirrors at L = 0.5 and half the width, a quarter of
+the gate area at the same W/L: 1.48 mV in the last 2 ns at ss_hot, and
+1.38 mV with the 8 um clamps of attempt 3 (scratch runs). With an ideal
+extra common-mode transconductance added to the latter as a diagnostic it
+gave 0.78 mV, so the rest was the common mode (entry 28). (5) With entry 28 in place, ss_cold still fell short: the diode
+could not carry the slew current within 1.62 V, so the common mode fell
+164 mV during a full-scale slew and was 5 mV low at the hold, and the
+common mode at the hold moved 8 mV with the residue.
+
+Fix: the upper mirrors at L = 0.5 and their first widths, half the gate
+area at twice the W/L. Settling errors are 0.27 mV at tt, 1.04 mV at
+ss_hot, 0.91 mV at ss_cold, 0.18 mV at ff_cold and 0.93 mV at fs_hot, and
+the mid-scale gain 76.6 dB at fs_hot (sign-off run of d658665, core
+extracted). The noise estimate rose from 405.4 uV to 475.6 uV at tt with
+the larger mirror gm (the noise row is a stretch row). The vbpc generator's
+mirror replica stays at L = 1: at L = 0.5 it set vbpc so that xm9 ran up
+to 7 mV into triode at full swing at four corners, while at L = 1 xm9
+keeps 40 mV there and xm7 is 19 mV short at fs_hot, as before (make
+design BENCH=ota_op, schematic).
+
+28. Common-mode loop too slow for a full-scale slew (fixed)
+===========================================================
+
+The amplify-phase common-mode loop crossed over at 13 MHz at ss_hot (loop
+testbench, CI run of ad161b5): the CMFB sinks were four vbcm units at
+their density, about 0.26 V of overdrive at ss_hot, so their gm was low for
+their current.
+A full-scale slew pulled the output common mode down 60 mV, and it came
+back with a time constant near 10 ns; at full scale the two output stacks
+turn some of it into differential error.
+
+Fix: the CMFB sinks xm3d and xm4d carry the same four vbp units at a
+quarter of the density (16 um each). Their own unit xmcd, fed by a vbp unit
+and cascoded at xm5's density by xmcc, sets vbcmf, which the refresh
+capacitors now take as the CMFB reference, so vbcm leaves the core's
+ports. The common-mode loop crosses over at 24 MHz at ss_hot and 32 MHz
+at tt (sign-off run of d658665, core extracted).
+
+29. CMFB reference unit carrying 35 % more than a tail unit (fixed)
+===================================================================
+
+The first vbcmf unit took its vbp unit straight from vdd, with 1.07 V
+across it against the tail's 0.30 V, and carried 13.8 uA against 10.2 uA
+per tail unit at tt (make design BENCH=ota_op, schematic). cmi sat below
+vbcmf and the output common mode 18 mV below t4 at tt, and the low output
+left t4 - 0.45 V in the gap after phi2 fell at four of the five corners
+(scratch runs).
+
+Fix: xmcq cascodes the unit's vbp device from vbpc at xm7a's density. It
+carries 9.5 uA at tt. The output common mode sits 5 mV to 12 mV below t4
+at the hold at every corner (sign-off run of d658665, core extracted),
+which the gap windows keep (entry 24).
+
+30. Output common mode moving with the residue at ff_cold (fixed)
+=================================================================
+
+With entries 28 and 29, ff_cold and fs_hot printed no stage figure: the
+common mode at the hold moved up to 12 mV with the residue at ff_cold, so
+it never held within 1 mV between conversions. With the cmo-side CMFB
+switches replaced by ideal ones it stayed within 3 mV after the first four
+conversions; with the output-side ones ideal it moved as before (scratch
+runs). The cmo-side switch was a native device beside a low-threshold
+pfet; by their thresholds the native device opens late in phi2's falling
+edge, after the output-side switch of the high output and before that of
+the low one, so the share of its channel charge that reaches cmo changes
+with the residue.
+
+Fix: the cmo-side switches xcbpn and xcbnn are plain nfets, which open
+early in phi2's falling edge, before the output side at any output level;
+at ss_cold the pfet alone carries them. They moved from the native rows of
+the drawn core to the row of the CMFB sinks, since the native rows sit
+under the thick-oxide marker.
+
+31. Stage testbench started away from the steady CMFB charge (fixed)
+====================================================================
+
+With the common mode now independent of the residue, the stage testbench
+still started it 6 mV to 8 mV away from where the conversions left it, and
+the switched-capacitor loop takes half of that out per conversion, so at
+ff_cold it moved more than 1 mV between conversions 1, 2 and 3 and gave no
+figure. The start took t4 - vbcmf across the sensing capacitors, which
+leaves out the charge of the CMFB switches.
+
+Fix: after its first 40 ns in phi1, the stage testbench runs conversion 0,
+whose input is zero, three times, each from the output common mode and
+CMFB node that the run before left at 100 ns, in phi1 as at the start.
+The common mode then moves less than 1 mV between conversions from the
+first at every corner (sign-off run of d658665).

@@ -27,46 +27,51 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the CI run of `make check` on ad161b5: the stage's
-testbenches simulate ota_core as extracted from its drawn layout
-(capacitance only) and the other blocks as schematics, with the kit's device
-models and junction areas; "extracted" marks these figures. The corners
-are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C), ff_cold
-(1.98 V, -40 C) and fs_hot (1.62 V, 85 C). doc/datasheet.rst has the
-conditions of each figure, doc/crossings.rst the runs at the crossings of
-the ranges.
+figure comes from the sign-off run of d658665, `signoff run` of
+signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
+that `make check` runs in CI: the stage's testbenches simulate ota_core as
+extracted from its drawn layout (capacitance only) and the other blocks as
+schematics, with the kit's device models and junction areas; "extracted"
+marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.62 V, -40 C and 85 C), ff_cold (1.98 V, -40 C) and fs_hot (1.62 V,
+85 C). doc/datasheet.rst has the conditions of each figure,
+doc/crossings.rst the runs at the crossings of the ranges.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.49 | **none** | **none** | 0.25 | 1.06 |
-| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.49 | **none** | **none** | 0.26 | 1.11 |
-| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **none** | | | | |
-| Analog supply power (mW), extracted | at most 2.7 | 1.21 | | | | |
-| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 77.6 | 80.9 | 76.2 | 79.0 | 73.5 |
-| Differential phase margin, worst crossing (deg), extracted | at least 55 | 66.6 | 69.1 | 72.7 | 62.1 | 73.9 |
-| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 75.5 | 73.1 | 76.9 | 73.6 | 76.8 |
-| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.3 to 82.4 | | | | |
-| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 188.7 to 209.0 | | | | |
-| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -223.1 to -185.6 | | | | |
-| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.000 | 0.000 | 0.001 | 0.002 | 0.000 |
-| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **405.4** | **325.1** | **432.4** | **365.7** | **496.3** |
+| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.25 | 0.77 | 0.95 | 0.17 | 0.92 |
+| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.27 | 0.91 | 1.04 | 0.18 | 0.93 |
+| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **1.80** | | | | |
+| Analog supply power (mW), extracted | at most 2.7 | 1.23 | | | | |
+| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 80.4 | 83.1 | 79.4 | 81.3 | 76.6 |
+| Differential phase margin, worst crossing (deg), extracted | at least 55 | 65.5 | 66.9 | 72.1 | 57.7 | 75.8 |
+| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 66.6 | 65.6 | 67.3 | 66.1 | 66.4 |
+| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 65.9 to 82.4 | | | | |
+| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 187.9 to 209.0 | | | | |
+| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -222.3 to -185.6 | | | | |
+| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0033 | 0.0005 | 0.0009 | 0.0016 | 0.0000 |
+| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **475.6** | **376.8** | **511.2** | **430.9** | **589.8** |
 
 A blank cell is a corner that the row does not name. Figures in bold miss
-their limit, and "none" means that the testbench printed no figure; each
-stands in signoff/pending with what the waveform showed. The figures that
-are met were checked against their waveforms at tt, ff_cold and fs_hot:
-the full-scale residues settle without ringing over the last 14 ns, and
-both outputs stay inside their window through the gaps. At ss_hot and
-ss_cold the full-scale residues are 2.6 mV and 2.7 mV short at the hold
-after a slow recovery from the slew, and at ss_cold the low output runs
-past t4 - 0.45 V for about 100 ps in the gap after phi2 (design failures
-24 and 27 of doc/failures.rst). Under the ripple at tt the common mode
-moves more than the 1 mV per conversion the testbench needs before it
-judges. The drawn core, signed off alone by `signoff run
-signoff/ota_core.toml`, passes DRC (KLayout and Magic), LVS (Netgen) and
-its DC gain row at every corner: SIGNOFF PASS in the same CI run. The
-model, the logic and its flow are not built yet, so their rows are pending
-too.
+their limit; each stands in signoff/pending with what the waveform showed.
+The stage's figures were checked against their waveforms at ss_cold,
+ss_hot and tt with the ripple (d658665, core extracted): at ss_cold and
+ss_hot the full-scale residues cross their final value once, between 76 ns
+and 86 ns, by at most 2.7 mV, and then approach it monotonically; both
+outputs stay inside their windows through the gaps, and the common mode at
+the hold is
+5 mV to 12 mV below t4 and moves less than 1 mV between conversions. Two
+excursions lie outside the judged windows: at the start of phi1 the reset
+kick pulls the shorted outputs' common mode 0.5 V to 0.65 V below t4 for
+about 4 ns, and during a full-scale slew at ss_cold and ss_hot the low
+output overshoots to 0.29 V to 0.31 V, 60 mV past t4 - 0.45 V, about 20 ns
+before the hold. Under the ripple the supply step 4 ns before the hold
+moves the differential output by 1 mV to 2 mV, which the loop has not
+taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
+drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
+DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
+SIGNOFF PASS in the same run. The model, the logic and its flow are not
+built yet, so their rows are pending too.
 
 ![Drawn ota_core](doc/plots/ota_core_layout.png)
 
@@ -101,6 +106,6 @@ The folders are listed below.
 | model/ | rfc.py, the recycling folded-cascode relations; reference.py, the bias current per corner |
 | layout/ | ota_core.py, the klayout.db script that draws the core with its CMFB (`make layout` writes build/gds/ota_core.gds), and plot.py, the layout picture |
 | signoff/ | wurfold.toml (the stage, with the core extracted), ota_core.toml (the drawn core), the copied limits and the pending list |
-| scripts/ | Model header for design runs, the crossings' corners, CPU-time report, plots |
+| scripts/ | Model header for design runs, the crossings' corners and their tables, CPU-time report, plots |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | Datasheet, design review table, design failures |
