@@ -53,14 +53,13 @@ xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=4
 xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=2.6   l=0.5    ad=0.754   as=0.754   pd=5.78   ps=5.78   $ one xm3a finger
 
 xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
-* The mirror replica is L = 0.5 like xm9a, and 73 um of resistor balance
-* xm9 against xm7 at full swing: every amplifier device keeps at least
-* 22 mV above saturation at tt, ss_hot, ss_cold and ff_cold, and 13 mV at
-* fs_hot, where xm6 is the least (make design BENCH=ota_op, schematic).
-* With the replica at L = 1 and 59 um, xm7 ran 19 mV into triode at fs_hot.
-xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=73                                               $ I R sets the mirror drain voltage
+xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=59                                               $ I R sets the mirror drain voltage
 xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=8     l=0.5    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ xm7a density, standard threshold as xm7a
-xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=9.8   l=0.5    ad=2.842   as=2.842   pd=19.98  ps=19.98  $ xm9a's density and length, standard threshold as xm9a
+* xpmirrep keeps the L = 1 of the first upper mirrors, though xm9a is now
+* L = 0.5: at L = 0.5 it set vbpc so that xm9 ran up to 7 mV into triode at
+* full swing at four corners, while at L = 1 xm9 keeps 40 mV or more there
+* and xm7 is 19 mV short at fs_hot (make design BENCH=ota_op, schematic).
+xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=9.8   l=1      ad=2.842   as=2.842   pd=19.98  ps=19.98  $ xm9a's density at the first mirrors' length
 
 * ----------------------------------------------------------------------------
 * Input common mode
