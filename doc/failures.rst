@@ -477,6 +477,18 @@ to 7 mV into triode at full swing at four corners, while at L = 1 xm9
 keeps 40 mV there and xm7 is 19 mV short at fs_hot, as before (make
 design BENCH=ota_op, schematic).
 
+Attempt on the open xm7 margin, not kept: the replica at L = 0.5 with
+73 um of resistor (ba891aa) left every amplifier device at least 13 mV
+above saturation at full swing at every corner (xm6 at fs_hot the least),
+but it lowered the upper mirrors' drain-source voltage at mid-scale: in
+mismatch sample 10 of the psrr testbench xm10 and xm9 had 49 mV and
+51 mV, under the 75 mV floor of its operating-point gate, so that sample
+printed no figure (sign-off run of ba891aa), where the L = 1 replica
+leaves 86 mV (CI run of 36e9719). It also left the stage at ff with
+1.62 V and 85 C at 4.18 mV (make crossings on ba891aa). The headroom at 1.62 V does not hold both xm7 at
+full swing at fs_hot and xm9 at mid-scale under mismatch with this
+generator, so the row stack_margin stays open.
+
 28. Common-mode loop too slow for a full-scale slew (fixed)
 ===========================================================
 
