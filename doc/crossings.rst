@@ -153,5 +153,12 @@ and 1.5 mV at 0.38 V) and steady over the last 2 ns, as a loop gain near
 46 dB would give, while ota_op there shows 0.45 mV and 0.50 mV of static
 error. With the output short replaced by an ideal switch, which removes
 its leakage, the stage at ff gave 3.69 mV (scratch run), so the short's
-leakage is a small part; the rest is not traced yet. The bias_op verdict
+leakage is a small part. The gain testbench on the same corners gives
+77.6 dB at mid-scale but 47.9 dB and 50.8 dB at plus and minus 0.4 V per
+side at ff, and 78.8 dB, 43.6 dB and 46.0 dB at sf (``signoff sim`` on
+build/crossings/wurfold.toml, d658665's cells), so the loop gain falls at
+full swing with the fast PMOS. In the stage at full scale at ff the upper
+mirrors xm9 and xm10 have 0.17 V to 0.18 V from source to drain at about
+0.97 V of source-gate voltage (scratch run); which device limits the gain
+has not been traced further. The bias_op verdict
 also fails at tt, so its misses here are not the crossings' own.
