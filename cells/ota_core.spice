@@ -107,9 +107,10 @@ xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad
 * The CMFB sinks carry four vbp units at a quarter of the vbcm unit's
 * density, which raises their gm: the amplify-phase common-mode loop was
 * 13 MHz at ss_hot, and the common mode that a full-scale slew pulls down
-* returned too slowly for the hold; it is 24 MHz there now. Their own unit xmcd, cascoded by xmcc
-* at xm5's density so that its drain sits at the folding nodes' level,
-* sets vbcmf, the CMFB reference, so cmi at vbcmf holds the outputs at t4.
+* returned too slowly for the hold; it is 24 MHz there now. Their own
+* unit xmcd, cascoded by xmcc at xm5's density so that its drain sits at
+* the folding nodes' level, sets vbcmf, the CMFB reference, so cmi at
+* vbcmf holds the outputs at t4.
 * Its vbp unit is cascoded too: with 1.07 V across it at tt, it carried
 * 35 % more than a tail unit, and the outputs sat 18 mV low.
 xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ four xmcd units
@@ -151,9 +152,9 @@ xrbnn    rbotn   phi1   vbcmf   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   a
 xrbnp    rbotn   phi1b  vbcmf   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * across Cc in phi2
-* The cmo side is a plain nfet beside the low-threshold pfet, so it opens
-* early in the falling edge of phi2, before the output side does at any
-* output level. With a native device there, it opened after the output side
+* The cmo side is a plain nfet beside the low-threshold pfet, so by its
+* threshold it opens early in the falling edge of phi2, before the output
+* side does at any output level. With a native device there, it opened after the output side
 * of the high output and before that of the low one, so the charge that
 * reached cmo, and with it the output common mode, moved 12 mV with the
 * residue at ff_cold. At ss_cold the pfet alone carries it.

@@ -34,13 +34,14 @@ xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 
 * Flip switch
 * ----------------------------------------------------------------------------
 
-* The gates take phi2 through 5 kohm, so the flip switch opens about
-* 0.2 ns after the output short has closed. On a shared edge, the channel
+* The gates take phi2 and phi2b through 5 kohm, which delays their edges
+* by 0.12 ns and 0.05 ns at ss_cold (scratch run), so the flip switch opens
+* after the output short has begun to close. On a shared edge, the channel
 * charge of the low output's native device kicked that output 40 mV below
 * its held level before the short held it, past t4 - 0.45 V at ss_cold;
 * with the resistors the low point rose 12 mV (scratch run, core extracted).
-xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm with the gate, about 0.2 ns
-xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn
+xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm, about 0.12 ns with the native gate
+xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn, about 0.05 ns with the pfet gate
 xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
 xflipp    feedback  phi2bd  out  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 

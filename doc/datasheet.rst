@@ -98,12 +98,14 @@ Under the ripple at tt the 100 mV supply step 4 ns before the hold moves
 the differential output by 1 mV to 2 mV, most in the conversions of code
 +1 and -1, and the loop has not taken it out in the last 2 ns. At ss_cold
 and ss_hot the full-scale residues cross their final value once, between
-76 ns and 86 ns, by at most 2.7 mV, and then approach it monotonically;
-the common mode at the hold is 5 mV to 12 mV below t4 at every corner.
+75 ns and 81 ns, by at most 2.7 mV, and then approach it monotonically.
+The common mode at the hold is 3 mV to 12 mV below t4 at every corner and
+moves with the residue by up to 5.1 mV between conversions at ss_cold.
 Outside the judged windows, the reset kick at the start of phi1 pulls the
-shorted outputs' common mode 0.5 V to 0.65 V below t4 for about 4 ns, and
-during a full-scale slew at ss_cold and ss_hot the low output overshoots
-to 0.29 V to 0.31 V about 20 ns before the hold (waveforms of the stage
+shorted outputs' common mode 0.5 V to 0.65 V below t4, back within 50 mV
+4.6 ns to 6.6 ns into phi1, and during a full-scale slew at ss_cold and
+ss_hot the low output overshoots to 0.29 V to 0.31 V about 23 ns before
+the hold (waveforms of the stage
 testbench at ss_cold, ss_hot and tt with the ripple, d658665). The power
 limit holds at tt; the other corners are printed for reference. The phase
 margin is the least over every unity crossing, and the common-mode margin

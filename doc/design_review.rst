@@ -202,7 +202,8 @@ that the covering test or run has been made on the current design.
      - serious
      - The output short is gated by phi2b, so it also holds the outputs
        through both non-overlap gaps, and the flip switches take phi2
-       through 5 kohm, so they open about 0.2 ns after it closes; the
+       through 5 kohm, which delays their edges by 0.05 ns to 0.12 ns, so
+       they open after it has begun to close; the
        stage testbench checks the common
        mode (within 150 mV of t4) and each output (within 0.45 V of t4)
        through each gap.

@@ -112,8 +112,8 @@ that the first one needed, and stopped (signoff sim, tt).
 Fix: the noise testbench raises the DC iteration limit (itl1 = 1000) and
 gives the noise input source an AC value.
 
-9. Amplifier offset over the operating-point gate (open)
-=========================================================
+9. Amplifier offset over the operating-point gate (fixed)
+==========================================================
 
 Over the 10 mismatch samples of the psrr testbench in the CI run, the differential
 output at the operating point is 0.4 mV to 15.6 mV, and in one sample the
@@ -130,7 +130,8 @@ Fix: the operating-point gate of the AC testbenches now refuses only an
 output outside its swing or a signal-path device under its drain-source
 floor, and takes mismatch offset as a valid operating point. Every one of
 the 10 samples then gives a figure, 62.3 dB to 82.4 dB with the core
-extracted (CI run of ad161b5).
+extracted (CI run of ad161b5), and 65.9 dB to 82.4 dB with the core of
+entries 27 to 30 (sign-off run of d658665).
 
 10. Stage bias hung on a 1 us supply ramp
 =========================================
@@ -398,13 +399,14 @@ raised the low point by 7 mV and leaving the short out lowered it to
 0.267 V (schematic), so the flip switches and the short's timing set it.
 
 (5) The flip switches' gates take phi2 and phi2b through 5 kohm of
-poly, so they open about 0.2 ns after the output short closes: the low
+poly, which delays their edges by 0.12 ns (phi2) and 0.05 ns (phi2b) at
+ss_cold, so they open after the output short has begun to close: the low
 point rose 12 mV (0.3648 V against 0.3534 V at ss_cold, scratch runs, core
 extracted); 10 kohm gave 0.3677 V but let the common mode fall 162 mV in
 the gap, past its 150 mV window.
 
-Fix: attempt 5 with 5 kohm, together with the common mode held at t4
-(entries 29 and 30). Every output stays within t4 plus and minus 0.45 V
+Fix: attempt 5 with 5 kohm, together with the common mode held within
+12 mV of t4 (entries 29 and 30). Every output stays within t4 plus and minus 0.45 V
 and the common mode within 150 mV of t4 through every gap at every corner
 (sign-off run of d658665, core extracted).
 
@@ -518,7 +520,7 @@ left t4 - 0.45 V in the gap after phi2 fell at four of the five corners
 (scratch runs).
 
 Fix: xmcq cascodes the unit's vbp device from vbpc at xm7a's density. It
-carries 9.5 uA at tt. The output common mode sits 5 mV to 12 mV below t4
+carries 9.5 uA at tt. The output common mode sits 3 mV to 12 mV below t4
 at the hold at every corner (sign-off run of d658665, core extracted),
 which the gap windows keep (entry 24).
 
@@ -536,11 +538,13 @@ edge, after the output-side switch of the high output and before that of
 the low one, so the share of its channel charge that reaches cmo changes
 with the residue.
 
-Fix: the cmo-side switches xcbpn and xcbnn are plain nfets, which open
-early in phi2's falling edge, before the output side at any output level;
-at ss_cold the pfet alone carries them. They moved from the native rows of
-the drawn core to the row of the CMFB sinks, since the native rows sit
-under the thick-oxide marker.
+Fix: the cmo-side switches xcbpn and xcbnn are plain nfets, which by
+their threshold open early in phi2's falling edge, before the output side
+at any output level; at ss_cold the pfet alone carries them. They moved
+from the native rows of the drawn core to the row of the CMFB sinks, since
+the native rows sit under the thick-oxide marker. At ff_cold the common
+mode at the hold now moves at most 1.1 mV between conversions (sign-off
+run of d658665, core extracted).
 
 31. Stage testbench started away from the steady CMFB charge (fixed)
 ====================================================================
@@ -555,5 +559,7 @@ leaves out the charge of the CMFB switches.
 Fix: after its first 40 ns in phi1, the stage testbench runs conversion 0,
 whose input is zero, three times, each from the output common mode and
 CMFB node that the run before left at 100 ns, in phi1 as at the start.
-The common mode then moves less than 1 mV between conversions from the
-first at every corner (sign-off run of d658665).
+The common mode then moves less than 1 mV from conversion 0 to 1 at every
+corner, so every conversion from 1 on is judged (sign-off run of d658665);
+later it still moves with the residue, by up to 5.1 mV between
+conversions at ss_cold and 1.1 mV at ff_cold.

@@ -56,16 +56,18 @@ A blank cell is a corner that the row does not name. Figures in bold miss
 their limit; each stands in signoff/pending with what the waveform showed.
 The stage's figures were checked against their waveforms at ss_cold,
 ss_hot and tt with the ripple (d658665, core extracted): at ss_cold and
-ss_hot the full-scale residues cross their final value once, between 76 ns
-and 86 ns, by at most 2.7 mV, and then approach it monotonically; both
-outputs stay inside their windows through the gaps, and the common mode at
-the hold is
-5 mV to 12 mV below t4 and moves less than 1 mV between conversions. Two
-excursions lie outside the judged windows: at the start of phi1 the reset
-kick pulls the shorted outputs' common mode 0.5 V to 0.65 V below t4 for
-about 4 ns, and during a full-scale slew at ss_cold and ss_hot the low
-output overshoots to 0.29 V to 0.31 V, 60 mV past t4 - 0.45 V, about 20 ns
-before the hold. Under the ripple the supply step 4 ns before the hold
+ss_hot the full-scale residues cross their final value once, between 75 ns
+and 81 ns, by at most 2.7 mV, and then approach it monotonically; both
+outputs stay inside their windows through the gaps. The common mode at the
+hold is 3 mV to 12 mV below t4; it moves less than 1 mV from conversion 0
+to 1, so the stage testbench judges every conversion from 1 on, and later
+moves with the residue by up to 5.1 mV between conversions at ss_cold and
+4.2 mV under the ripple (stage samples of the same run). Two excursions lie
+outside the judged windows: at the start of phi1 the reset kick pulls the
+shorted outputs' common mode 0.5 V to 0.65 V below t4, back within 50 mV
+4.6 ns to 6.6 ns into phi1, and during a full-scale slew at ss_cold and
+ss_hot the low output overshoots to 0.29 V to 0.31 V, up to 63 mV past
+t4 - 0.45 V, about 23 ns before the hold. Under the ripple the supply step 4 ns before the hold
 moves the differential output by 1 mV to 2 mV, which the loop has not
 taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
 drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
