@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-plot signoff stage bench design review crossings pending cpu-times clean
+.PHONY: check test layout layout-plot signoff stage bench logic flow design review crossings pending cpu-times clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -57,6 +57,13 @@ stage:
 
 bench:
 	signoff sim signoff/wurfold.toml $(BENCH) --corner $(CORNER)
+
+# The logic and flow benches of signoff/wurfold.toml, in folders of build/
+logic:
+	$(PYTHON) tb/logic.py --work build/logic
+
+flow:
+	$(PYTHON) flow/flow.py --work build/flow
 
 # The simulator runs in the compatibility mode that signoff uses, because
 # the kit's nf= is read differently in the default mode.

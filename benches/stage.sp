@@ -9,6 +9,7 @@ wurfold stage: 16 conversions of the closed stage with its next-stage load
 .param ripple = 0
 .param rh     = {ripple/2}
 .param clock_start = 0
+.param amplify     = 45n
 .param cm     = {vdd/2}
 .param vref   = 0.8
 .param lvcmi  = 0.5

@@ -6,17 +6,18 @@
 * Clocks through 50 ohm
 * ----------------------------------------------------------------------------
 * 0.25 ns ramps give 0.2 ns from 10% to 90%. The run starts at the rising
-* edge of phi1, and the including deck sets clock_start to hold the clocks
-* in the sampling phase for longer.
+* edge of phi1. The including deck sets clock_start to hold the clocks in
+* the sampling phase for longer, and amplify to stretch the amplify phase,
+* which lengthens the conversion by the same time.
 
-vphi1e    cphi1e    0  pulse({vdd} 0      {clock_start+46.5n}  0.25n  0.25n  53.25n  100n)
-vphi1eb   cphi1eb   0  pulse(0     {vdd}  {clock_start+46.5n}  0.25n  0.25n  53.25n  100n)
-vphi1     cphi1     0  pulse({vdd} 0      {clock_start+47n}    0.25n  0.25n  52.75n  100n)
-vphi1b    cphi1b    0  pulse(0     {vdd}  {clock_start+47n}    0.25n  0.25n  52.75n  100n)
-vphi2     cphi2     0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  44.75n  100n)
-vphi2b    cphi2b    0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  44.75n  100n)
-vlphi1e   clphi1e   0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  44.25n  100n)
-vlphi1eb  clphi1eb  0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  44.25n  100n)
+vphi1e    cphi1e    0  pulse({vdd} 0      {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
+vphi1eb   cphi1eb   0  pulse(0     {vdd}  {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
+vphi1     cphi1     0  pulse({vdd} 0      {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
+vphi1b    cphi1b    0  pulse(0     {vdd}  {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
+vphi2     cphi2     0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
+vphi2b    cphi2b    0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
+vlphi1e   clphi1e   0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
+vlphi1eb  clphi1eb  0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
 
 rphi1e    cphi1e    phi1e    50
 rphi1eb   cphi1eb   phi1eb   50

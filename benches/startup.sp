@@ -80,6 +80,7 @@ vmeterpin    dpin   vss  0
 .include ../cells/wurfold_stage.spice
 
 .param clock_start = 2m
+.param amplify     = 45n
 .param cm          = {vdd/2}
 .param vref        = 0.8
 .param lvcmi       = 0.5

@@ -6,6 +6,7 @@ wurfold thresholds: interleaved binary search of both sub-ADC thresholds
 .include ../cells/wurfold_stage.spice
 
 .param clock_start = 0
+.param amplify     = 45n
 .param cm    = {vdd/2}
 .param vref  = 0.8
 .param lvcmi = 0.5

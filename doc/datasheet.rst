@@ -207,12 +207,81 @@ ramp without the start devices, through leakage that has not been traced
 yet. The planted layout fault (a mistyped cascode gate net in
 layout/ota_core.py) fails LVS.
 
-7 Open items
+7 Stage code
+============
+
+The stage code, rtl/stage_code.sv, registers the two comparator decisions
+on the rising edge of phi2 and maps them to the code for the correction
+logic and the three DAC selects. Reset leaves code 0, so no reference is
+switched in. The bubble (h = 1, l = 0) gives code 0. The transistor decode
+(cells/decode.spice) gates the same selects with phi2, and its truth table
+is compared with that of the RTL for every h, l and phi2 by
+tests/test_decode.py in ngspice at tt.
+
+The logic has the ports below.
+
+======================================  =========  =========================================================
+Port                                    Direction  Description
+======================================  =========  =========================================================
+rst_n                                   in         Asynchronous reset, active low
+phi2                                    in         Clock, rising edge
+h, l                                    in         Decisions of comparators H and L
+d1, d0                                  out        Stage code, offset binary (00 = -1, 01 = 0, 10 = +1)
+select_plus, select_zero, select_minus  out        One-hot DAC selects of codes +1, 0 and -1, not gated with phi2
+======================================  =========  =========================================================
+
+The registers are listed below.
+
+========  =====  ==================================
+Register  Reset  Loads
+========  =====  ==================================
+h_held    0      h on the rising edge of phi2
+l_held    1      l on the rising edge of phi2
+========  =====  ==================================
+
+The flow (flow/flow.py) runs the stock OpenROAD flow scripts on sky130hd
+with a slow view (ss, 100 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V),
+the nearest that the kit has to the stage's supply range. phi2 is the clock
+at 100 ns. h and l are constrained to settle 2 ns before phi2 rises and to
+hold for 97 ns after it, and every output must settle within 5 ns of the
+edge into 20 fF. The clock carries 0.25 ns of uncertainty, and every delay
+is derated by 5% (0.95 early, 1.05 late). Slack is read from the routed
+block with its extracted parasitics, one corner at a time.
+
+The logic's figures are given below, from ``signoff sim`` of the logic and
+flow benches on the commit that added them. The logic testbench ran around
+the provisional model, which has the final ports and an ideal residue.
+
+=====================  ===========  ==========  ==========================================
+Figure                 Limit        Value       Run
+=====================  ===========  ==========  ==========================================
+bench_failures         at most 0    0           Verilator, model and RTL, 25 conversions
+reset_unknowns         at most 0    0           Icarus, RTL and synthesised netlist
+route_violations       at most 0    0           Detailed route
+setup_slack_slow_ns    at least 0   1.5175      Slow view, derated
+hold_slack_slow_ns     at least 0   1.6858      Slow view, derated
+setup_slack_fast_ns    at least 0   1.6831      Fast view, derated
+hold_slack_fast_ns     at least 0   0.4367      Fast view, derated
+=====================  ===========  ==========  ==========================================
+
+The logic testbench covers every code, each threshold 3 mV and 100 mV away
+on both sides in rising and falling order, full-scale reversals, and resets
+asserted in phi1, in phi2 and across the rising edge of phi2. A second copy
+of the logic is driven with every h and l, the bubble included, because the
+model never gives it. The residue is held to 2 Vin - D Vref within 25 mV
+and to its sign. The reset test clears registers that an unknown h and l
+have been clocked into, with h, l and phi2 in each of their eight states,
+and counts every unknown output. It runs on the RTL and on the netlist
+that the flow synthesises, with the kit's cell models. The planted logic
+fault (the register of comparator L left off the reset) gave 78 unknowns
+(39 in each) and 8 testbench failures.
+
+8 Open items
 ============
 
 Under the supply ripple at tt the settling error is 1.80 mV against
 1.6 mV. The noise stretch row is not met. At the crossings with 1.62 V and
 85 C the stage misses settling at ff and sf in proportion to the residue,
-not traced yet (doc/crossings.rst). The real-number model and the logic
-with its flow are not built yet. signoff/pending lists each of these with
+not traced yet (doc/crossings.rst). The real-number model is not built
+yet. signoff/pending lists each of these with
 what was seen, and doc/failures.rst the attempts made.

@@ -1,10 +1,12 @@
 # ============================================================================
-# test_decode.py: transistor decode against its truth table
+# test_decode.py: transistor decode against the RTL's truth table
 # ============================================================================
 
+import functools
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -12,22 +14,82 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = "decode_truth"
 OUTPUTS = ("dacp", "dacpb", "dacn", "dacnb", "dacz", "daczb", "d1", "d0")
+RTL = ROOT / "rtl" / "stage_code.sv"
+CODE_FIELDS = ("d1", "d0", "plus", "zero", "minus")
+
+CODE_BENCH = """`timescale 1ns / 1ps
+module code_table;
+  logic h, l;
+  wire  d1, d0, plus, zero, minus;
+  stage_code_map map (.h(h), .l(l), .d1(d1), .d0(d0),
+                      .select_plus(plus), .select_zero(zero), .select_minus(minus));
+  initial begin
+    for (int i = 0; i < 4; i++) begin
+      {h, l} = i[1:0];
+      #1 $display("code h %b l %b d1 %b d0 %b plus %b zero %b minus %b",
+                  h, l, d1, d0, plus, zero, minus);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+# ----------------------------------------------------------------------------
+# Truth table of the RTL
+# ----------------------------------------------------------------------------
+
+def read_code_table(text):
+    """Return {(h, l): {field: bit}} from the code lines of the RTL run."""
+    table = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "code":
+            continue
+        fields = dict(zip(words[1::2], words[2::2]))
+        if len(words) != 15 or set(fields) != {"h", "l", *CODE_FIELDS}:
+            raise ValueError(f"garbled code line: {line!r}")
+        if any(value not in ("0", "1") for value in fields.values()):
+            raise ValueError(f"unknown level in code line: {line!r}")
+        key = (int(fields["h"]), int(fields["l"]))
+        if key in table:
+            raise ValueError(f"input {key} appears twice")
+        table[key] = {name: int(fields[name]) for name in CODE_FIELDS}
+    if len(table) != 4:
+        raise ValueError(f"expected 4 codes, found {len(table)}")
+    return table
+
+
+@functools.lru_cache(maxsize=None)
+def rtl_table():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed, so the RTL's truth table cannot be made")
+    with tempfile.TemporaryDirectory() as folder:
+        bench = Path(folder) / "code_table.sv"
+        bench.write_text(CODE_BENCH)
+        image = Path(folder) / "code_table.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-s", "code_table", "-o", str(image),
+                                str(bench), str(RTL)], capture_output=True, text=True)
+        assert build.returncode == 0, build.stderr[-2000:]
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+        assert run.returncode == 0, run.stderr[-2000:]
+    return read_code_table(run.stdout)
 
 
 # ----------------------------------------------------------------------------
 # Truth table and output reader
 # ----------------------------------------------------------------------------
 
+# The transistor decode gates each select with phi2, and its code outputs
+# are not gated.
 def expected(h, l, phi2):
-    code_plus = h & l
-    code_minus = (1 - h) & (1 - l)
-    code_zero = h ^ l
+    code = rtl_table()[(h, l)]
     values = {
-        "dacp": code_plus & phi2,
-        "dacn": code_minus & phi2,
-        "dacz": code_zero & phi2,
-        "d1": code_plus,
-        "d0": code_zero,
+        "dacp": code["plus"] & phi2,
+        "dacn": code["minus"] & phi2,
+        "dacz": code["zero"] & phi2,
+        "d1": code["d1"],
+        "d0": code["d0"],
     }
     for name in ("dacp", "dacn", "dacz"):
         values[name + "b"] = 1 - values[name]
@@ -128,6 +190,38 @@ def test_reader_rejects_middle_level():
 def test_reader_rejects_empty_output():
     with pytest.raises(ValueError):
         read_states("", 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Reader of the RTL's table on known text
+# ----------------------------------------------------------------------------
+
+CODE_TEXT = """code h 0 l 0 d1 0 d0 0 plus 0 zero 0 minus 1
+code h 0 l 1 d1 0 d0 1 plus 0 zero 1 minus 0
+code h 1 l 0 d1 0 d0 1 plus 0 zero 1 minus 0
+code h 1 l 1 d1 1 d0 0 plus 1 zero 0 minus 0
+"""
+
+
+def test_code_reader_accepts_known_table():
+    table = read_code_table(CODE_TEXT)
+    assert table[(1, 1)] == {"d1": 1, "d0": 0, "plus": 1, "zero": 0, "minus": 0}
+    assert table[(0, 0)]["minus"] == 1 and table[(1, 0)]["zero"] == 1
+
+
+def test_code_reader_rejects_unknown_level():
+    with pytest.raises(ValueError, match="unknown"):
+        read_code_table(CODE_TEXT.replace("plus 1 zero", "plus x zero"))
+
+
+def test_code_reader_rejects_missing_code():
+    with pytest.raises(ValueError, match="expected 4"):
+        read_code_table(CODE_TEXT.split("code h 1 l 1")[0])
+
+
+def test_code_reader_rejects_garbled_line():
+    with pytest.raises(ValueError, match="garbled"):
+        read_code_table(CODE_TEXT.replace(" minus 0\n", "\n", 1))
 
 
 # ----------------------------------------------------------------------------

@@ -72,8 +72,9 @@ moves the differential output by 1 mV to 2 mV, which the loop has not
 taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
 drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
 DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
-SIGNOFF PASS in the same run. The model, the logic and its flow are not
-built yet, so their rows are pending too.
+SIGNOFF PASS in the same run. The model is not built yet, so its rows are
+pending too. The stage code's logic testbench, reset test and flow meet
+their rows (doc/datasheet.rst, section 7).
 
 ![Drawn ota_core](doc/plots/ota_core_layout.png)
 
@@ -83,6 +84,8 @@ The project needs these tools on the path: `signoff` (the sign-off command
 installed beside the kit; its last line is the verdict, and only SIGNOFF PASS
 is signed off), ngspice 45, KLayout, Magic and Netgen (which signoff runs
 for DRC, LVS and extraction), GNU make, patch and Python 3.11 with pytest.
+The logic needs Verilator 5.046 with g++, Icarus Verilog 13, Yosys and
+OpenROAD, and the OpenROAD flow scripts at $FLOW_HOME.
 The layout script runs in the Python named by $PYTHON_EXE, which must have
 the klayout module. The SKY130 kit must be under $PDK_ROOT (sky130A).
 
@@ -97,6 +100,12 @@ Run the tests, the whole sign-off and the report of open rows and CPU time:
 `make check` is also what CI runs (.ci/run). It ends with SIGNOFF OPEN while
 rows stand in signoff/pending.
 
+Run the logic's testbenches or its flow outside sign-off, in build/logic
+and build/flow:
+
+    make logic
+    make flow
+
 ## Layout of the repository
 
 The folders are listed below.
@@ -108,6 +117,9 @@ The folders are listed below.
 | model/ | rfc.py, the recycling folded-cascode relations; reference.py, the bias current per corner |
 | layout/ | ota_core.py, the klayout.db script that draws the core with its CMFB (`make layout` writes build/gds/ota_core.gds), and plot.py, the layout picture |
 | signoff/ | wurfold.toml (the stage, with the core extracted), ota_core.toml (the drawn core), the copied limits and the pending list |
+| rtl/ | stage_code.sv, the registered stage code and DAC selects |
+| tb/ | The logic testbench (Verilator) and reset test (Icarus), and logic.py, which runs both |
+| flow/ | The OpenROAD flow settings, constraints and flow.py, which runs the flow and reads its figures |
 | scripts/ | Model header for design runs, the crossings' corners and their tables, CPU-time report, plots |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | Datasheet, design review table, design failures |
