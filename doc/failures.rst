@@ -186,8 +186,8 @@ Fix: R1 is about twice the relation's value (7.4 kohm at tt) and R2 about a
 tenth of it (0.36 kohm at tt). The loop testbench gives 72.1 deg at tt and
 68.4 deg at ss_cold (CI run).
 
-14. Slew rate under the plan (open)
-===================================
+14. Slew rate under the plan (closed)
+=====================================
 
 A step on the sampling-capacitor bottom plates of the amplifier alone, at
 tt, in a block run that is not one of the project's testbenches, gave 90
@@ -195,9 +195,13 @@ to 179 V/us per side, uneven between the edges, against the 200 V/us of the
 plan's settling budget. The stage still settles within its limit at tt and
 ss_cold (CI run).
 
-Fix: open. The slew rate of each side and polarity is to be measured by a
-project testbench with the model's block benches, and the tail and mirror
-currents set against it.
+Closed: the model testbench now measures the slew of each output and
+direction on the closed stage, from 20 % to 80 % of a full-scale reversal
+with the long amplify phase of the static testbench. It gives 95 V/us to
+120 V/us at tt and 53.6 V/us to 55.6 V/us at ss_hot, the least, up to 182.7 V/us
+at ff_cold (sign-off run of 7c274a1, core extracted). These measured rates
+replace the plan's 200 V/us in the datasheet and the model, and the
+settling row is met at every corner with them.
 
 15. Differential loop ringing at ss_hot (fixed)
 ==============================================
@@ -563,3 +567,56 @@ The common mode then moves less than 1 mV from conversion 0 to 1 at every
 corner, so every conversion from 1 on is judged (sign-off run of d658665);
 later it still moves with the residue, by up to 5.1 mV between
 conversions at ss_cold and 1.1 mV at ff_cold.
+
+32. Model without its slow tail outside the agreement limit (fixed)
+===================================================================
+
+The first model carried finite gain with its compression at full swing,
+the static error of each code, crossover, phase margin, slew and
+thresholds, and settled within 15 ns of phi2. The transistor stage was
+still moving by 0.3 mV to 0.7 mV at the hold, so the model's settle_gap
+was 0.754 mV at ss_cold and 0.388 mV at ss_hot against 0.48 mV (scratch
+runs of the model testbench, core extracted). At ss_cold the excess error
+decays with a time constant near 9 ns, the common-mode recovery of entry
+28, and grows with the square of the step from the previous residue:
+0.18 mV at the hold for a step of 0.8 V and 0.72 mV for a full-scale
+reversal.
+
+Fix: the static testbench ends with two full-scale reversals, and the
+model testbench fits an exponential to the excess error of each from 35 ns
+to 55 ns into phi2. The model adds that tail, scaled by the square of the
+step from its previous residue. settle_gap is now 0.009 mV to 0.073 mV
+(sign-off run of 7c274a1, core extracted); conversions 1 and 8, which are
+no reversals and serve no fit, agree within 0.073 mV at every corner
+(ss_hot the widest).
+
+33. Amplify-phase noise set by the lower mirrors (open, attempt not kept)
+=========================================================================
+
+The noise estimate is 475.6 uV at tt against the stretch row's 250 uV
+(sign-off run of 7c274a1, core extracted). A .noise run that keeps every
+generator (scratch run at tt, schematic core, 467.4 uV at the input before
+kT/C) gives 84 % of the amplify-phase noise power to the lower mirrors:
+xmr1 and xmr2 39 %, xm3a and xm4a 30 %, xm3b and xm4b 15 %. The input quad
+gives 7 %, and the bias block, CMFB, switches and poly resistors under 1 %
+each. 86 % of the power lies above 10 MHz, inside the closed-loop
+bandwidth, and 16 % is flicker, nearly all of it in the lower mirrors.
+The signal current of xm1a reaches the output through these mirrors, whose
+gm (0.87 mS in xm3a and xm3b at tt) is twice that of xm1a (0.40 mS), so
+their noise current enters at a1 beside the signal. The fully-on native
+devices xmr3, xmr4 and the flip switches give a negative thermal density
+in the kit's models, as the kit's nfet_g5v0d10v5 does when fully on; their
+sum is -85 uV^2 of 218,000 uV^2 at the input, so the estimate stands.
+
+Attempt, not kept: lower-mirror fingers of 1.6 um for 2.6 um, with the
+replica xmra unchanged, cut the mirrors' gm by 21 %. The estimate fell to
+431.7 uV at tt and 502.5 uV at fs_hot, and pm_diff rose to 59.9 deg at
+ff_cold. Every binding row still held, but the higher a1 took xm1a 37 mV
+into triode at fs_hot (make design BENCH=ota_op, schematic), where dc_gain
+fell from 76.6 dB to 73.9 dB and the settling error rose from 0.93 mV to
+1.17 mV; psrr fell 1.7 dB (scratch runs, core extracted). A stretch row
+that stays 70 % over its limit does not pay for a signal-path device out of
+saturation at a locked corner, so the change was not kept. The noise needs
+lower mirror gm for the same current, which the 0.41 V of each output
+stack at 1.62 V does not leave room for at this tail current.
+

@@ -28,7 +28,9 @@ TAIL_AT = 45e-9           # s after phi2 rises, where a tail's size is given
 TAIL_WINDOW = (35e-9, 55e-9)
 TAIL_FLOOR = 10e-6        # V
 TAIL_TAU_DEFAULT = 10e-9  # s, where no tail is found
-SIMULATIONS = 3           # ngspice runs at once, one thread each
+# One ngspice run at a time, since the sign-off run already runs the
+# corners side by side.
+SIMULATIONS = 1
 RUN_MINUTES = 25
 
 # Decks of the block runs, each run in a folder of its own
@@ -78,7 +80,7 @@ def run_deck(name, deck, folder, header, netlist, cells):
     (run / "run.sp").write_text(compose_deck(ROOT / deck, header, netlist, cells))
     environment = dict(os.environ, ROOT=str(ROOT))
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=environment,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=run, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               timeout=RUN_MINUTES * 60)
     except subprocess.TimeoutExpired:

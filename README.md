@@ -17,7 +17,10 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
                                                        v
  vinp vinn ---+--> comparator H (vin > +0.2 V) --> h --+--> decode --> DAC switches, d1 d0
               +--> comparator L (vin > -0.2 V) --> l --+      ^ phi2
-              |
+              |                                        |
+              |                                        +--> stage_code (logic, sky130hd):
+              |                                             h l registered on phi2, rst_n,
+              |                                             d1 d0 to the correction logic
               +--> sampler P --+
               +--> sampler N --+--> ota_core (OTA and SC CMFB) --> voutp voutn --> next stage
                                         ^
@@ -27,7 +30,7 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of d658665, `signoff run` of
+figure comes from the sign-off run of 7c274a1, `signoff run` of
 signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
 that `make check` runs in CI: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
@@ -51,9 +54,18 @@ doc/crossings.rst the runs at the crossings of the ranges.
 | Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -222.3 to -185.6 | | | | |
 | Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0033 | 0.0005 | 0.0009 | 0.0016 | 0.0000 |
 | Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **475.6** | **376.8** | **511.2** | **430.9** | **589.8** |
+| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.016 | 0.035 | 0.073 | 0.009 | 0.027 |
+| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0034 | 0.0066 | 0.0128 | 0.0026 | 0.0231 |
+| Logic testbench failures, Verilator, model and RTL | 0 | 0 | | | | |
+| Unknown outputs after reset, Icarus, RTL and synthesised netlist | 0 | 0 | | | | |
+| Routing violations, OpenROAD on sky130hd | 0 | 0 | | | | |
+| Setup and hold slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 1.52, 1.69 | | | | |
+| Setup and hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 1.68, 0.44 | | | | |
 
-A blank cell is a corner that the row does not name. Figures in bold miss
-their limit; each stands in signoff/pending with what the waveform showed.
+A blank cell is a corner that the row does not name. The logic rows have
+no analog corner, and the flow times its own slow and fast Liberty
+corners. Figures in bold miss their limit; each stands in signoff/pending
+with what the waveform showed.
 The stage's figures were checked against their waveforms at ss_cold,
 ss_hot and tt with the ripple (d658665, core extracted): at ss_cold and
 ss_hot the full-scale residues cross their final value once, between 75 ns
@@ -72,9 +84,19 @@ moves the differential output by 1 mV to 2 mV, which the loop has not
 taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
 drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
 DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
-SIGNOFF PASS in the same run. The model is not built yet, so its rows are
-pending too. The stage code's logic testbench, reset test and flow meet
-their rows (doc/datasheet.rst, section 7).
+SIGNOFF PASS in the same run.
+
+The real-number model (model/wurfold_stage.sv, in Verilator) takes its
+gain at mid-scale and at full swing, feedback factor, crossover, phase
+margin, slew of each output and direction, slow tail, static error of
+each code and both thresholds from block runs at the same corner, made by
+the model testbench itself on the extracted core. It then replays the
+stage testbench's 16 conversions against that testbench's own transistor
+run and runs a full input ramp for the INL. The stage code's logic
+(rtl/stage_code.sv) passes its Verilator testbench around the model and
+its reset test in Icarus, and the stock OpenROAD flow on sky130hd routes
+it with no violation; the setup and hold slacks at the slow and fast
+corners, with a 5 % derate, are 1.52 ns, 1.69 ns, 1.68 ns and 0.44 ns.
 
 ![Drawn ota_core](doc/plots/ota_core_layout.png)
 
@@ -114,7 +136,7 @@ The folders are listed below.
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block, and the stage top level wurfold_stage.spice |
 | benches/ | The sign-off testbenches, their shared fixtures and measurement scripts; design/ holds block testbenches run by `make design` |
-| model/ | rfc.py, the recycling folded-cascode relations; reference.py, the bias current per corner |
+| model/ | wurfold_stage.sv, the real-number model of the stage; model_bench.py and model_tb.sv, its testbench against the transistors; rfc.py, the recycling folded-cascode relations; reference.py, the bias current per corner |
 | layout/ | ota_core.py, the klayout.db script that draws the core with its CMFB (`make layout` writes build/gds/ota_core.gds), and plot.py, the layout picture |
 | signoff/ | wurfold.toml (the stage, with the core extracted), ota_core.toml (the drawn core), the copied limits and the pending list |
 | rtl/ | stage_code.sv, the registered stage code and DAC selects |
