@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-plot signoff stage bench logic flow design review crossings pending cpu-times clean
+.PHONY: check test layout layout-plot plots signoff stage bench logic flow design review crossings pending cpu-times clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -47,6 +47,14 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/ota_core.gds \
 	  -rd png=doc/plots/ota_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Every plot of doc/plots but the layout, from the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/wurfold
 
 # ----------------------------------------------------------------------------
 # Design runs

@@ -198,10 +198,11 @@ ss_cold (CI run).
 Closed: the model testbench now measures the slew of each output and
 direction on the closed stage, from 20 % to 80 % of a full-scale reversal
 with the long amplify phase of the static testbench. It gives 95 V/us to
-120 V/us at tt and 53.6 V/us to 55.6 V/us at ss_hot, the least, up to 182.7 V/us
-at ff_cold (sign-off run of 7c274a1, core extracted). These measured rates
-replace the plan's 200 V/us in the datasheet and the model, and the
-settling row is met at every corner with them.
+120 V/us at tt, and the least is 44.9 V/us, voutp rising at ss_cold, where
+the falling edges reach 103 V/us; the most is 182.7 V/us at ff_cold
+(sign-off run of 7c274a1, core extracted). These measured rates replace
+the plan's 200 V/us in the datasheet and the model, and the settling row
+is met at every corner with them.
 
 15. Differential loop ringing at ss_hot (fixed)
 ==============================================

@@ -31,6 +31,7 @@ TAIL_TAU_DEFAULT = 10e-9  # s, where no tail is found
 # One ngspice run at a time, since the sign-off run already runs the
 # corners side by side.
 SIMULATIONS = 1
+BETA_FREQUENCY = 10e3       # Hz
 RUN_MINUTES = 25
 
 # Decks of the block runs, each run in a folder of its own
@@ -307,14 +308,19 @@ def tails(wave, rows, period):
 # ============================================================================
 
 def feedback_factor(loop_folder, gain_folder):
-    """Loop gain over open-loop gain at 10 Hz, mid-scale, amplify phase."""
+    """Loop gain over open-loop gain at BETA_FREQUENCY, mid-scale, amplify phase.
+
+    Below a few hundred hertz the AC fixture's resistors, not the
+    capacitors, set the divider (1/2 at DC), so the ratio is taken a decade
+    and more above their corner and below the amplifier's first pole.
+    """
     try:
         voltage = ac_post.read_complex(loop_folder / "loop_amplify_tv_diff.txt")
         current = ac_post.read_complex(loop_folder / "loop_amplify_ti_diff.txt")
         gain = ac_post.read_complex(gain_folder / "gain_mid.txt")
-        loop = ac_post.loop_gain(ac_post.value_at(voltage, "tv_diff", 10.0),
-                                 ac_post.value_at(current, "ti_diff", 10.0))
-        open_loop = ac_post.value_at(gain, "a", 10.0)
+        loop = ac_post.loop_gain(ac_post.value_at(voltage, "tv_diff", BETA_FREQUENCY),
+                                 ac_post.value_at(current, "ti_diff", BETA_FREQUENCY))
+        open_loop = ac_post.value_at(gain, "a", BETA_FREQUENCY)
     except ac_post.BenchError as error:
         raise ModelError(str(error))
     beta = abs(loop) / abs(open_loop)

@@ -283,6 +283,32 @@ def test_model_outputs_missing_short_or_garbled_fail(tmp_path):
         model_bench.read_model_outputs(path, 1)
 
 
+def complex_table(path, name, frequencies, values):
+    lines = [f"frequency {name} {name}"]
+    lines += [f"{f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(frequencies, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_feedback_factor_is_taken_above_the_fixture_corner(tmp_path):
+    # Loop gain of 0.5 A at 10 Hz (the fixture's resistors) and 0.43 A at
+    # 10 kHz; equal voltage and current ratios of 2 T + 1 give T.
+    frequencies = [10.0, 1e3, 10e3]
+    gain = [10000.0, 10000.0, 9800.0]
+    loop = [0.5 * gain[0], 0.45 * gain[1], 0.43 * gain[2]]
+    (tmp_path / "loop").mkdir()
+    (tmp_path / "gain").mkdir()
+    complex_table(tmp_path / "loop/loop_amplify_tv_diff.txt", "tv_diff", frequencies,
+                  [complex(2 * value + 1) for value in loop])
+    complex_table(tmp_path / "loop/loop_amplify_ti_diff.txt", "ti_diff", frequencies,
+                  [complex(2 * value + 1) for value in loop])
+    complex_table(tmp_path / "gain/gain_mid.txt", "a", frequencies, [complex(value) for value in gain])
+    beta = model_bench.feedback_factor(tmp_path / "loop", tmp_path / "gain")
+    assert beta == pytest.approx(0.43, rel=1e-6)
+    (tmp_path / "gain/gain_mid.txt").unlink()
+    with pytest.raises(ModelError):
+        model_bench.feedback_factor(tmp_path / "loop", tmp_path / "gain")
+
+
 def test_figures_are_read_and_garbled_ones_fail():
     assert model_bench.read_figures("x\nhi_mv = 192.5\n") == {"hi_mv": 192.5}
     with pytest.raises(ModelError):

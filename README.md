@@ -66,10 +66,15 @@ A blank cell is a corner that the row does not name. The logic rows have
 no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed.
-The stage's figures were checked against their waveforms at ss_cold,
-ss_hot and tt with the ripple (d658665, core extracted): at ss_cold and
-ss_hot the full-scale residues cross their final value once, between 75 ns
-and 81 ns, by at most 2.7 mV, and then approach it monotonically; both
+The full-scale reversals of the static testbench, which the model
+testbench runs with a long amplify phase (sign-off run of 7c274a1, core
+extracted), show the held residue end its slew 6 ns to 15 ns into phi2
+past its final value by 55 mV (ss_cold) to 129 mV (ff_cold). It crosses
+back 14 ns to 29 ns into phi2, swings at most 8.9 mV the other way
+(ff_cold; 3.4 mV at ss_cold), and then approaches its final value
+monotonically, with a tail that decays with a time constant near 9 ns.
+The stage's own waveforms were looked at on d658665, whose cells are the
+same, at ss_cold, ss_hot and tt with the ripple (core extracted): both
 outputs stay inside their windows through the gaps. The common mode at the
 hold is 3 mV to 12 mV below t4; it moves less than 1 mV from conversion 0
 to 1, so the stage testbench judges every conversion from 1 on, and later
@@ -79,8 +84,8 @@ outside the judged windows: at the start of phi1 the reset kick pulls the
 shorted outputs' common mode 0.5 V to 0.65 V below t4, back within 50 mV
 4.6 ns to 6.6 ns into phi1, and during a full-scale slew at ss_cold and
 ss_hot the low output overshoots to 0.29 V to 0.31 V, up to 63 mV past
-t4 - 0.45 V, about 23 ns before the hold. Under the ripple the supply step 4 ns before the hold
-moves the differential output by 1 mV to 2 mV, which the loop has not
+t4 - 0.45 V, about 23 ns before the hold. Under the ripple the supply step
+4 ns before the hold moves the differential output by 1 mV to 2 mV, which the loop has not
 taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
 drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
 DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
@@ -123,10 +128,12 @@ Run the tests, the whole sign-off and the report of open rows and CPU time:
 rows stand in signoff/pending.
 
 Run the logic's testbenches or its flow outside sign-off, in build/logic
-and build/flow:
+and build/flow, and redraw the datasheet's plots from the last sign-off
+run:
 
     make logic
     make flow
+    make plots
 
 ## Layout of the repository
 
