@@ -20,19 +20,19 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.5, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet comes from the sign-off run of 7c274a1
+Every figure in this datasheet comes from the sign-off run of 7a00e2b
 (``signoff run signoff/wurfold.toml`` on that commit, the command that
 ``make check`` runs in CI) unless its paragraph names another run. In that
 run every testbench simulates the amplifier core (ota_core with its CMFB)
 as extracted from its drawn layout, capacitance only, and the other blocks
 as schematics, in ngspice with the kit's models and junction areas. The
 model figures come from the real-number model run against that extracted
-stage. Between d658665 and 7c274a1 the cells changed only in their
+stage. Between d658665 and 7a00e2b the cells changed only in their
 comments, so the stage's netlists are those of d658665.
 
 The drawn core is signed off alone by ``signoff run signoff/ota_core.toml``
 (DRC in KLayout and Magic, LVS in Netgen, and its DC gain row at every
-corner), which gave SIGNOFF PASS on 7c274a1 (section 8).
+corner), which gave SIGNOFF PASS on 7a00e2b (section 8).
 
 2 Ports
 =======
@@ -98,7 +98,7 @@ Start-up error, fast ramp (%)         at most 1     0.0033     0.0005     0.0009
 Start-up error, slow ramp (%)         at most 1     0.0000     0.0000     0.0000     0.0000     0.0000     extracted core
 Model settle_gap (mV)                 at most 0.48  0.0160     0.0350     0.0725     0.0090     0.0274     model
 Noise, estimate (uV rms), stretch     at most 250   **475.6**  **376.8**  **511.2**  **430.9**  **589.8**  extracted core
-Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0034     0.0066     0.0128     0.0026     0.0231     model
+Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0044     0.0071     0.0156     0.0037     0.0284     model
 ====================================  ============  =========  =========  =========  =========  =========  ==============
 
 The rows taken over mismatch at tt are given below, from the same run.
@@ -153,7 +153,7 @@ the ripple (stage samples). Under the ripple at tt the 100 mV supply step
 4 ns before the hold moves the differential output by 1 mV to 2 mV, most
 in the conversions of code +1 and -1, and the loop has not taken it out in
 the last 2 ns. The waveforms of the stage testbench of d658665, whose
-netlists 7c274a1 keeps, show two excursions outside the judged windows. At
+netlists 7a00e2b keeps, show two excursions outside the judged windows. At
 the start of phi1 the reset kick pulls the shorted outputs' common mode
 0.5 V to 0.65 V below t4, back within 50 mV 4.6 ns to 6.6 ns into phi1.
 During a full-scale slew at ss_cold and ss_hot the low output overshoots
@@ -163,7 +163,7 @@ to 0.29 V to 0.31 V about 23 ns before the hold.
 
    Residue error of each conversion of the stage testbench at tt, at tt
    with the ripple, and at ss_cold, ss_hot and fs_hot, with the limit of
-   1.6 mV (sign-off run of 7c274a1, core extracted). Conversions 1 to 3 and
+   1.6 mV (sign-off run of 7a00e2b, core extracted). Conversions 1 to 3 and
    8 to 11 are full-scale residues, and the ripple edge before the hold
    rises in conversions 0 to 7 and falls in 8 to 15.
 
@@ -171,7 +171,7 @@ to 0.29 V to 0.31 V about 23 ns before the hold.
 
    Error of the residue held on the next-stage load against time after
    phi2 rises, for the two full-scale reversals of the static testbench at
-   every corner (sign-off run of 7c274a1, core extracted, the model
+   every corner (sign-off run of 7a00e2b, core extracted, the model
    testbench's static run). The amplify phase there lasts 195 ns. The gray
    band is the 2 ns that the stage testbench judges before its hold at
    44.5 ns, and the red lines are the limit of 1.6 mV. The upper plots show
@@ -190,7 +190,7 @@ it then recovers from 3.4 mV on the far side with a time constant near
 .. figure:: plots/loop_gain.png
 
    Differential loop gain in the amplify phase at every corner, by double
-   injection at the amplifier's inputs (sign-off run of 7c274a1, core
+   injection at the amplifier's inputs (sign-off run of 7a00e2b, core
    extracted).
 
 The loop crosses unity once at every corner. The mirrors' pole pair shows
@@ -201,12 +201,12 @@ gain is 14 dB to 16 dB below unity and the phase comes within 7 deg to
 .. figure:: plots/thresholds.png
 
    Both thresholds of the 20 mismatch samples at tt, with the limits
-   (sign-off run of 7c274a1, core extracted, comparators and ladder as
+   (sign-off run of 7a00e2b, core extracted, comparators and ladder as
    schematics). The dashed lines are the nominal +0.2 V and -0.2 V.
 
 The plots of sections 4 and 5 are written by scripts/plots.py from the
 folder of a sign-off run, and ``make plots`` runs it on build/signoff/wurfold.
-Those shown are from the sign-off run of 7c274a1.
+Those shown are from the sign-off run of 7a00e2b.
 
 5 Model
 =======
@@ -251,9 +251,10 @@ tails. Each slew rate is taken from 20 % to 80 % of a full-scale reversal
 of that output. Each tail is an exponential fitted by least squares to the
 excess of the held residue over its static value from 35 ns to 55 ns into
 phi2 of a full-scale reversal. The feedback factor is the loop gain over
-the open-loop gain at 10 Hz, mid-scale. The parameters at each corner are
-given below, as the model testbench printed them in the sign-off run of
-7c274a1 (transistors, core extracted).
+the open-loop gain at 10 kHz, mid-scale, above the corner of the AC
+fixture's resistors, which set the divider to 1/2 at DC. The parameters
+at each corner are given below, as the model testbench printed them in the
+sign-off run of 7a00e2b (transistors, core extracted).
 
 ================================  =======  =======  =======  =======  =======
 Parameter                         tt       ss_cold  ss_hot   ff_cold  fs_hot
@@ -261,7 +262,7 @@ Parameter                         tt       ss_cold  ss_hot   ff_cold  fs_hot
 Gain, mid-scale (dB)              80.41    83.09    79.42    81.27    76.57
 Gain, +0.8 V differential (dB)    76.12    79.05    59.29    79.62    55.24
 Gain, -0.8 V differential (dB)    76.28    79.06    61.43    79.62    56.15
-Feedback factor beta              0.4989   0.4989   0.4989   0.4990   0.4989
+Feedback factor beta              0.4344   0.4427   0.4423   0.4248   0.4348
 Crossover (MHz)                   102.70   88.31    87.93    127.66   101.51
 Phase margin (deg)                65.47    66.93    72.13    57.71    75.79
 Slew, voutp rising (V/us)         95.5     44.9     54.9     131.5    85.3
@@ -303,7 +304,7 @@ Figure              Limit         tt       ss_cold  ss_hot   ff_cold  fs_hot
 ==================  ============  =======  =======  =======  =======  =======
 settle_gap_mv       at most 0.48  0.0160   0.0350   0.0725   0.0090   0.0274
 Worst conversion                  1        10       1        2, 10    8
-inl_pct, stretch    at most 0.05  0.00340  0.00655  0.01275  0.00260  0.02312
+inl_pct, stretch    at most 0.05  0.00437  0.00714  0.01561  0.00367  0.02835
 ==================  ============  =======  =======  =======  =======  =======
 
 Conversions 1 and 8 of the stage testbench follow a residue of 0 V and
@@ -316,7 +317,7 @@ within 0.01 mV.
 
    Residue of the model over the ramp at tt (above) and its error against
    2 Vin - D Vref at every corner (below), with the thresholds dashed
-   (sign-off run of 7c274a1, model with the parameters above).
+   (sign-off run of 7a00e2b, model with the parameters above).
 
 The error is a gain error within each code, bent at full swing by the
 gain's fall there, most at fs_hot and ss_hot. The steps at the thresholds
@@ -352,7 +353,7 @@ decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
 The supply current at tt is 681 uA for the whole stage (1.226 mW in the
-sign-off run of 7c274a1), of which the amplifier with its bias cell takes
+sign-off run of 7a00e2b), of which the amplifier with its bias cell takes
 667 uA at mid-scale (``make design BENCH=ota_op``, schematic).
 
 .. figure:: plots/ota_core_layout.png
@@ -405,7 +406,7 @@ edge into 20 fF. The clock carries 0.25 ns of uncertainty, and every delay
 is derated by 5% (0.95 early, 1.05 late). Slack is read from the routed
 block with its extracted parasitics, one corner at a time.
 
-The logic's figures are given below, from the sign-off run of 7c274a1.
+The logic's figures are given below, from the sign-off run of 7a00e2b.
 The logic testbench runs around the real-number model of section 5 with
 its default parameters, not those of a corner, because it only has to
 catch a wrong code, sign or gain.
@@ -439,36 +440,37 @@ fault (the register of comparator L left off the reset) gave 78 unknowns
 
 Each row is judged by a plain ngspice testbench in benches/ or by a command
 testbench, run by ``signoff``. The testbenches and their ngspice CPU time in
-the sign-off run of 7c274a1 (``make cpu-times``) are given below. CPU times
+the sign-off run of 7a00e2b (``make cpu-times``) are given below. CPU times
 depend on the load of the machine, and have differed by up to a quarter
 between CI runs of the same netlists.
 
 ==========  ====================================================================  ================
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ================
-stage       16 conversions of the closed stage, with and without ripple           616 (6 runs)
-gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        31 (5 runs)
-ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        33 (5 runs)
-loop        Double-injection loop gains, amplify and sampling phases              31 (5 runs)
-psrr        AC supply transfer, 10 mismatch samples                               15 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   1110 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1521 (5 runs)
-noise       .noise in the amplify phase                                           11 (5 runs)
-model       Block runs, static run and stage at each corner, then the model       706 (20 of 25)
+stage       16 conversions of the closed stage, with and without ripple           596 (6 runs)
+gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        34 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        29 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              27 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               14 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1023 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1381 (5 runs)
+noise       .noise in the amplify phase                                           13 (5 runs)
+model       Block runs, static run and stage at each corner, then the model       995 (25 runs)
 logic       Verilator testbench and reset test in Icarus                          not counted
 flow        OpenROAD flow of the stage code, slow and fast views                  not counted
 ==========  ====================================================================  ================
 
-The model testbench's five stage runs printed their CPU time inside another
-line of their log, so ``make cpu-times`` counts them as unrecorded, and
-the 706 s leave them out. Each takes about as long as a run of the stage
-testbench (107 s to 119 s). The logic and flow testbenches run no ngspice.
+The model testbench runs its five ngspice decks one after the other at
+each corner, so a corner takes about 200 s of one core. The logic and flow
+testbenches run no ngspice. The planted faults take 1308 s (startup) and
+1004 s (model) more, and the whole sign-off of the stage took 24 minutes
+of wall time on 8 cores, with the faults sharing the cores between them.
 
 The planted faults below are run by ``signoff`` in the same runs, each on a
 patched copy, and each was caught.
 
 =====================================  =====================================================
-Fault                                  Result in the sign-off run of 7c274a1
+Fault                                  Result in the sign-off run of 7a00e2b
 =====================================  =====================================================
 weak_startup (bias)                    startup_slow 100 % at ss_cold, fails at tt, ss_cold
                                        and ff_cold

@@ -76,7 +76,7 @@ that the covering test or run has been made on the current design.
      - Run: model testbench at every corner, which prints each static term
        beside settle_gap_mv. settle_gap_mv is 0.035 mV at ss_cold and
        0.009 mV at ff_cold, 0.073 mV at worst (ss_hot), once the model also
-       carries the slow tail of design failure 32 (sign-off run of 7c274a1,
+       carries the slow tail of design failure 32 (sign-off run of 7a00e2b,
        core extracted). The measured slew is 44.9 V/us to 182.7 V/us per side.
    * - R7
      - A start-up row compared with the same netlist's operating point can

@@ -22,7 +22,7 @@ LIBERTY = {
 
 
 def fail(message):
-    print(f"flow: {message}", file=sys.stderr)
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
@@ -94,7 +94,8 @@ def corner_report(work, results, corner):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
+def work_folder():
+    """The run folder from --work or $SIGNOFF_DIR, never in the source tree outside build/."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
@@ -104,7 +105,11 @@ def main():
     work = arguments.work.resolve()
     if work == ROOT or ROOT in work.parents and work.parts[len(ROOT.parts)] != "build":
         fail(f"{work} lies in the source tree, outside build/")
+    return work
 
+
+def main():
+    work = work_folder()
     results = run_flow(work, "")
     logs = work / "logs" / "sky130hd" / "stage_code" / "base"
     flow_reports = work / "reports" / "sky130hd" / "stage_code" / "base"

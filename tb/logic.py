@@ -3,7 +3,6 @@
 # logic.py: logic testbench and reset tests of the stage code
 # ============================================================================
 
-import argparse
 import os
 import re
 import subprocess
@@ -86,13 +85,7 @@ def reset_unknowns(work, name, sources, defines=()):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args()
-    if arguments.work is None:
-        fail("no run folder: give --work or set $SIGNOFF_DIR")
-    work = arguments.work.resolve()
+    work = flow.work_folder()
 
     bench_text = bench_failures(work)
     rtl_text = reset_unknowns(work, "rtl", [ROOT / "rtl" / "stage_code.sv"])

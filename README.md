@@ -30,7 +30,7 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of 7c274a1, `signoff run` of
+figure comes from the sign-off run of 7a00e2b, `signoff run` of
 signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
 that `make check` runs in CI: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
@@ -55,7 +55,7 @@ doc/crossings.rst the runs at the crossings of the ranges.
 | Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0033 | 0.0005 | 0.0009 | 0.0016 | 0.0000 |
 | Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **475.6** | **376.8** | **511.2** | **430.9** | **589.8** |
 | Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.016 | 0.035 | 0.073 | 0.009 | 0.027 |
-| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0034 | 0.0066 | 0.0128 | 0.0026 | 0.0231 |
+| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0044 | 0.0071 | 0.0156 | 0.0037 | 0.0284 |
 | Logic testbench failures, Verilator, model and RTL | 0 | 0 | | | | |
 | Unknown outputs after reset, Icarus, RTL and synthesised netlist | 0 | 0 | | | | |
 | Routing violations, OpenROAD on sky130hd | 0 | 0 | | | | |
@@ -67,7 +67,7 @@ no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed.
 The full-scale reversals of the static testbench, which the model
-testbench runs with a long amplify phase (sign-off run of 7c274a1, core
+testbench runs with a long amplify phase (sign-off run of 7a00e2b, core
 extracted), show the held residue end its slew 6 ns to 15 ns into phi2
 past its final value by 55 mV (ss_cold) to 129 mV (ff_cold). It crosses
 back 14 ns to 29 ns into phi2, swings at most 8.9 mV the other way
