@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-plot plots signoff stage bench logic flow design review crossings pending cpu-times clean
+.PHONY: check test layout layout-plot plots signoff stage stage-ramp bench logic flow design review crossings pending cpu-times clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -65,6 +65,13 @@ stage:
 
 bench:
 	signoff sim signoff/wurfold.toml $(BENCH) --corner $(CORNER)
+
+# Whole stage from a 1 us supply ramp with clocks running, the run of design
+# review R7, kept out of CI for its CPU time (about 250 s a corner)
+stage-ramp: layout
+	for corner in tt ss_cold; do \
+	  signoff sim -j 1 --out build/stage_ramp/$$corner signoff/wurfold.toml stage_ramp \
+	    --corner $$corner || exit 1; done
 
 # The logic and flow benches of signoff/wurfold.toml, in folders of build/
 logic:

@@ -71,29 +71,6 @@ vmeterpin    dpin   vss  0
 .nodeset v(vbcmpin)=0.85     v(vbppin)=1.0  v(vbncpin)=1.1  v(vbpcpin)=0.7  v(xpin.kick)=0
 
 * ----------------------------------------------------------------------------
-* Whole stage on its own ramp
-* ----------------------------------------------------------------------------
-* The clocks stay in the sampling phase through the ramp runs and start
-* running in the last run, which ramps the stage supply in 1 us and shows
-* the output common mode reach t4.
-
-.include ../cells/wurfold_stage.spice
-
-.param clock_start = 2m
-.param amplify     = 45n
-.param cm          = {vdd/2}
-.param vref        = 0.8
-.param lvcmi       = 0.5
-
-vddstage  vdd   0  pwl(0 0 1u {vdd})
-vsinp     sinp  0  dc {cm}
-vsinn     sinn  0  dc {cm}
-vslp      slp   0  dc {cm-0.2}
-vsln      sln   0  dc {cm+0.2}
-
-.include stage_fixture.spice
-
-* ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 
@@ -101,7 +78,7 @@ vsln      sln   0  dc {cm+0.2}
 * events get finer steps from the breakpoints and the error control.
 .control
 set num_threads=1
-save vmeterfast#branch vmeterslow#branch vmeterpin#branch voutp voutn xdut.xcore.t4
+save vmeterfast#branch vmeterslow#branch vmeterpin#branch
 op
 let ipinned = abs(vmeterpin#branch) * 1e6
 echo "i_pinned_ua = $&ipinned"
@@ -112,21 +89,6 @@ let ifastua = abs(ifast) * 1e6
 let islowua = abs(islow) * 1e6
 echo "i_fast_ua = $&ifastua"
 echo "i_slow_ua = $&islowua"
-
-* stage ramp with clocks running
-alterparam clock_start = 0
-reset
-tran 0.05n 3u 0 0.2n
-let k = 5
-while k < 30
-  let t_hold = k*100n + 94.25n
-  meas tran ramp_op find v(voutp) at=$&t_hold
-  meas tran ramp_on find v(voutn) at=$&t_hold
-  meas tran ramp_t4 find v(xdut.xcore.t4) at=$&t_hold
-  let ramp_cm = 1e3*((ramp_op + ramp_on)/2 - ramp_t4)
-  echo "stage ramp, conversion $&k: output common mode $&ramp_cm mV from t4"
-  let k = k + 5
-end
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
