@@ -453,7 +453,7 @@ ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)      
 loop        Double-injection loop gains, amplify and sampling phases              27 (5 runs)
 psrr        AC supply transfer, 10 mismatch samples                               14 (10 runs)
 thresholds  Interleaved binary search in one transient a sample                   1023 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps, whole-stage ramp           1381 (5 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps                             1381 (5 runs)
 noise       .noise in the amplify phase                                           13 (5 runs)
 model       Block runs, static run and stage at each corner, then the model       995 (25 runs)
 logic       Verilator testbench and reset test in Icarus                          not counted

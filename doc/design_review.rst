@@ -85,10 +85,14 @@ that the covering test or run has been made on the current design.
      - Pinned operating point within 30% of the calculator's current;
        planted start-up fault; whole-stage ramp with clocks running.
      - Run: start-up testbench at every corner with the bias and an
-       ota_core on each ramp. The planted fault fails startup_fast at
-       every corner and startup_slow at ss_cold and ff_cold. The stage ramp first hung the
-       reference (failure 10); now the common mode reaches t4 within 5 mV
-       by conversion 25 at tt and ss_cold.
+       ota_core on each ramp. The planted fault fails startup_slow at tt,
+       ss_cold and ff_cold (sign-off run of 7a00e2b). The stage ramp
+       first hung the reference (failure 10). It now runs outside CI
+       (``make stage-ramp`` on 4780abe, core extracted, failure 34): the
+       output common mode is 18 mV above t4 at conversion 20 and 3.7 mV
+       below it at conversion 25 at ss_cold, and 6.8 mV below it at
+       conversion 25 at tt, where the stage holds it 3 mV to 12 mV below
+       t4.
    * - R8
      - The SC CMFB starts from a floating node and converges slowly.
      - serious

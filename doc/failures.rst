@@ -621,3 +621,19 @@ saturation at a locked corner, so the change was not kept. The noise needs
 lower mirror gm for the same current, which the 0.41 V of each output
 stack at 1.62 V does not leave room for at this tail current.
 
+34. Sign-off run over its 30 minutes (fixed)
+============================================
+
+With the model testbench and the two new planted faults, the CI run of
+358eb4f took 31.8 minutes on 8 cores. signoff shares the cores between
+the planted faults of a configuration, two each of the eight with three
+faults, and the start-up fault reruns the whole start-up testbench at
+every corner. Of its 314 s at tt, 284 s went to the third run, which ramps
+the whole stage with clocks running and which no row judges (ngspice's
+rusage, scratch run).
+
+Fix: that run has its own deck (benches/stage_ramp.sp), run by
+``make stage-ramp`` at tt and ss_cold outside CI and recorded with design
+review R7. The start-up testbench keeps the bias and amplifier on both
+ramps, which give its rows.
+
