@@ -20,19 +20,19 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.5, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet comes from the sign-off run of 7a00e2b
+Every figure in this datasheet comes from the sign-off run of cc5027e
 (``signoff run signoff/wurfold.toml`` on that commit, the command that
 ``make check`` runs in CI) unless its paragraph names another run. In that
 run every testbench simulates the amplifier core (ota_core with its CMFB)
 as extracted from its drawn layout, capacitance only, and the other blocks
 as schematics, in ngspice with the kit's models and junction areas. The
 model figures come from the real-number model run against that extracted
-stage. Between d658665 and 7a00e2b the cells changed only in their
+stage. Between d658665 and cc5027e the cells changed only in their
 comments, so the stage's netlists are those of d658665.
 
 The drawn core is signed off alone by ``signoff run signoff/ota_core.toml``
 (DRC in KLayout and Magic, LVS in Netgen, and its DC gain row at every
-corner), which gave SIGNOFF PASS on 7a00e2b (section 8).
+corner), which gave SIGNOFF PASS on cc5027e (section 8).
 
 2 Ports
 =======
@@ -94,7 +94,7 @@ Analog supply power (mW)              at most 2.7   1.226                       
 DC gain at mid-scale (dB)             at least 72   80.41      83.09      79.42      81.27      76.57      extracted core
 Differential phase margin (deg)       at least 55   65.47      66.93      72.13      57.71      75.79      extracted core
 Common-mode phase margin (deg)        at least 55   66.63      65.64      67.29      66.05      66.38      extracted core
-Start-up error, fast ramp (%)         at most 1     0.0033     0.0005     0.0009     0.0016     0.0000     extracted core
+Start-up error, fast ramp (%)         at most 1     0.0016     0.0000     0.0009     0.0023     0.0000     extracted core
 Start-up error, slow ramp (%)         at most 1     0.0000     0.0000     0.0000     0.0000     0.0000     extracted core
 Model settle_gap (mV)                 at most 0.48  0.0160     0.0350     0.0725     0.0090     0.0274     model
 Noise, estimate (uV rms), stretch     at most 250   **475.6**  **376.8**  **511.2**  **430.9**  **589.8**  extracted core
@@ -153,7 +153,7 @@ the ripple (stage samples). Under the ripple at tt the 100 mV supply step
 4 ns before the hold moves the differential output by 1 mV to 2 mV, most
 in the conversions of code +1 and -1, and the loop has not taken it out in
 the last 2 ns. The waveforms of the stage testbench of d658665, whose
-netlists 7a00e2b keeps, show two excursions outside the judged windows. At
+netlists cc5027e keeps, show two excursions outside the judged windows. At
 the start of phi1 the reset kick pulls the shorted outputs' common mode
 0.5 V to 0.65 V below t4, back within 50 mV 4.6 ns to 6.6 ns into phi1.
 During a full-scale slew at ss_cold and ss_hot the low output overshoots
@@ -163,7 +163,7 @@ to 0.29 V to 0.31 V about 23 ns before the hold.
 
    Residue error of each conversion of the stage testbench at tt, at tt
    with the ripple, and at ss_cold, ss_hot and fs_hot, with the limit of
-   1.6 mV (sign-off run of 7a00e2b, core extracted). Conversions 1 to 3 and
+   1.6 mV (sign-off run of cc5027e, core extracted). Conversions 1 to 3 and
    8 to 11 are full-scale residues, and the ripple edge before the hold
    rises in conversions 0 to 7 and falls in 8 to 15.
 
@@ -171,7 +171,7 @@ to 0.29 V to 0.31 V about 23 ns before the hold.
 
    Error of the residue held on the next-stage load against time after
    phi2 rises, for the two full-scale reversals of the static testbench at
-   every corner (sign-off run of 7a00e2b, core extracted, the model
+   every corner (sign-off run of cc5027e, core extracted, the model
    testbench's static run). The amplify phase there lasts 195 ns. The gray
    band is the 2 ns that the stage testbench judges before its hold at
    44.5 ns, and the red lines are the limit of 1.6 mV. The upper plots show
@@ -190,7 +190,7 @@ it then recovers from 3.4 mV on the far side with a time constant near
 .. figure:: plots/loop_gain.png
 
    Differential loop gain in the amplify phase at every corner, by double
-   injection at the amplifier's inputs (sign-off run of 7a00e2b, core
+   injection at the amplifier's inputs (sign-off run of cc5027e, core
    extracted).
 
 The loop crosses unity once at every corner. The mirrors' pole pair shows
@@ -201,12 +201,12 @@ gain is 14 dB to 16 dB below unity and the phase comes within 7 deg to
 .. figure:: plots/thresholds.png
 
    Both thresholds of the 20 mismatch samples at tt, with the limits
-   (sign-off run of 7a00e2b, core extracted, comparators and ladder as
+   (sign-off run of cc5027e, core extracted, comparators and ladder as
    schematics). The dashed lines are the nominal +0.2 V and -0.2 V.
 
 The plots of sections 4 and 5 are written by scripts/plots.py from the
 folder of a sign-off run, and ``make plots`` runs it on build/signoff/wurfold.
-Those shown are from the sign-off run of 7a00e2b.
+Those shown are from the sign-off run of cc5027e.
 
 5 Model
 =======
@@ -254,7 +254,7 @@ phi2 of a full-scale reversal. The feedback factor is the loop gain over
 the open-loop gain at 10 kHz, mid-scale, above the corner of the AC
 fixture's resistors, which set the divider to 1/2 at DC. The parameters
 at each corner are given below, as the model testbench printed them in the
-sign-off run of 7a00e2b (transistors, core extracted).
+sign-off run of cc5027e (transistors, core extracted).
 
 ================================  =======  =======  =======  =======  =======
 Parameter                         tt       ss_cold  ss_hot   ff_cold  fs_hot
@@ -317,7 +317,7 @@ within 0.01 mV.
 
    Residue of the model over the ramp at tt (above) and its error against
    2 Vin - D Vref at every corner (below), with the thresholds dashed
-   (sign-off run of 7a00e2b, model with the parameters above).
+   (sign-off run of cc5027e, model with the parameters above).
 
 The error is a gain error within each code, bent at full swing by the
 gain's fall there, most at fs_hot and ss_hot. The steps at the thresholds
@@ -353,7 +353,7 @@ decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
 The supply current at tt is 681 uA for the whole stage (1.226 mW in the
-sign-off run of 7a00e2b), of which the amplifier with its bias cell takes
+sign-off run of cc5027e), of which the amplifier with its bias cell takes
 667 uA at mid-scale (``make design BENCH=ota_op``, schematic).
 
 .. figure:: plots/ota_core_layout.png
@@ -406,7 +406,7 @@ edge into 20 fF. The clock carries 0.25 ns of uncertainty, and every delay
 is derated by 5% (0.95 early, 1.05 late). Slack is read from the routed
 block with its extracted parasitics, one corner at a time.
 
-The logic's figures are given below, from the sign-off run of 7a00e2b.
+The logic's figures are given below, from the sign-off run of cc5027e.
 The logic testbench runs around the real-number model of section 5 with
 its default parameters, not those of a corner, because it only has to
 catch a wrong code, sign or gain.
@@ -440,37 +440,39 @@ fault (the register of comparator L left off the reset) gave 78 unknowns
 
 Each row is judged by a plain ngspice testbench in benches/ or by a command
 testbench, run by ``signoff``. The testbenches and their ngspice CPU time in
-the sign-off run of 7a00e2b (``make cpu-times``) are given below. CPU times
+the sign-off run of cc5027e (``make cpu-times``) are given below. CPU times
 depend on the load of the machine, and have differed by up to a quarter
 between CI runs of the same netlists.
 
 ==========  ====================================================================  ================
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ================
-stage       16 conversions of the closed stage, with and without ripple           596 (6 runs)
-gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        34 (5 runs)
-ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        29 (5 runs)
-loop        Double-injection loop gains, amplify and sampling phases              27 (5 runs)
-psrr        AC supply transfer, 10 mismatch samples                               14 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   1023 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps                             1381 (5 runs)
-noise       .noise in the amplify phase                                           13 (5 runs)
-model       Block runs, static run and stage at each corner, then the model       995 (25 runs)
+stage       16 conversions of the closed stage, with and without ripple           605 (6 runs)
+gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        39 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        42 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              32 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               11 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1088 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps                             46 (5 runs)
+noise       .noise in the amplify phase                                           11 (5 runs)
+stage_ramp  Whole stage from a 1 us supply ramp, clocks running, outside CI       about 250 a corner
+model       Block runs, static run and stage at each corner, then the model       998 (25 runs)
 logic       Verilator testbench and reset test in Icarus                          not counted
 flow        OpenROAD flow of the stage code, slow and fast views                  not counted
 ==========  ====================================================================  ================
 
 The model testbench runs its five ngspice decks one after the other at
 each corner, so a corner takes about 200 s of one core. The logic and flow
-testbenches run no ngspice. The planted faults take 1308 s (startup) and
-1004 s (model) more, and the whole sign-off of the stage took 24 minutes
-of wall time on 8 cores, with the faults sharing the cores between them.
+testbenches run no ngspice. The planted faults take 42 s (startup) and
+1013 s (model) more. ``make check`` on a clean clone, with both
+configurations and their faults, took 19.4 minutes of wall time on 8
+cores, with the faults sharing the cores between them.
 
 The planted faults below are run by ``signoff`` in the same runs, each on a
 patched copy, and each was caught.
 
 =====================================  =====================================================
-Fault                                  Result in the sign-off run of 7a00e2b
+Fault                                  Result in the sign-off run of cc5027e
 =====================================  =====================================================
 weak_startup (bias)                    startup_slow 100 % at ss_cold, fails at tt, ss_cold
                                        and ff_cold

@@ -76,7 +76,7 @@ that the covering test or run has been made on the current design.
      - Run: model testbench at every corner, which prints each static term
        beside settle_gap_mv. settle_gap_mv is 0.035 mV at ss_cold and
        0.009 mV at ff_cold, 0.073 mV at worst (ss_hot), once the model also
-       carries the slow tail of design failure 32 (sign-off run of 7a00e2b,
+       carries the slow tail of design failure 32 (sign-off run of cc5027e,
        core extracted). The measured slew is 44.9 V/us to 182.7 V/us per side.
    * - R7
      - A start-up row compared with the same netlist's operating point can
@@ -86,7 +86,7 @@ that the covering test or run has been made on the current design.
        planted start-up fault; whole-stage ramp with clocks running.
      - Run: start-up testbench at every corner with the bias and an
        ota_core on each ramp. The planted fault fails startup_slow at tt,
-       ss_cold and ff_cold (sign-off run of 7a00e2b). The stage ramp
+       ss_cold and ff_cold (sign-off run of cc5027e). The stage ramp
        first hung the reference (failure 10). It now runs outside CI
        (``make stage-ramp`` on 4780abe, core extracted, failure 34): the
        output common mode is 18 mV above t4 at conversion 20 and 3.7 mV

@@ -200,7 +200,7 @@ direction on the closed stage, from 20 % to 80 % of a full-scale reversal
 with the long amplify phase of the static testbench. It gives 95 V/us to
 120 V/us at tt, and the least is 44.9 V/us, voutp rising at ss_cold, where
 the falling edges reach 103 V/us; the most is 182.7 V/us at ff_cold
-(sign-off run of 7a00e2b, core extracted). These measured rates replace
+(sign-off run of cc5027e, core extracted). These measured rates replace
 the plan's 200 V/us in the datasheet and the model, and the settling row
 is met at every corner with them.
 
@@ -587,7 +587,7 @@ Fix: the static testbench ends with two full-scale reversals, and the
 model testbench fits an exponential to the excess error of each from 35 ns
 to 55 ns into phi2. The model adds that tail, scaled by the square of the
 step from its previous residue. settle_gap is now 0.009 mV to 0.073 mV
-(sign-off run of 7a00e2b, core extracted); conversions 1 and 8, which are
+(sign-off run of cc5027e, core extracted); conversions 1 and 8, which are
 no reversals and serve no fit, agree within 0.073 mV at every corner
 (ss_hot the widest).
 
@@ -595,7 +595,7 @@ no reversals and serve no fit, agree within 0.073 mV at every corner
 =========================================================================
 
 The noise estimate is 475.6 uV at tt against the stretch row's 250 uV
-(sign-off run of 7a00e2b, core extracted). A .noise run that keeps every
+(sign-off run of cc5027e, core extracted). A .noise run that keeps every
 generator (scratch run at tt, schematic core, 467.4 uV at the input before
 kT/C) gives 84 % of the amplify-phase noise power to the lower mirrors:
 xmr1 and xmr2 39 %, xm3a and xm4a 30 %, xm3b and xm4b 15 %. The input quad
@@ -635,5 +635,7 @@ rusage, scratch run).
 Fix: that run has its own deck (benches/stage_ramp.sp), run by
 ``make stage-ramp`` at tt and ss_cold outside CI and recorded with design
 review R7. The start-up testbench keeps the bias and amplifier on both
-ramps, which give its rows.
+ramps, which give its rows, and takes 10 s at a corner. The CI run of
+cc5027e took 19.4 minutes, and the start-up fault was still caught
+(startup_slow 100 % at ss_cold).
 

@@ -30,7 +30,7 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of 7a00e2b, `signoff run` of
+figure comes from the sign-off run of cc5027e, `signoff run` of
 signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
 that `make check` runs in CI: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
@@ -52,7 +52,7 @@ doc/crossings.rst the runs at the crossings of the ranges.
 | Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 65.9 to 82.4 | | | | |
 | Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 187.9 to 209.0 | | | | |
 | Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -222.3 to -185.6 | | | | |
-| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0033 | 0.0005 | 0.0009 | 0.0016 | 0.0000 |
+| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0016 | 0.0000 | 0.0009 | 0.0023 | 0.0000 |
 | Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **475.6** | **376.8** | **511.2** | **430.9** | **589.8** |
 | Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.016 | 0.035 | 0.073 | 0.009 | 0.027 |
 | Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0044 | 0.0071 | 0.0156 | 0.0037 | 0.0284 |
@@ -67,7 +67,7 @@ no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed.
 The full-scale reversals of the static testbench, which the model
-testbench runs with a long amplify phase (sign-off run of 7a00e2b, core
+testbench runs with a long amplify phase (sign-off run of cc5027e, core
 extracted), show the held residue end its slew 6 ns to 15 ns into phi2
 past its final value by 55 mV (ss_cold) to 129 mV (ff_cold). It crosses
 back 14 ns to 29 ns into phi2, swings at most 8.9 mV the other way
@@ -128,12 +128,14 @@ Run the tests, the whole sign-off and the report of open rows and CPU time:
 rows stand in signoff/pending.
 
 Run the logic's testbenches or its flow outside sign-off, in build/logic
-and build/flow, and redraw the datasheet's plots from the last sign-off
-run:
+and build/flow, redraw the datasheet's plots from the last sign-off run,
+or ramp the whole stage's supply with clocks running at tt and ss_cold (a
+run kept out of CI for its CPU time):
 
     make logic
     make flow
     make plots
+    make stage-ramp
 
 ## Layout of the repository
 
