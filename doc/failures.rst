@@ -639,3 +639,22 @@ ramps, which give its rows, and takes 10 s at a corner. The CI run of
 cc5027e took 19.4 minutes, and the start-up fault was still caught
 (startup_slow 100 % at ss_cold).
 
+35. Model testbench measurements that misread (fixed)
+=====================================================
+
+Three measurements of the model testbench were wrong in their first cut
+(scratch runs and the sign-off run of 7c274a1, core extracted):
+
+* The feedback factor, taken as loop gain over open-loop gain at 10 Hz,
+  read 0.499 at every corner. Below a few hundred hertz the AC fixture's
+  resistors set the divider, which is 1/2 at DC. Taken at 10 kHz it reads
+  0.425 to 0.443.
+* The slew rates were taken from every full-scale step of the static
+  testbench, one of which starts from the code 0 conversion. Under the
+  planted decode fault that step was 58 mV, and the testbench stopped
+  with no figure. The rates, like the tails, are now taken from the two
+  full-scale reversals alone.
+* ngspice's output, read through a pipe, spliced the CPU-time line of the
+  stage runs into another line, so their CPU time went unrecorded. ngspice
+  now runs under stdbuf -oL, as in the other testbenches.
+

@@ -37,8 +37,8 @@ extracted from its drawn layout (capacitance only) and the other blocks as
 schematics, with the kit's device models and junction areas; "extracted"
 marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 C and 85 C), ff_cold (1.98 V, -40 C) and fs_hot (1.62 V,
-85 C). doc/datasheet.rst has the conditions of each figure,
-doc/crossings.rst the runs at the crossings of the ranges.
+85 C). The datasheet gives the conditions of each figure, and "wurfold
+at the crossings of its ranges" the runs at the crossings.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -66,6 +66,7 @@ A blank cell is a corner that the row does not name. The logic rows have
 no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed.
+
 The full-scale reversals of the static testbench, which the model
 testbench runs with a long amplify phase (sign-off run of cc5027e, core
 extracted), show the held residue end its slew 6 ns to 15 ns into phi2
@@ -85,8 +86,8 @@ shorted outputs' common mode 0.5 V to 0.65 V below t4, back within 50 mV
 4.6 ns to 6.6 ns into phi1, and during a full-scale slew at ss_cold and
 ss_hot the low output overshoots to 0.29 V to 0.31 V, up to 63 mV past
 t4 - 0.45 V, about 23 ns before the hold. Under the ripple the supply step
-4 ns before the hold moves the differential output by 1 mV to 2 mV, which the loop has not
-taken out in the last 2 ns (design failure 23 of doc/failures.rst). The
+4 ns before the hold moves the differential output by 1 mV to 2 mV, which
+the loop has not taken out in the last 2 ns (design failure 23). The
 drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
 DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
 SIGNOFF PASS in the same run.
@@ -111,7 +112,7 @@ The project needs these tools on the path: `signoff` (the sign-off command
 installed beside the kit; its last line is the verdict, and only SIGNOFF PASS
 is signed off), ngspice 45, KLayout, Magic and Netgen (which signoff runs
 for DRC, LVS and extraction), GNU make, patch and Python 3.11 with pytest.
-The logic needs Verilator 5.046 with g++, Icarus Verilog 13, Yosys and
+The logic needs Verilator 5 with g++ (5.046 here), Icarus Verilog 13, Yosys and
 OpenROAD, and the OpenROAD flow scripts at $FLOW_HOME.
 The layout script runs in the Python named by $PYTHON_EXE, which must have
 the klayout module. The SKY130 kit must be under $PDK_ROOT (sky130A).
