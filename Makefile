@@ -60,10 +60,13 @@ plots:
 # Design runs
 # ----------------------------------------------------------------------------
 
-stage:
-	signoff sim signoff/wurfold.toml stage --corner $(CORNER)
+# signoff/wurfold.toml simulates the drawn core, so its layout is built first.
+# The stage runs in build/stage, so that the CPU-time report of a later
+# make check covers the sign-off run alone.
+stage: layout
+	signoff sim --out build/stage/$(CORNER) signoff/wurfold.toml stage --corner $(CORNER)
 
-bench:
+bench: layout
 	signoff sim signoff/wurfold.toml $(BENCH) --corner $(CORNER)
 
 # Whole stage from a 1 us supply ramp with clocks running, the run of design

@@ -111,17 +111,22 @@ vsln   sln   0  pwl(
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Start levels
+* Start levels and warm-up
 * ----------------------------------------------------------------------------
 * A first run of 40 ns in phi1 lets the common-mode loop settle the CMFB
 * node at the level that the balancing sources need, with t4 - vbcmf across
 * the sensing capacitors, the charge that the refresh capacitors give them.
 * Switch charge moves the steady charge some mV from this, and the
-* switched-capacitor loop takes about half of the rest out per conversion.
-* So conversion 0, whose input is zero, is then run three times, each
-* starting from the output common mode and CMFB node that the one before
-* left at 100 ns, in phi1 as at the start. Only these two carry charge from
-* one conversion to the next: every other floating plate is reset in phi1.
+* switched-capacitor loop takes only about a third of the rest out per
+* conversion. So conversion 0, whose input is zero, is then run seven
+* times, each starting from the output common mode and CMFB node that the
+* one before left at 100 ns, in phi1 as at the start. Only these two carry
+* charge from one conversion to the next, because every other floating
+* plate is reset in phi1. The common mode at the hold of each run goes to
+* stage_warmup.txt, from which the post-processor extrapolates the drift
+* still to come. The warm-up measures take the names of the sequence's,
+* because signoff lists only 30 names on a bench's figure line and the
+* row figures must stay on it.
 
 tran 0.02n 40n 0 0.1n
 meas tran start_t4    find v(xdut.xcore.t4)    at=0
@@ -132,12 +137,18 @@ alterparam outp_start = $&start_out
 alterparam outn_start = $&start_out
 alterparam cmfb_start = $&start_cmfb
 reset
-repeat 3
+
+echo "run cm t4" > stage_warmup.txt
+foreach run 0 1 2 3 4 5 6
   tran 0.02n 100.5n 0 0.1n
   let cmout = (v(voutp) + v(voutn))/2
-  meas tran start_out   find cmout        at=100n
-  meas tran start_cmfb  find v(xdut.cmfb) at=100n
-  echo "start: output common mode $&start_out V, CMFB node $&start_cmfb V"
+  meas tran s_op        find v(voutp)          at=94.25n
+  meas tran s_on        find v(voutn)          at=94.25n
+  meas tran s_t4        find v(xdut.xcore.t4)  at=94.25n
+  meas tran start_out   find cmout             at=100n
+  meas tran start_cmfb  find v(xdut.cmfb)      at=100n
+  let s_cm = (s_op + s_on)/2
+  echo "$run $&s_cm $&s_t4" >> stage_warmup.txt
   alterparam outp_start = $&start_out
   alterparam outn_start = $&start_out
   alterparam cmfb_start = $&start_cmfb

@@ -13,10 +13,12 @@ COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_min", "held_max",
            "vout", "cm", "t4", "vref_pins", "vref_source"]
 GAP_COLUMNS = ["conversion", "gap", "cm_min", "cm_max", "outp_min", "outp_max",
                "outn_min", "outn_max"]
+WARMUP_COLUMNS = ["run", "cm", "t4"]
 GAPS = (46.5, 94.0)      # ns into the conversion where each gap window starts
 CONVERSIONS = 16
-CM_STEP_LIMIT = 1e-3     # V per conversion before figures count
-CM_SETTLE_BY = 2         # last conversion allowed to start the judged run
+WARMUP_RUNS = 7          # runs of conversion 0 before the sequence
+WARMUP_STEPS = 3         # last warm-up steps that the drift is taken from
+CM_DRIFT_LIMIT = 1e-3    # V, common-mode drift still to come after the warm-up
 HALF = 8                 # the ripple polarity turns over at this conversion
 FULL_SCALE = 0.79        # |expected residue| of a full-scale conversion, V
 SWING = 0.45             # V, each output against t4 in a gap
@@ -66,6 +68,21 @@ class Gap:
     outp_max: float
     outn_min: float
     outn_max: float
+
+
+@dataclass
+class WarmupRun:
+    index: int
+    cm: float
+    t4: float
+
+
+@dataclass
+class Drift:
+    steps: list
+    ratios: list
+    ratio: float
+    remaining: float
 
 
 def logic_level(value, vdd, name):
@@ -147,6 +164,31 @@ def read_gaps(path):
     return gaps
 
 
+def read_warmup(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SampleError(f"no warm-up file: {path}")
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines or lines[0] != WARMUP_COLUMNS:
+        raise SampleError(f"{path}: unexpected header {lines[0] if lines else None}")
+    runs = []
+    for line in lines[1:]:
+        if len(line) != len(WARMUP_COLUMNS):
+            raise SampleError(f"{path}: row with {len(line)} fields")
+        try:
+            index = int(line[0])
+            cm, t4 = float(line[1]), float(line[2])
+        except ValueError as error:
+            raise SampleError(f"{path}: unparsed value ({error})")
+        if not (math.isfinite(cm) and math.isfinite(t4)):
+            raise SampleError(f"{path}: value that is not finite")
+        runs.append(WarmupRun(index, cm, t4))
+    if [run.index for run in runs] != list(range(WARMUP_RUNS)):
+        raise SampleError(f"{path}: expected warm-up runs 0 to {WARMUP_RUNS - 1}")
+    return runs
+
+
 def gap_faults(conversions, gaps):
     """Outputs or common mode outside their window in a gap, as text."""
     faults = []
@@ -165,48 +207,88 @@ def gap_faults(conversions, gaps):
     return faults
 
 
-def first_settled(conversions):
-    """First conversion whose common mode moved less than the limit.
+def step_ratios(steps):
+    """Each step over the one before, None after a step of zero."""
+    return [after / before if before else None for before, after in zip(steps, steps[1:])]
 
-    Later moves are the supply ripple and the signal acting on the common
-    mode, not the CMFB still settling from its start.
+
+def warmup_drift(runs):
+    """Common-mode drift still to come after the last warm-up run.
+
+    A step d followed by steps shrinking by a ratio r adds up to
+    d r / (1 - r) more. The ratio that gives the most is taken.
     """
-    for previous, current in zip(conversions, conversions[1:]):
-        if abs(current.cm - previous.cm) < CM_STEP_LIMIT:
-            return current.index
-    return len(conversions)
+    if len(runs) < WARMUP_STEPS + 1:
+        raise SampleError(f"{len(runs)} warm-up runs, {WARMUP_STEPS + 1} needed")
+    last = runs[-(WARMUP_STEPS + 1):]
+    steps = [after.cm - before.cm for before, after in zip(last, last[1:])]
+
+    # A failed measurement repeats the value before it, so a step of zero
+    # is refused rather than read as settled.
+    for before, after in zip(last, last[1:]):
+        if after.cm == before.cm:
+            raise SampleError(f"warm-up runs {before.index} and {after.index} give the same "
+                              "common mode, as a failed measurement would")
+
+    ratios = step_ratios(steps)
+    for number, ratio in enumerate(ratios):
+        if not abs(ratio) < 1:
+            raise SampleError(
+                f"common mode still drifting after the warm-up: a step of "
+                f"{steps[number + 1] * 1e3:+.4f} mV follows one of {steps[number] * 1e3:+.4f} mV")
+    ratio = max(ratios, key=lambda value: abs(value) / (1 - value))
+    remaining = abs(steps[-1] * ratio / (1 - ratio))
+    if not remaining < CM_DRIFT_LIMIT:
+        raise SampleError(
+            f"common mode still drifting after the warm-up: {remaining * 1e3:.3f} mV to come "
+            f"at a step ratio of {ratio:.3f}, at most {CM_DRIFT_LIMIT * 1e3:g} mV allowed")
+    return Drift(steps, ratios, ratio, remaining)
 
 
-def figures(conversions, gaps):
+def first_settled(conversions):
+    """First judged conversion of the sequence.
+
+    The warm-up runs take the start-up drift, so the sequence is judged from
+    conversion 0 on.
+    """
+    return 0
+
+
+def figures(conversions, gaps, warmup):
     faults = gap_faults(conversions, gaps)
     if faults:
         more = f" (and {len(faults) - 1} more)" if len(faults) > 1 else ""
         raise SampleError(f"output out of its window in a non-overlap gap: {faults[0]}{more}")
-    start = first_settled(conversions)
-    if start > CM_SETTLE_BY:
-        raise SampleError(f"common mode still moving at conversion {start}")
-    judged = [c for c in conversions if c.index >= start]
-    full_scale = [c for c in judged if abs(c.expected) >= FULL_SCALE]
+    drift = warmup_drift(warmup)
+    full_scale = [c for c in conversions if abs(c.expected) >= FULL_SCALE]
     for half in (range(0, HALF), range(HALF, len(conversions))):
         signs = {c.expected > 0 for c in full_scale if c.index in half}
         if signs != {True, False}:
             raise SampleError(f"conversions {half.start} to {half.stop - 1} lack a "
-                              "judged full-scale residue of each sign")
-    residue = max(abs(c.error) for c in judged)
+                              "full-scale residue of each sign")
+    residue = max(abs(c.error) for c in conversions)
     settle = max(c.settle_error for c in full_scale)
-    return start, residue * 1e3, settle * 1e3
+    return drift, residue * 1e3, settle * 1e3
 
 
-def report(conversions, gaps, start):
+def report(conversions, gaps, warmup):
+    print("warm-up runs of conversion 0, common mode at the hold")
+    print(f"{'run':>4} {'cm':>9} {'cm_t4_mv':>9} {'step_mv':>9} {'ratio':>7}")
+    steps = [after.cm - before.cm for before, after in zip(warmup, warmup[1:])]
+    ratios = step_ratios(steps)
+    for run in warmup:
+        step = f"{steps[run.index - 1] * 1e3:>9.4f}" if run.index >= 1 else f"{'':>9}"
+        ratio = ratios[run.index - 2] if run.index >= 2 else None
+        ratio = f"{ratio:>7.3f}" if ratio is not None else f"{'':>7}"
+        print(f"{run.index:>4} {run.cm:>9.6f} {(run.cm - run.t4) * 1e3:>9.3f} {step} {ratio}")
+    print()
     print(f"{'conv':>4} {'vin':>8} {'D':>3} {'held':>10} {'expected':>10} "
-          f"{'error_mv':>9} {'settle_mv':>9} {'vout':>10} {'cm':>8} {'vref_pins':>10}")
+          f"{'error_mv':>9} {'settle_mv':>9} {'vout':>10} {'cm':>8} {'cm_t4_mv':>9} "
+          f"{'vref_pins':>10}")
     for c in conversions:
-        mark = " " if c.index >= start else "*"
         print(f"{c.index:>4} {c.vin:>8.4f} {c.code:>3d} {c.held:>10.6f} "
               f"{c.expected:>10.6f} {c.error * 1e3:>9.3f} {c.settle_error * 1e3:>9.3f} "
-              f"{c.vout:>10.6f} {c.cm:>8.4f} {c.vref_pins:>10.6f}{mark}")
-    if start:
-        print(f"conversions before {start} (*) are not judged: common mode settling")
+              f"{c.vout:>10.6f} {c.cm:>8.4f} {(c.cm - c.t4) * 1e3:>9.3f} {c.vref_pins:>10.6f}")
     print("settle_mv is the worst error from 92 ns to 94 ns and at the hold")
     print()
     print("non-overlap gaps, common mode against t4 and each output")
@@ -223,22 +305,28 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) > 1 else folder / "stage_samples.txt"
     gaps_path = Path(argv[2]) if len(argv) > 2 else path.parent / "stage_gaps.txt"
+    warmup_path = Path(argv[3]) if len(argv) > 3 else path.parent / "stage_warmup.txt"
     try:
         conversions = read_samples(path)
         gaps = read_gaps(gaps_path)
+        warmup = read_warmup(warmup_path)
     except SampleError as error:
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
+    report(conversions, gaps, warmup)
     try:
-        start, residue, settle = figures(conversions, gaps)
+        drift, residue, settle = figures(conversions, gaps, warmup)
     except SampleError as error:
-        report(conversions, gaps, first_settled(conversions))
         sys.stdout.flush()
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
-    report(conversions, gaps, start)
+
+    # The row figures go first, because signoff shows only the first 30
+    # figures of a run on its summary line and make crossings reads them there.
     print(f"residue_error_mv = {residue:.4f}")
     print(f"settle_error_mv = {settle:.4f}")
+    print(f"warmup_drift_mv = {drift.remaining * 1e3:.4f}")
+    print(f"warmup_step_ratio = {drift.ratio:.4f}")
     return 0
 
 

@@ -15,22 +15,27 @@ import stage_post  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 CASE = CASES / "stage_samples.txt"
 GAPS = CASES / "stage_gaps.txt"
+WARMUP = CASES / "stage_warmup.txt"
 
 
 def rows():
     return CASE.read_text().splitlines()
 
 
-def write(tmp_path, lines, gaps=GAPS):
+def write(tmp_path, lines, gaps=GAPS, warmup=WARMUP):
     path = tmp_path / "stage_samples.txt"
     path.write_text("\n".join(lines) + "\n")
     (tmp_path / "stage_gaps.txt").write_text(Path(gaps).read_text())
+    (tmp_path / "stage_warmup.txt").write_text(Path(warmup).read_text())
     return path
 
 
-def judge(path, gaps=None):
-    gaps = Path(gaps) if gaps else Path(path).parent / "stage_gaps.txt"
-    return stage_post.figures(stage_post.read_samples(path), stage_post.read_gaps(gaps))
+def judge(path, gaps=None, warmup=None):
+    folder = Path(path).parent
+    gaps = Path(gaps) if gaps else folder / "stage_gaps.txt"
+    warmup = Path(warmup) if warmup else folder / "stage_warmup.txt"
+    return stage_post.figures(stage_post.read_samples(path), stage_post.read_gaps(gaps),
+                              stage_post.read_warmup(warmup))
 
 
 def run(path, gaps=None):
@@ -52,9 +57,29 @@ def edit(lines, conversion, column, value):
     return out
 
 
+def warmup_runs(steps, start=0.895, t4=0.9):
+    """Warm-up runs whose common mode takes the given steps (V)."""
+    cm = [start]
+    for step in steps:
+        cm.append(cm[-1] + step)
+    return [stage_post.WarmupRun(index, value, t4) for index, value in enumerate(cm)]
+
+
+def geometric(ratio, last, count=stage_post.WARMUP_RUNS - 1):
+    """Steps shrinking by ratio, the last of them last (V)."""
+    return [last * ratio ** (number - count + 1) for number in range(count)]
+
+
+def write_warmup(path, runs):
+    rows = ["run cm t4"] + [f"{run.index} {run.cm!r} {run.t4!r}" for run in runs]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
 def test_known_answer():
-    start, residue, settle = judge(CASE, GAPS)
-    assert start == 1
+    drift, residue, settle = judge(CASE, GAPS, WARMUP)
+    assert drift.ratio == pytest.approx(0.75, abs=1e-4)
+    assert drift.remaining * 1e3 == pytest.approx(0.729, abs=1e-4)
     assert residue == pytest.approx(1.2, abs=0.002)
     assert settle == pytest.approx(0.6, abs=0.002)      # conversion 10 before its hold
 
@@ -148,32 +173,86 @@ def test_reference_source_counts(tmp_path):
     assert settle == pytest.approx(1.0, abs=0.002)
 
 
-def test_common_mode_settling(tmp_path):
+def test_common_mode_moving_with_the_residue_passes(tmp_path):
+    # 3 mV up at +0.8 V of residue and down at -0.8 V, 6 mV between conversions
     lines = rows()
-    for conversion, cm in [(0, "0.93"), (1, "0.9005")]:
-        lines = edit(lines, conversion, "cm", cm)
-    start, _, _ = judge(write(tmp_path, lines))
-    assert start == 2
-    lines = edit(lines, 2, "cm", "0.9055")
-    with pytest.raises(stage_post.SampleError, match="common mode"):
-        judge(write(tmp_path, lines))
-
-
-def test_later_common_mode_moves_are_not_settling(tmp_path):
-    lines = rows()
-    for conversion in range(8, 16):
-        lines = edit(lines, conversion, "cm", "0.8951")
-    lines = edit(lines, 14, "cm", "0.8965")
-    start, _, settle = judge(write(tmp_path, lines))
-    assert start == 1
+    for fields in (line.split() for line in CASE.read_text().splitlines()):
+        if fields[0].isdigit():
+            cm = 0.9001 + 3e-3 * float(fields[stage_post.COLUMNS.index("vout")]) / 0.8
+            lines = edit(lines, int(fields[0]), "cm", f"{cm:.6f}")
+    _, residue, settle = judge(write(tmp_path, lines))
+    assert residue == pytest.approx(1.2, abs=0.002)
     assert settle == pytest.approx(0.6, abs=0.002)
 
 
-def test_error_before_settling_is_not_judged(tmp_path):
-    lines = edit(edit(rows(), 0, "cm", "0.95"), 1, "held", "0.805")
-    start, residue, _ = judge(write(tmp_path, lines))
-    assert start == 2
-    assert residue == pytest.approx(1.2, abs=0.002)
+def test_every_conversion_is_judged(tmp_path):
+    # A conversion 0 away from the others in common mode still counts.
+    lines = edit(edit(rows(), 0, "cm", "0.95"), 0, "held", "0.005")
+    _, residue, _ = judge(write(tmp_path, lines))
+    assert residue == pytest.approx(5.0, abs=0.002)
+    lines = edit(edit(rows(), 1, "cm", "0.95"), 1, "held_max", "0.8015")
+    _, _, settle = judge(write(tmp_path, lines))
+    assert settle == pytest.approx(1.5, abs=0.002)
+
+
+@pytest.mark.parametrize("ratio", [0.3, 0.67, 0.9, -0.6])
+def test_drift_extrapolated_on_a_geometric_sequence(ratio):
+    # 0.1 mV last step: 0.043, 0.203, 0.9 and 0.0375 mV to come
+    drift = stage_post.warmup_drift(warmup_runs(geometric(ratio, 0.1e-3)))
+    assert drift.ratio == pytest.approx(ratio, rel=1e-6)
+    assert drift.remaining == pytest.approx(0.1e-3 * abs(ratio) / (1 - ratio), rel=1e-6)
+
+
+def test_drift_either_side_of_the_limit():
+    # ratio 0.8 leaves 4 times the last step
+    drift = stage_post.warmup_drift(warmup_runs(geometric(0.8, 0.24e-3)))
+    assert drift.remaining * 1e3 == pytest.approx(0.96, abs=1e-6)
+    with pytest.raises(stage_post.SampleError, match="1.040 mV to come"):
+        stage_post.warmup_drift(warmup_runs(geometric(0.8, 0.26e-3)))
+
+
+def test_worst_ratio_in_both_orders():
+    for steps in ([2e-3, 1e-3, 0.1e-3, 0.05e-3, 0.04e-3],
+                  [2e-3, 1e-3, 0.1e-3, 0.08e-3, 0.04e-3]):
+        drift = stage_post.warmup_drift(warmup_runs([4e-3] + steps))
+        assert drift.ratio == pytest.approx(0.8, rel=1e-6)
+        assert drift.remaining * 1e3 == pytest.approx(0.16, rel=1e-6)
+
+
+def test_only_the_last_steps_count():
+    # A slow first approach (ratio 0.95) would leave 1.9 mV.
+    drift = stage_post.warmup_drift(warmup_runs([1e-3, 0.95e-3] + geometric(0.5, 0.1e-3, 4)))
+    assert drift.ratio == pytest.approx(0.5, rel=1e-6)
+    assert drift.remaining * 1e3 == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([0.4e-3] * 6, "still drifting"),                                   # ratio 1
+    (geometric(1.1, 0.3e-3), "still drifting"),                         # growing
+    ([1e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.06e-3], "still drifting"),
+    ([1e-3, 0.5e-3, 0.3e-3, -0.3e-3, 0.3e-3, -0.3e-3], "still drifting"),
+    (geometric(0.9, 0.2e-3), "1.800 mV to come"),                       # shrinking, too slow
+    ([1e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.0, 0.0], "same common mode"),     # failed measurement
+])
+def test_drifting_start_fails(tmp_path, steps, message):
+    runs = warmup_runs(steps)
+    with pytest.raises(stage_post.SampleError, match=message):
+        stage_post.warmup_drift(runs)
+    warmup = write_warmup(tmp_path / "warmup.txt", runs)
+    result = run(write(tmp_path, rows(), warmup=warmup))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "warm-up runs of conversion 0" in result.stdout
+    assert "residue_error_mv" not in result.stdout
+
+
+def test_figures_and_drift_printed(tmp_path):
+    result = run(write(tmp_path, rows()))
+    assert result.returncode == 0, result.stderr
+    assert "warmup_step_ratio = 0.7500" in result.stdout
+    assert "warmup_drift_mv = 0.7290" in result.stdout
+    assert "residue_error_mv = 1.2000" in result.stdout
+    assert "   6  0.899371    -0.629    0.2430   0.750" in result.stdout
 
 
 def test_each_ripple_half_needs_both_full_scale_signs(tmp_path):
@@ -187,11 +266,38 @@ def test_each_ripple_half_needs_both_full_scale_signs(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "not_finite", "no_header",
                                     "bubble", "mid_level", "window_swapped", "no_gaps",
-                                    "gap_missing", "gap_garbled"])
+                                    "gap_missing", "gap_garbled", "no_warmup", "warmup_short",
+                                    "warmup_extra", "warmup_swapped", "warmup_garbled",
+                                    "warmup_not_finite", "warmup_fraction", "warmup_no_header",
+                                    "warmup_wide"])
 def test_bad_input_fails(tmp_path, damage):
     lines = rows()
     if damage == "missing":
         path = tmp_path / "absent.txt"
+    elif damage.startswith("warmup") or damage == "no_warmup":
+        path = write(tmp_path, lines)
+        warmup = tmp_path / "stage_warmup.txt"
+        text = warmup.read_text().splitlines()
+        if damage == "no_warmup":
+            warmup.unlink()
+        else:
+            if damage == "warmup_short":
+                text = text[:-1]
+            elif damage == "warmup_extra":
+                text.append("7 0.899553 0.9")
+            elif damage == "warmup_swapped":
+                text[-2], text[-1] = text[-1], text[-2]
+            elif damage == "warmup_garbled":
+                text[-1] = "6 0.8993.71 0.9"
+            elif damage == "warmup_not_finite":
+                text[-1] = "6 nan 0.9"
+            elif damage == "warmup_fraction":
+                text[-1] = "6.5 0.899371 0.9"
+            elif damage == "warmup_no_header":
+                text = [line for line in text if not line.startswith("run")]
+            elif damage == "warmup_wide":
+                text[-1] += " 0.9"
+            warmup.write_text("\n".join(text) + "\n")
     elif damage.startswith("gap") or damage == "no_gaps":
         path = write(tmp_path, lines)
         gaps = tmp_path / "stage_gaps.txt"
