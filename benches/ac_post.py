@@ -16,6 +16,8 @@ FULL_SWING = 0.8          # V, differential output of the full-swing gain cases
 SWING_TOLERANCE = 0.05    # V
 SAMPLING_CAP = 2e-12      # F per side, Cs + Cf
 STAGE_GAIN = 2.0
+NOISE_CLOSURE = 0.005     # share of the output noise power left to rounding
+NOISE_BANDS = (1e6, 10e6, 30e6, 100e6, 300e6)   # Hz, edges of the output bands
 
 # Signal-path devices of ota_core as (type, drain, source), by the nets that
 # the decks print. The switches and the deep-triode devices are left out.
@@ -36,6 +38,49 @@ DEVICES = {
     "xm5": ("n", "voutn", "fold1"), "xm6": ("n", "voutp", "fold2"),
     "xm3d": ("n", "fold1", "vss"), "xm4d": ("n", "fold2", "vss"),
 }
+
+# Noise groups of ota_core by schematic name. A device of the core that is
+# in none of them stops the split.
+OTA_GROUPS = {
+    "input quad":              "xm1 xm1a xm2 xm2a",
+    "tail":                    "xm11",
+    "lower mirrors":           "xm3 xm3a xm3b xm3c xm4 xm4a xm4b xm4c",
+    "lower deep triode":       "xmr1 xmr2 xmrd xmra xmrp",
+    "upper mirrors":           "xm9 xm9a xm9b xm10 xm10a xm10b",
+    "upper deep triode":       "xmr3 xmr4",
+    "cascodes":                "xm5 xm5a xm5b xm5c xm6 xm6a xm6b xm6c xm7 xm7a xm7b xm8 xm8a xm8b",
+    "cmfb sinks":              "xm3d xm4d xmcp xmcq xmcc xmcd",
+    "clamps":                  "xcl1 xcl2",
+    "switches":                "xshortn xshortp xrtpn xrtpp xrbpn xrbpp xrtnn xrtnp xrbnn xrbnp "
+                               "xctpn xctpp xcbpn xcbpp xctnn xctnp xcbnn xcbnp",
+}
+
+# The other blocks by instance path, as the noise bench places them. The
+# samplers' switches join the core's, their resistors the stage's.
+STAGE_GROUPS = (
+    ("xdut.xbias.",   "bias cell"),
+    ("xdut.xsamp.",   "switches"),
+    ("xdut.xsamn.",   "switches"),
+    ("xloadp.",       "next-stage load"),
+    ("xloadn.",       "next-stage load"),
+    ("xdut.xladder.", "resistors"),
+    ("xdut.xcomph.",  "remainder"),
+    ("xdut.xcompl.",  "remainder"),
+    ("xdut.xdecode.", "remainder"),
+)
+
+NOISE_GROUPS = list(OTA_GROUPS) + ["bias cell", "next-stage load", "resistors", "remainder"]
+DEEP_TRIODE = ("xmr1", "xmr2", "xmr3", "xmr4")
+
+# ota_core's ports under the names that the noise bench gives their nets
+OTA_PORTS = {
+    "vdd": "vdd", "0": "vss", "gaten": "inp", "gatep": "inn", "voutp": "outp",
+    "voutn": "outn", "xdut.t4": "vcmo", "xdut.vbp": "vbp", "xdut.vbpc": "vbpc",
+    "xdut.vbnc": "vbnc", "cmo": "cmo", "cmi": "cmi", "phi1": "phi1", "phi1b": "phi1b",
+    "phi2": "phi2", "phi2b": "phi2b",
+}
+OTA_PATH = "xdut.xota."
+OTA_SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "ota_core.spice"
 
 
 class BenchError(Exception):
@@ -218,6 +263,270 @@ def thermal_noise(temperature_c, capacitance=SAMPLING_CAP):
 
 
 # ----------------------------------------------------------------------------
+# Noise split
+# ----------------------------------------------------------------------------
+
+def read_noise_totals(path):
+    """Lines of 'name = value', as print all writes the integrated noise.
+
+    The kit's models leave nan where a generator's density is negative, so
+    nan is read here and judged by the split.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            raise BenchError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed value {fields[2]!r}")
+        if math.isinf(value) or value < 0:
+            raise BenchError(f"{path}:{number}: {fields[0]} is {value}")
+        totals[fields[0]] = value
+    if not totals:
+        raise BenchError(f"{path}: no data")
+    return totals
+
+
+def read_listing(path):
+    """Element name and nodes of each card of ngspice's expanded listing."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    cards = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.strip().startswith("*"):
+            continue
+        head, separator, card = line.partition(" : ")
+        fields = card.split()
+        if not separator or not head.strip().isdigit() or not fields:
+            raise BenchError(f"{path}:{number}: unparsed line {line[:80]!r}")
+        cards[fields[0]] = fields[1:]
+    if not cards:
+        raise BenchError(f"{path}: no cards")
+    return cards
+
+
+def read_spectrum(path):
+    """An ngspice wrdata table of frequency and output noise density, V/sqrt(Hz)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    frequencies, densities = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            frequency, density = (float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed value in {line!r}")
+        if not math.isfinite(frequency):
+            raise BenchError(f"{path}:{number}: frequency {fields[0]}")
+        if not (math.isfinite(density) and density > 0):
+            raise BenchError(f"{path}:{number}: density {fields[1]}")
+        if frequencies and not frequency > frequencies[-1]:
+            raise BenchError(f"{path}:{number}: frequency {fields[0]} does not rise")
+        frequencies.append(frequency)
+        densities.append(density * density)
+    if len(frequencies) < 2:
+        raise BenchError(f"{path}: no spectrum")
+    return frequencies, densities
+
+
+def ota_signatures(path=OTA_SCHEMATIC):
+    """Schematic name and group of each ota_core transistor.
+
+    The key is the model, the gate net and the two channel nets, so the
+    fingers of an extracted core, which Magic numbers afresh and may drain
+    from either side, find their schematic device.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    group_of = {name: group for group, names in OTA_GROUPS.items() for name in names.split()}
+    cards, inside = [], False
+    for line in path.read_text().lower().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith(".subckt ota_core"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            cards.append(line)
+    signatures, seen = {}, set()
+    for card in cards:
+        fields = card.split()
+        if len(fields) < 6 or "fet" not in fields[5]:
+            continue
+        name, drain, gate, source, _, model = fields[:6]
+        if name not in group_of:
+            raise BenchError(f"ota_core device {name} is in no noise group")
+        key = (model, gate, frozenset((drain, source)))
+        if key in signatures and signatures[key][1] != group_of[name]:
+            raise BenchError(f"{name} and {signatures[key][0]} have one signature "
+                             "in two groups")
+        signatures[key] = (name, group_of[name])
+        seen.add(name)
+    missing = sorted(set(group_of) - seen)
+    if missing:
+        raise BenchError(f"noise groups name devices that ota_core lacks: {', '.join(missing)}")
+    return signatures
+
+
+def ota_net(node):
+    if node.startswith(OTA_PATH):
+        return node[len(OTA_PATH):]
+    if node in OTA_PORTS:
+        return OTA_PORTS[node]
+    raise BenchError(f"net {node} is neither inside ota_core nor one of its ports")
+
+
+def noise_group(device, nodes, signatures):
+    """Group, name and instance path of one noise contribution. The name is
+    the schematic one for a device of ota_core, else the path."""
+    if "." not in device:
+        if device.startswith("r"):
+            return "resistors", device, device
+        raise BenchError(f"{device} belongs to no noise group")
+    kind = device[0]
+    path, element = device[2:].rsplit(".", 1)
+    path += "."
+    if path.startswith(OTA_PATH) and kind == "m":
+        if len(nodes) < 3:
+            raise BenchError(f"{device}: {len(nodes)} nodes")
+        drain, gate, source = (ota_net(node) for node in nodes[:3])
+        if drain == gate == source:
+            return "remainder", path[:-1], path[:-1]
+        key = (element[1:], gate, frozenset((drain, source)))
+        if key not in signatures:
+            raise BenchError(f"{device} belongs to no noise group: no ota_core "
+                             f"{element[1:]} with gate {gate} between {drain} and {source}")
+        name, group = signatures[key]
+        return group, name, path[:-1]
+    for prefix, group in STAGE_GROUPS:
+        if path.startswith(prefix):
+            if group == "switches" and kind != "m":
+                group = "resistors"
+            return group, path[:-1], path[:-1]
+    raise BenchError(f"{device} belongs to no noise group")
+
+
+def noise_groups(total, totals, cards, signatures):
+    """Output noise power of each group and of each name (V^2), the power
+    left over, and the generators that the kit's models leave as nan.
+
+    A device whose own total is nan is counted by its finite generators. The
+    nan ones have a negative density, which onoise_total includes, so the
+    power left over stands for them.
+    """
+    prefix = "onoise_total"
+    devices = {}
+    for name, value in totals.items():
+        if not name.startswith(prefix) or name == prefix:
+            continue
+        if name[len(prefix)] not in "._":
+            raise BenchError(f"unparsed noise vector {name}")
+        rest = name[len(prefix) + 1:]
+        if rest in cards:
+            devices.setdefault(rest, [None, {}])[0] = value
+            continue
+        for separator in "._":
+            owner, _, generator = rest.rpartition(separator)
+            if owner in cards:
+                devices.setdefault(owner, [None, {}])[1][generator] = value
+                break
+        else:
+            raise BenchError(f"noise vector {name} names no element of the listing")
+    if not devices:
+        raise BenchError("no noise contribution of any device")
+
+    groups = dict.fromkeys(NOISE_GROUPS, 0.0)
+    names, silent = {}, []
+    for device, (value, generators) in sorted(devices.items()):
+        if value is None:
+            raise BenchError(f"{device}: noise generators without their total")
+        group, name, path = noise_group(device, cards[device], signatures)
+        if math.isnan(value):
+            missing = sorted(generator for generator, part in generators.items()
+                             if math.isnan(part))
+            label = name if name == path else f"{name} in {path}"
+            silent.append(f"{label} ({', '.join(missing) or 'total'})")
+            power = sum(part * part for part in generators.values() if not math.isnan(part))
+        else:
+            power = value * value
+        groups[group] += power
+        names[name] = names.get(name, 0.0) + power
+
+    left = total * total - sum(groups.values())
+    if abs(left) > NOISE_CLOSURE * total * total:
+        raise BenchError(f"noise groups add up to {(1 - left / total ** 2) * 100:.2f} % "
+                         "of the output noise power")
+    return groups, names, left, silent
+
+
+def band_power(frequencies, densities, low, high):
+    """Power between low and high, each segment a power law as ngspice integrates it."""
+    power = 0.0
+    for index in range(1, len(frequencies)):
+        first, last = frequencies[index - 1], frequencies[index]
+        start, stop = max(first, low), min(last, high)
+        if start >= stop:
+            continue
+        exponent = (math.log(densities[index] / densities[index - 1])
+                    / math.log(last / first))
+        scale = densities[index - 1] * first
+        if abs(exponent + 1) < 1e-9:
+            power += scale * math.log(stop / start)
+        else:
+            power += scale * ((stop / first) ** (exponent + 1)
+                              - (start / first) ** (exponent + 1)) / (exponent + 1)
+    return power
+
+
+def noise_bands(total, frequencies, densities):
+    """Output noise power in each band of NOISE_BANDS, V^2, by label."""
+    if not frequencies[0] < NOISE_BANDS[0] or not frequencies[-1] > NOISE_BANDS[-1]:
+        raise BenchError(f"spectrum from {frequencies[0]:g} Hz to {frequencies[-1]:g} Hz "
+                         "does not span the bands")
+    edges = (frequencies[0],) + NOISE_BANDS + (frequencies[-1],)
+    bands = {}
+    for low, high in zip(edges, edges[1:]):
+        label = f"{frequency_label(low)} to {frequency_label(high)}"
+        bands[label] = band_power(frequencies, densities, low, high)
+    left = total * total - sum(bands.values())
+    if abs(left) > NOISE_CLOSURE * total * total:
+        raise BenchError(f"noise bands add up to {(1 - left / total ** 2) * 100:.2f} % "
+                         "of the output noise power")
+    return bands
+
+
+def frequency_label(frequency):
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def split_lines(title, total, powers):
+    lines = [f"{title} (share of output noise power, input-referred rms):"]
+    for label, power in powers.items():
+        lines.append(f"  {label:<20} {power / total ** 2 * 100:6.2f} %  "
+                     f"{math.sqrt(power) / STAGE_GAIN * 1e6:7.1f} uV")
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -281,11 +590,37 @@ def noise(folder):
     values = read_values(folder / "noise.txt")
     if "onoise_total" not in values:
         raise BenchError("noise result lacks onoise_total")
+    output = values["onoise_total"]
+    if not output > 0:
+        raise BenchError(f"onoise_total is {output}")
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP missing or unparsed")
-    amplifier = values["onoise_total"] / STAGE_GAIN
+
+    # Split by group and by band
+    groups, names, left, silent = noise_groups(
+        output, read_noise_totals(folder / "noise_totals.txt"),
+        read_listing(folder / "noise_devices.txt"), ota_signatures())
+    bands = noise_bands(output, *read_spectrum(folder / "noise_spectrum.txt"))
+    quad = groups["input quad"]
+    if not quad > 0:
+        raise BenchError("no noise from the input quad")
+    for line in split_lines("output noise by group", output, groups):
+        print(line)
+    print(f"  {'left over':<20} {left / output ** 2 * 100:6.2f} %")
+    if silent:
+        print(f"nan from the kit's models, a negative density in the left over: "
+              f"{'; '.join(silent)}")
+    for line in split_lines("output noise by band", output, bands):
+        print(line)
+    own = sum(names.get(name, 0.0) for name in DEEP_TRIODE) / quad
+    replica = (groups["lower deep triode"] + groups["upper deep triode"]) / quad
+    print(f"deep-triode devices ({' '.join(DEEP_TRIODE)}) against the input quad: "
+          f"{own:.3f} of its noise power, {math.sqrt(own):.3f} of its rms; "
+          f"with the replica {replica:.3f} and {math.sqrt(replica):.3f}")
+
+    amplifier = output / STAGE_GAIN
     sampled = thermal_noise(temperature)
     total = math.hypot(amplifier, sampled)
     print(f"estimate: amplify phase {amplifier * 1e6:.1f} uV, kT/C {sampled * 1e6:.1f} uV "

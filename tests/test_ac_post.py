@@ -4,6 +4,7 @@
 
 import cmath
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -207,10 +208,8 @@ def test_psrr_known_answer(tmp_path):
 
 
 def test_noise_known_answer(tmp_path):
-    shutil.copy(OP, tmp_path / "op.txt")
-    (tmp_path / "noise.txt").write_text("onoise_total 100e-6\n")
-    env = dict(__import__("os").environ, SIGNOFF_TEMP="27")
-    result = run("noise", tmp_path, env)
+    result = run("noise", noise_folder(tmp_path), NOISE_ENV)
+    assert result.returncode == 0, result.stderr
     sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12)
     assert sampled == pytest.approx(64.4e-6, rel=0.01)
     expected = math.hypot(50e-6, sampled) * 1e6
@@ -313,8 +312,257 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_noise_without_temperature_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    assert run("noise", noise_folder(tmp_path), env).returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Noise split
+# ----------------------------------------------------------------------------
+
+LISTING = ROOT / "tests" / "cases" / "noise_devices.txt"
+NOISE_ENV = dict(os.environ, SIGNOFF_TEMP="27")
+QUAD_FINGER = "m.xdut.xota.x17.msky130_fd_pr__pfet_01v8_lvt"        # xm1, drain and source swapped
+QUAD_DEVICE = "m.xdut.xota.xm1a.msky130_fd_pr__pfet_01v8_lvt"       # schematic name
+DEEP_TRIODE = "m.xdut.xota.x180.msky130_fd_pr__nfet_03v3_nvt"       # xmr1
+REPLICA = "m.xdut.xota.x3.msky130_fd_pr__nfet_03v3_nvt"             # xmrd
+UPPER_TRIODE = "m.xdut.xota.x156.msky130_fd_pr__nfet_03v3_nvt"      # xmr3
+DUMMY = "m.xdut.xota.x29.msky130_fd_pr__pfet_01v8"
+BIAS = "m.xdut.xbias.xpleft.msky130_fd_pr__pfet_01v8_lvt"
+SAMPLER_RESISTOR = "r.xdut.xsamp.xrflipn.rbody"
+# In the listing but in no group
+STRAY_FINGER = "m.xdut.xota.x300.msky130_fd_pr__nfet_01v8"
+STRAY_BLOCK = "m.xdut.xnew.x1.msky130_fd_pr__nfet_01v8"
+
+
+def noise_vector(device, generator=None):
+    """ngspice's name: a dot after onoise_total and before a MOSFET's
+    generator, an underscore for a resistor."""
+    mosfet = device.startswith("m.")
+    name = "onoise_total" + ("." if mosfet else "_") + device
+    if generator:
+        name += ("." if mosfet else "_") + generator
+    return name
+
+
+def write_totals(path, total, powers, nan=()):
+    """Integrated noise of each device from its power (V^2), two generators
+    each, the listed devices' channel noise as nan."""
+    lines = ["inoise_total = 4.4e+01", f"onoise_total = {total:.10e}"]
+    for device, power in powers.items():
+        flicker, channel = 0.25 * power, 0.75 * power
+        names = ("1overf", "id") if device.startswith("m.") else ("1overf", "thermal")
+        if device in nan:
+            lines.append(f"{noise_vector(device)} = -nan")
+            lines.append(f"{noise_vector(device, names[0])} = {math.sqrt(flicker):.10e}")
+            lines.append(f"{noise_vector(device, names[1])} = -nan")
+            continue
+        lines.append(f"{noise_vector(device)} = {math.sqrt(power):.10e}")
+        lines.append(f"{noise_vector(device, names[0])} = {math.sqrt(flicker):.10e}")
+        lines.append(f"{noise_vector(device, names[1])} = {math.sqrt(channel):.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_spectrum(path, density, start=10.0, stop=1e10):
+    """density(f) in V^2/Hz on ngspice's grid of 20 points a decade."""
+    lines = []
+    for frequency in sweep(start, stop, 20):
+        lines.append(f" {frequency:.10e}  {math.sqrt(density(frequency)):.10e} ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def white(power, start=10.0, stop=1e10):
+    return lambda frequency: power / (stop - start)
+
+
+def noise_folder(tmp_path, powers=None, total=None, density=None, nan=()):
+    """Ten units of 1e-9 V^2 unless told, 100 uV in all."""
+    if powers is None:
+        powers = {QUAD_FINGER: 2e-9, QUAD_DEVICE: 1e-9, DEEP_TRIODE: 1e-9, REPLICA: 1e-9,
+                  DUMMY: 0.0, BIAS: 1e-9, SAMPLER_RESISTOR: 4e-9}
+    if total is None:
+        total = math.sqrt(sum(powers.values()))
     shutil.copy(OP, tmp_path / "op.txt")
-    (tmp_path / "noise.txt").write_text("onoise_total 100e-6\n")
-    env = {key: value for key, value in __import__("os").environ.items()
-           if key != "SIGNOFF_TEMP"}
-    assert run("noise", tmp_path, env).returncode != 0
+    (tmp_path / "noise.txt").write_text(f"onoise_total {total:.10e}\n")
+    write_totals(tmp_path / "noise_totals.txt", total, powers, nan)
+    shutil.copy(LISTING, tmp_path / "noise_devices.txt")
+    write_spectrum(tmp_path / "noise_spectrum.txt", density or white(total * total))
+    return tmp_path
+
+
+def split(output, title):
+    """Printed rows of one split as {label: (percent, uV)}."""
+    rows, inside = {}, False
+    for line in output.splitlines():
+        if line.startswith(title):
+            inside = True
+        elif inside and line.startswith("  "):
+            label, numbers = line[2:22].strip(), line[22:].split()
+            rows[label] = (float(numbers[0]), float(numbers[2]) if len(numbers) > 2 else None)
+        elif inside:
+            break
+    return rows
+
+
+def test_noise_split_by_group_in_both_orders(tmp_path):
+    # 75 % quad, 25 % deep triode, then the other way round
+    for quad, deep in ((3e-8, 1e-8), (1e-8, 3e-8)):
+        folder = noise_folder(tmp_path, {QUAD_FINGER: quad * 2 / 3, QUAD_DEVICE: quad / 3,
+                                         DEEP_TRIODE: deep, DUMMY: 0.0})
+        result = run("noise", folder, NOISE_ENV)
+        assert result.returncode == 0, result.stderr
+        rows = split(result.stdout, "output noise by group")
+        share = quad / (quad + deep) * 100
+        assert rows["input quad"][0] == pytest.approx(share, abs=0.01)
+        assert rows["lower deep triode"][0] == pytest.approx(100 - share, abs=0.01)
+        assert rows["input quad"][1] == pytest.approx(math.sqrt(quad) / 2 * 1e6, abs=0.1)
+        assert rows["lower deep triode"][1] == pytest.approx(math.sqrt(deep) / 2 * 1e6, abs=0.1)
+        assert rows["upper mirrors"] == (0.0, 0.0)
+        assert rows["left over"][0] == pytest.approx(0.0, abs=0.01)
+        ratio = deep / quad
+        assert (f"input quad: {ratio:.3f} of its noise power, {math.sqrt(ratio):.3f} of its rms"
+                in result.stdout)
+        expected = math.hypot(math.sqrt(quad + deep) / 2, 64.4e-6) * 1e6
+        assert figure(result.stdout, "input_noise_uv") == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_split_places_every_block(tmp_path):
+    result = run("noise", noise_folder(tmp_path), NOISE_ENV)
+    rows = split(result.stdout, "output noise by group")
+    assert rows["input quad"][0] == pytest.approx(30.0, abs=0.01)
+    assert rows["lower deep triode"][0] == pytest.approx(20.0, abs=0.01)
+    assert rows["bias cell"][0] == pytest.approx(10.0, abs=0.01)
+    assert rows["resistors"][0] == pytest.approx(40.0, abs=0.01)
+    assert rows["remainder"][0] == 0.0
+    assert ("input quad: 0.333 of its noise power, 0.577 of its rms; "
+            "with the replica 0.667 and 0.816") in result.stdout
+
+
+def test_noise_split_by_band(tmp_path):
+    # 1/f from 10 Hz to 10 GHz: each band holds the log of its span, and
+    # the 30 MHz and 300 MHz edges fall between the points
+    folder = noise_folder(tmp_path, density=lambda frequency: 1e-8 / frequency)
+    (folder / "noise.txt").write_text(f"onoise_total {math.sqrt(1e-8 * math.log(1e9)):.10e}\n")
+    write_totals(folder / "noise_totals.txt", math.sqrt(1e-8 * math.log(1e9)),
+                 {QUAD_FINGER: 1e-8 * math.log(1e9)})
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode == 0, result.stderr
+    rows = split(result.stdout, "output noise by band")
+    spans = {"10 Hz to 1 MHz": 1e5, "1 MHz to 10 MHz": 10, "10 MHz to 30 MHz": 3,
+             "30 MHz to 100 MHz": 10 / 3, "100 MHz to 300 MHz": 3, "300 MHz to 10 GHz": 100 / 3}
+    assert list(rows) == list(spans)
+    for label, span in spans.items():
+        assert rows[label][0] == pytest.approx(math.log(span) / math.log(1e9) * 100, abs=0.01)
+
+
+def test_band_power_of_a_steep_segment():
+    frequencies = sweep(1e6, 1e7, 20)
+    densities = [frequency ** -2 for frequency in frequencies]
+    power = ac_post.band_power(frequencies, densities, 2e6, 5e6)
+    assert power == pytest.approx(1 / 2e6 - 1 / 5e6, rel=1e-9)
+    flat = ac_post.band_power(frequencies, [3.0] * len(frequencies), 2e6, 5e6)
+    assert flat == pytest.approx(9e6, rel=1e-9)
+
+
+def test_noise_nan_of_the_kit_is_left_over(tmp_path):
+    # The channel noise of xmr3 reads nan; its flicker share still counts,
+    # and the total holds its small negative channel power.
+    powers = {QUAD_FINGER: 3e-8, UPPER_TRIODE: 4e-10}
+    total = math.sqrt(3e-8 + 1e-10 - 1e-11)
+    result = run("noise", noise_folder(tmp_path, powers, total, nan={UPPER_TRIODE}), NOISE_ENV)
+    assert result.returncode == 0, result.stderr
+    rows = split(result.stdout, "output noise by group")
+    assert rows["upper deep triode"][0] == pytest.approx(1e-10 / total ** 2 * 100, abs=0.01)
+    assert rows["left over"][0] == pytest.approx(-1e-11 / total ** 2 * 100, abs=0.01)
+    assert "in the left over: xmr3 in xdut.xota.x156 (id)" in result.stdout
+
+
+@pytest.mark.parametrize("total, message", [
+    (math.sqrt(3e-8 * 1.02), "groups add up to 98.04 %"),
+    (math.sqrt(3e-8 * 0.98), "groups add up to 102.04 %"),
+])
+def test_noise_groups_must_add_up(tmp_path, total, message):
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-8}, total)
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_noise_bands_must_add_up(tmp_path):
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-8}, density=white(3e-8 * 0.9))
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert "bands add up to 90.00 %" in result.stderr
+
+
+@pytest.mark.parametrize("stray, message", [
+    (STRAY_FINGER, "no ota_core sky130_fd_pr__nfet_01v8 with gate b1 between fold1 and vss"),
+    (STRAY_BLOCK, "belongs to no noise group"),
+])
+def test_noise_contribution_in_no_group_fails(tmp_path, stray, message):
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-8, stray: 1e-12})
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_noise_vector_of_no_listed_device_fails(tmp_path):
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-8, "m.xdut.xota.x999.mnone": 1e-12})
+    result = run("noise", folder, NOISE_ENV)
+    assert "names no element of the listing" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["noise.txt", "noise_totals.txt", "noise_devices.txt",
+                                     "noise_spectrum.txt", "op.txt"])
+def test_noise_needs_every_file(tmp_path, missing):
+    folder = noise_folder(tmp_path)
+    (folder / missing).unlink()
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert f"no file {folder / missing}" in result.stderr
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("name, damage, message", [
+    ("noise_totals.txt", "onoise_total.m.x = 1e-3 2e-3", "unparsed line"),
+    ("noise_totals.txt", "onoise_total.m.x = small", "unparsed value"),
+    ("noise_totals.txt", "onoise_total.m.x = inf", "is inf"),
+    ("noise_spectrum.txt", "1e11 1e-9 5", "unparsed line"),
+    ("noise_spectrum.txt", "1e11 zero", "unparsed value"),
+    ("noise_spectrum.txt", "1e3 1e-9", "does not rise"),
+    ("noise_spectrum.txt", "1e11 nan", "density nan"),
+    ("noise_devices.txt", "m.xdut.xota.x1 a b c d", "unparsed line"),
+])
+def test_noise_garbled_fails(tmp_path, name, damage, message):
+    folder = noise_folder(tmp_path)
+    with open(folder / name, "a") as stream:
+        stream.write(damage + "\n")
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_noise_spectrum_must_span_the_bands(tmp_path):
+    folder = noise_folder(tmp_path)
+    write_spectrum(folder / "noise_spectrum.txt", white(1e-8, 10.0, 1e8), 10.0, 1e8)
+    assert "does not span the bands" in run("noise", folder, NOISE_ENV).stderr
+
+
+def test_every_ota_core_device_has_one_group():
+    signatures = ac_post.ota_signatures()
+    names = [name for name, _ in signatures.values()]
+    assert len(names) == len(set(names))
+    listed = [name for names in ac_post.OTA_GROUPS.values() for name in names.split()]
+    assert sorted(names) == sorted(listed)
+    assert len(listed) == len(set(listed))
+
+
+def test_ota_core_device_without_group_fails(tmp_path):
+    schematic = (ROOT / "cells" / "ota_core.spice").read_text().replace(
+        ".ends ota_core", "xm99 fold1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n.ends ota_core")
+    (tmp_path / "ota_core.spice").write_text(schematic)
+    with pytest.raises(ac_post.BenchError, match="xm99 is in no noise group"):
+        ac_post.ota_signatures(tmp_path / "ota_core.spice")
