@@ -103,6 +103,10 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 * steady charge of its capacitor: the sampled common mode less vcmi on Cs
 * and Cf, and t4 - vbcmf on the sensing capacitors (Cc 0.2 pF, with Cr
 * 0.1 pF across them in phi2). The resistors make no noise.
+* The pair on cmo is 100 times lower, because the switches there leak up
+* to 0.2 nA at 85 C, which moved the output common mode by 25 mV across
+* 3.3 Gohm. Across the outputs they load 66 Mohm, far above the amplifier's
+* own output resistance.
 
 efcsp   xdut.xsamp.sample    ncsp  sinp     xdut.vcmi  1
 efcfp   xdut.xsamp.feedback  ncfp  sinp     xdut.vcmi  1
@@ -115,8 +119,8 @@ rfcfn   ncfn  topn  1e9  noisy=0
 
 ecmp    voutp  fixp  xdut.t4  xdut.xota.vbcmf  1
 ecmn    voutn  fixn  xdut.t4  xdut.xota.vbcmf  1
-rcmp    fixp   cmo   3.3e9  noisy=0
-rcmn    fixn   cmo   3.3e9  noisy=0
+rcmp    fixp   cmo   33e6   noisy=0
+rcmn    fixn   cmo   33e6   noisy=0
 
 rfltp   ltopp  lvcmi  1e9  noisy=0
 rfltn   ltopn  lvcmi  1e9  noisy=0

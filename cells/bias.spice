@@ -48,36 +48,32 @@ xpcastri    ptop     vbpcb     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=
 * multiplier's own overdrive, so the output stacks keep their margin at
 * every corner.
 xpnsrc      vbnc     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit feeds 10 uA
-xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=52                                               $ I R sets the sink drain voltage, low enough for xm5 and xm6 at full swing
-xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=4.2   l=0.5    ad=1.218   as=1.218   pd=8.98   ps=8.98   $ one xm5a finger
-xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=2.6   l=0.5    ad=0.754   as=0.754   pd=5.78   ps=5.78   $ one xm3a finger
+xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=35                                               $ I R sets the sink drain voltage, low enough for xm5 and xm6 at full swing
+xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=8.5   l=0.5    ad=2.465   as=2.465   pd=17.58   ps=17.58   $ one xm5a finger
+xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3.0   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ one xm3a finger
 
 xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
-xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=59                                               $ I R sets the mirror drain voltage
-xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=8     l=0.5    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ xm7a density, standard threshold as xm7a
+xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=62                                               $ I R sets the mirror drain voltage
+xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=36     l=0.75    ad=10.44    as=10.44    pd=72.58  ps=72.58  $ xm7a density, standard threshold as xm7a
 * xpmirrep keeps the L = 1 of the first upper mirrors, though xm9a is now
 * L = 0.5: at L = 0.5 it set vbpc so that xm9 ran up to 7 mV into triode at
 * full swing at four corners, while at L = 1 xm9 keeps 40 mV or more there
 * and xm7 is 19 mV short at fs_hot (make design BENCH=ota_op, schematic).
-xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=9.8   l=1      ad=2.842   as=2.842   pd=19.98  ps=19.98  $ xm9a's density at the first mirrors' length
+xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=19.6   l=0.5      ad=5.684   as=5.684   pd=39.78  ps=39.78  $ xm9a's density at the first mirrors' length
 
 * ----------------------------------------------------------------------------
 * Input common mode
 * ----------------------------------------------------------------------------
 
-* vcmi is a divider that mixes a small share of the input-pair replica
-* level (vdd - vsg) into an NMOS diode level. A full replica would track vdd
-* one to one and leave the 0.42 V to 0.58 V window at two corners.
-xnreplica   replica  vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
-xpreplica   replica  replica  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5    ad=0.725   as=0.725   pd=5.58   ps=5.58   $ input device at 4 uA/um
-xpdiode1    ndiode   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ two vbp units, 20 uA stiffen the divider tap
-xpdiode2    ndiode   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ unit
-xndiode1    ndiode   ndiode   vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm units, copy its level
-xndiode2    ndiode   ndiode   vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
-
-xmixreplica replica  vcmi     vss               sky130_fd_pr__res_high_po    w=0.35  l=400                                              $ 400 kohm, weight 0.1 on vdd - vsg
-xmixdiode   ndiode   vcmi     vss               sky130_fd_pr__res_high_po    w=0.35  l=96                                               $ 95 kohm, weight 0.42 on the diode level
-xmixground  vcmi     vss      vss               sky130_fd_pr__res_high_po    w=0.35  l=73                                               $ 85 kohm, output near 40 kohm
+* vcmi sits one input-device source-gate voltage below a node held I R under
+* vdd, so the tail node of the amplifier stays near vdd - I R at every
+* corner. The quad's source-gate voltage moves by 0.2 V across the corners,
+* and a vcmi that does not follow it leaves either the tail or the a-branch
+* input devices short of saturation at 1.62 V.
+xrcmtop     vdd      cmtop    vss               sky130_fd_pr__res_high_po    w=1     l=66                                               $ 22 kohm, I R near 0.45 V
+xpcmrep     cmtop    vcmi     vcmi     cmtop    sky130_fd_pr__pfet_01v8_lvt  w=27    l=0.5    nf=5   ad=7.83    as=7.83    pd=54.58  ps=54.58  $ input device at the quad's density, 20 uA
+xncmsnk1    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
+xncmsnk2    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
 
 xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                               $ 1.9 pF shares the reset kick
 

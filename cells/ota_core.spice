@@ -11,11 +11,11 @@
 
 * Ia = 180 uA. Each input device carries Ia / 2 at 4 uA per um, the density
 * that the bias cell's vcmi replica assumes.
-xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=104   l=0.5  nf=26  ad=30.16  as=30.16  pd=208.6  ps=208.6  $ 2 Ia, 26 vbp units
-xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ Ia / 2 at 4 uA/um
-xm1a a1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ equal split feeds the lower mirror
-xm2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches xm1
-xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches xm1a
+xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=56   l=0.5  nf=14  ad=16.24  as=16.24  pd=112.58  ps=112.58  $ 2 Ia, 26 vbp units
+xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ Ia / 2 at 4 uA/um
+xm1a a1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ equal split feeds the lower mirror
+xm2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1
+xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1a
 
 * ----------------------------------------------------------------------------
 * Lower mirrors
@@ -29,14 +29,14 @@ xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 p
 * lifted the loop gain back to unity near 230 MHz at fs_hot (49 deg);
 * w = 1.0 left the cold corners unstable, and w = 2.0 keeps 62 deg or more
 * at every corner.
-xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   ad=3.016  as=3.016  pd=21.38   ps=21.38   $ diode, Ia / 3 at 6 uA/um
-xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=5.2   l=0.5   nf=2   ad=1.508  as=1.508  pd=10.98   ps=10.98   $ m = 0.5, cross-coupled
-xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=23.4  l=0.5   nf=9   ad=6.786  as=6.786  pd=47.38   ps=47.38   $ k = 2.25 into the other folding node
-xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   ad=3.016  as=3.016  pd=21.38   ps=21.38   $ p = 1 into the upper diode
-xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ cascode near the vbnc unit density
-xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=8.4   l=0.5  nf=2   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ half of xm5a
-xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ same as xm5a
-xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
+xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ diode, Ia / 3 at 6 uA/um
+xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ m = 0.5, cross-coupled
+xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=18.9  l=0.35   nf=9   ad=5.481  as=5.481  pd=38.38   ps=38.38   $ k = 2.25 into the other folding node
+xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ p = 1 into the upper diode
+xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ cascode near the vbnc unit density
+xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half of xm5a
+xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ same as xm5a
+xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
 
 * The gate of xmr1 and xmr2 sits one native diode drop above a replica of
 * the mirror diode, so their resistance follows 1/gm of the mirror over
@@ -44,16 +44,16 @@ xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.2
 * three across the corners and peaked the loop at the hot ones.
 xmrp   vbr    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one vbp unit
 xmrd   vbr    vbr  ar     vss  sky130_fd_pr__nfet_03v3_nvt  w=1.4  l=0.9  ad=0.406  as=0.406  pd=3.38    ps=3.38    $ sets the triode overdrive
-xmra   ar     ar   vss    vss  sky130_fd_pr__nfet_01v8      w=2.6  l=0.5  ad=0.754  as=0.754  pd=5.78    ps=5.78    $ one xm3a finger, stands for a1
+xmra   ar     ar   vss    vss  sky130_fd_pr__nfet_01v8      w=2.1  l=0.35  ad=0.609  as=0.609  pd=4.78    ps=4.78    $ one xm3a finger, stands for a1
 
-xm4a   d4a    ga2  vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   ad=3.016  as=3.016  pd=21.38   ps=21.38   $ matches xm3a
-xm4b   d4b    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=5.2   l=0.5   nf=2   ad=1.508  as=1.508  pd=10.98   ps=10.98   $ matches xm3b
-xm4    fold1  a2   vss    vss  sky130_fd_pr__nfet_01v8  w=23.4  l=0.5   nf=9   ad=6.786  as=6.786  pd=47.38   ps=47.38   $ matches xm3
-xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=10.4  l=0.5   nf=4   ad=3.016  as=3.016  pd=21.38   ps=21.38   $ matches xm3c
-xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ matches xm5a
-xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=8.4   l=0.5  nf=2   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm5b
-xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=16.8  l=0.5  nf=4   ad=4.872  as=4.872  pd=34.18   ps=34.18   $ matches xm5c
-xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ matches xmr1
+xm4a   d4a    ga2  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm3a
+xm4b   d4b    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ matches xm3b
+xm4    fold1  a2   vss    vss  sky130_fd_pr__nfet_01v8  w=18.9  l=0.35   nf=9   ad=5.481  as=5.481  pd=38.38   ps=38.38   $ matches xm3
+xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm3c
+xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ matches xm5a
+xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ matches xm5b
+xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ matches xm5c
+xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ matches xmr1
 
 * ----------------------------------------------------------------------------
 * Upper mirrors
@@ -72,12 +72,12 @@ xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.0  l=0.9  ad=0.2
 * ss_cold the diode could not carry the slew current within 1.62 V, so the
 * common mode fell 164 mV during the slew and was still 5 mV low at the
 * hold. The cascodes xm7 and xm8 give the output resistance.
-xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27     l=0.5  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ diode, 2 Ia / 9
-xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5   l=0.5  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ n = 0.5, cross-coupled
-xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5   l=0.5  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ q = 2.5 into the output branch
-xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ cascode near the vbpc unit density
-xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ half of xm7a
-xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ L = 1 for gain
+xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ diode, 2 Ia / 9
+xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ n = 0.5, cross-coupled
+xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=110   l=0.5  nf=10  ad=31.9  as=31.9  pd=220.58   ps=220.58   $ q = 2.5 into the output branch
+xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ cascode near the vbpc unit density
+xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ half of xm7a
+xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ L = 1 for gain
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
 * During a full-scale slew one upper mirror's gate rises toward vdd while
@@ -90,20 +90,20 @@ xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
 xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
 
-xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=27     l=0.5  nf=4   ad=5.22   as=5.22   pd=36.58   ps=36.58   $ matches xm9a
-xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=13.5   l=0.5  nf=2   ad=2.61   as=2.61   pd=18.58   ps=18.58   $ matches xm9b
-xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=67.5   l=0.5  nf=10  ad=13.05  as=13.05  pd=90.58   ps=90.58   $ matches xm9
-xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=22    l=0.5  nf=4   ad=6.38   as=6.38   pd=44.58   ps=44.58   $ matches xm7a
-xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=11    l=0.5  nf=2   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm7b
-xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=112   l=1       nf=8   ad=32.48  as=32.48  pd=224.58  ps=224.58  $ matches xm7
+xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ matches xm9a
+xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm9b
+xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=110   l=0.5  nf=10  ad=31.9  as=31.9  pd=220.58   ps=220.58   $ matches xm9
+xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ matches xm7a
+xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ matches xm7b
+xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ matches xm7
 xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58    $ matches xmr3
 
 * ----------------------------------------------------------------------------
 * Output cascodes and balancing sources
 * ----------------------------------------------------------------------------
 
-xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ 0.56 Ia, L = 0.5 keeps the folding pole high
-xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad=8.12   as=8.12   pd=56.58   ps=56.58   $ matches xm5
+xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ 0.56 Ia, L = 0.5 keeps the folding pole high
+xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ matches xm5
 * The CMFB sinks carry four vbp units at a quarter of the vbcm unit's
 * density, which raises their gm: the amplify-phase common-mode loop was
 * 13 MHz at ss_hot, and the common mode that a full-scale slew pulls down
@@ -113,12 +113,12 @@ xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=28    l=0.5  nf=7   ad
 * vbcmf holds the outputs at t4.
 * Its vbp unit is cascoded too: with 1.07 V across it at tt, it carried
 * 35 % more than a tail unit, and the outputs sat 18 mV low.
-xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ four xmcd units
-xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=16  l=0.5  nf=4  ad=4.64   as=4.64   pd=33.16  ps=33.16   $ matches xm3d
+xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ four xmcd units
+xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ matches xm3d
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
 xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ xm7a's density, cpd near the tail's level
 xmcc   vbcmf  vbnc   cmr    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ xm5's density, cmr at the folding level
-xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ the sinks' unit
+xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=5.0   l=0.5        ad=1.45   as=1.45   pd=10.58   ps=10.58    $ the sinks' unit
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low
@@ -127,7 +127,7 @@ xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5       
 * Gated by phi2b rather than phi1, so the outputs are also held through both
 * non-overlap gaps. With the short open there, the switch charge left on the
 * floating summing nodes drove the open-loop outputs to the rails.
-xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ native, on near mid-rail at ss_cold
+xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ native, on near mid-rail at ss_cold
 xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ covers the upper half of the swing
 
 * ----------------------------------------------------------------------------
@@ -142,11 +142,11 @@ xcrp     rtopp   rbotp    sky130_fd_pr__cap_mim_m3_1  w=7   l=7   $ Cr, about 10
 xcrn     rtopn   rbotn    sky130_fd_pr__cap_mim_m3_1  w=7   l=7   $ matches xcrp
 
 * refresh in phi1
-xrtpn    rtopp   phi1   vcmo   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mid-rail pair, small charge
+xrtpn    rtopp   phi1   vcmo   vss  sky130_fd_pr__nfet_01v8       w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mid-rail pair, small charge
 xrtpp    rtopp   phi1b  vcmo   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrbpn    rbotp   phi1   vbcmf   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrbpp    rbotp   phi1b  vbcmf   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrtnn    rtopn   phi1   vcmo   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtnn    rtopn   phi1   vcmo   vss  sky130_fd_pr__nfet_01v8       w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrtnp    rtopn   phi1b  vcmo   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrbnn    rbotn   phi1   vbcmf   vss  sky130_fd_pr__nfet_03v3_nvt  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrbnp    rbotn   phi1b  vbcmf   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58

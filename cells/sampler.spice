@@ -18,9 +18,9 @@ xcf       top  feedback  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF, m
 * Input switches
 * ----------------------------------------------------------------------------
 
-xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
+xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
 xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
-xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
+xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
 xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 
 * with the resistors the low point rose 12 mV (scratch run, core extracted).
 xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm, about 0.12 ns with the native gate
 xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn, about 0.05 ns with the pfet gate
-xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
+xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
 xflipp    feedback  phi2bd  out  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------------
@@ -56,7 +56,7 @@ xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=
 xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
 xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides
+xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides
 xzerop    sample  selzb  zero  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------

@@ -36,6 +36,8 @@ xcsn     topn  vcmo   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
 
 * Equal-RC bench resistors (1 Gohm per pF) hold the steady charge of each
 * capacitor, so the DC point is the closed-loop charge solution.
+* The CMFB pair is 100 times lower: the switches on cmo leak up to 0.2 nA
+* at 85 C, which across 3.33 Gohm moved the output common mode by 0.4 V.
 vqfp     qfp   outp   {vcmi_level-vdd/2}
 rqfp     topp  qfp    1G
 vqsp     qsp   vcmo   {vcmi_level-vdd/2}
@@ -45,9 +47,9 @@ rqfn     topn  qfn    1G
 vqsn     qsn   vcmo   {vcmi_level-vdd/2}
 rqsn     topn  qsn    1G
 vqcp     qcp   cmo    {vdd/2-vbcm_level}
-rqcp     outp  qcp    3.33G
+rqcp     outp  qcp    33.3Meg
 vqcn     qcn   cmo    {vdd/2-vbcm_level}
-rqcn     outn  qcn    3.33G
+rqcn     outn  qcn    33.3Meg
 
 * A differential offset at the gates moves the outputs to full swing. With
 * the DC feedback factor of 1/2, 0.2 V per gate gives 0.4 V per output.
@@ -65,6 +67,17 @@ set pfet_lvt = ( xm11 xm1 xm1a xm2 xm2a )
 set pfet_std = ( xm9a xm9b xm9 xm7a xm7b xm7 xm10a xm10b xm10 xm8a xm8b xm8 )
 
 * bias levels into the charge sources
+* Twice, because the first operating point starts from guessed charges and
+* can leave the CMFB reference in another state.
+op
+let qtop = v(vcmi) - v(vcmo)
+let qcm  = v(vcmo) - v(xota.vbcmf)
+alter vqfp dc = $&qtop
+alter vqsp dc = $&qtop
+alter vqfn dc = $&qtop
+alter vqsn dc = $&qtop
+alter vqcp dc = $&qcm
+alter vqcn dc = $&qcm
 op
 let qtop = v(vcmi) - v(vcmo)
 let qcm  = v(vcmo) - v(xota.vbcmf)
@@ -89,34 +102,40 @@ foreach offset 0 0.2 -0.2
   let supply_ua = -1e6*i(vsupply)
   echo
   echo "offset $offset V per gate: outp $&outp_v  outn $&outn_v  supply_ua $&supply_ua"
-  echo "device   id_ua        vgs          vth          vds_margin"
+  let vbcmf_v = v(xota.vbcmf)
+  let cmo_v = v(cmo)
+  echo "common-mode control: cmi $&cmo_v  vbcmf $&vbcmf_v"
+  echo "device   id_ua        gm_id        vgs          vth          vds_margin"
   let worst = 1
   foreach d xm3a xm3b xm3 xm3c xm5a xm5b xm5c xm4a xm4b xm4 xm4c xm6a xm6b xm6c xm5 xm6 xm3d xm4d
     let id  = 1e6*@m.xota.{$d}.msky130_fd_pr__nfet_01v8[id]
+    let gmid = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xota.{$d}.msky130_fd_pr__nfet_01v8[id])
     let vgs = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vgs]
     let vth = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vth]
     let mar = @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
-    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    echo "$d  $&id  $&gmid  $&vgs  $&vth  $&mar"
     if mar lt worst
       let worst = mar
     end
   end
   foreach d $pfet_lvt
     let id  = -1e6*@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[id]
+    let gmid = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[id])
     let vgs = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vgs]
     let vth = @m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vth]
     let mar = abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    echo "$d  $&id  $&gmid  $&vgs  $&vth  $&mar"
     if mar lt worst
       let worst = mar
     end
   end
   foreach d $pfet_std
     let id  = -1e6*@m.xota.{$d}.msky130_fd_pr__pfet_01v8[id]
+    let gmid = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[id])
     let vgs = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[vgs]
     let vth = @m.xota.{$d}.msky130_fd_pr__pfet_01v8[vth]
     let mar = abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
-    echo "$d  $&id  $&vgs  $&vth  $&mar"
+    echo "$d  $&id  $&gmid  $&vgs  $&vth  $&mar"
     if mar lt worst
       let worst = mar
     end
@@ -144,14 +163,15 @@ foreach offset 0 0.2 -0.2
 end
 
 * Verdict
-* Every device of the signal path must be saturated at mid-scale and at
-* both full swings. The bench closes the loop with a DC feedback factor of
-* 1/2 rather than the stage's 0.43, so the 0.7 mV static share of the
-* settling budget is 0.60 mV of full-swing error here.
+* Every device of the output stacks, the mirrors, the tail and the quad must
+* keep 80 mV above saturation at mid-scale and at both full swings. The
+* bench closes the loop with a DC feedback factor of 1/2 rather than the
+* stage's 0.43, so the 0.6 mV static share of the settling budget is
+* 0.52 mV of full-swing error here.
 let margin_mv = 1000 * $worst_all
 let static_error_mv = 1000 * $static_error
 echo
-if margin_mv ge 0 and static_error_mv le 0.60
+if margin_mv ge 80 and static_error_mv le 0.52
   echo "verdict pass worst_vds_margin_mv=$&margin_mv static_error_mv=$&static_error_mv"
 else
   echo "verdict fail worst_vds_margin_mv=$&margin_mv static_error_mv=$&static_error_mv"
