@@ -15,66 +15,66 @@ import klayout.db as db
 
 DEVICES = [
     # name      model            w      l     nf   drain    gate     source
-    ("xm11",    "pfet_01v8_lvt", 104,   0.5,  26,  "tail",  "vbp",   "vdd"),
-    ("xm1",     "pfet_01v8_lvt", 16,    1,    2,   "fold1", "inp",   "tail"),
-    ("xm1a",    "pfet_01v8_lvt", 16,    1,    2,   "a1",    "inp",   "tail"),
-    ("xm2",     "pfet_01v8_lvt", 16,    1,    2,   "fold2", "inn",   "tail"),
-    ("xm2a",    "pfet_01v8_lvt", 16,    1,    2,   "a2",    "inn",   "tail"),
+    ("xm11",    "pfet_01v8_lvt", 56,    0.5,  14,  "tail",  "vbp",   "vdd"),
+    ("xm1",     "pfet_01v8_lvt", 60,    0.5,  10,  "fold1", "inp",   "tail"),
+    ("xm1a",    "pfet_01v8_lvt", 60,    0.5,  10,  "a1",    "inp",   "tail"),
+    ("xm2",     "pfet_01v8_lvt", 60,    0.5,  10,  "fold2", "inn",   "tail"),
+    ("xm2a",    "pfet_01v8_lvt", 60,    0.5,  10,  "a2",    "inn",   "tail"),
 
-    ("xm3a",    "nfet_01v8",     10.4,  0.5,  4,   "d3a",   "ga1",   "vss"),
-    ("xm3b",    "nfet_01v8",     5.2,   0.5,  2,   "d3b",   "a2",    "vss"),
-    ("xm3",     "nfet_01v8",     23.4,  0.5,  9,   "fold2", "a1",    "vss"),
-    ("xm3c",    "nfet_01v8",     10.4,  0.5,  4,   "d3c",   "a1",    "vss"),
-    ("xm5a",    "nfet_01v8",     16.8,  0.5,  4,   "a1",    "vbnc",  "d3a"),
-    ("xm5b",    "nfet_01v8",     8.4,   0.5,  2,   "a1",    "vbnc",  "d3b"),
-    ("xm5c",    "nfet_01v8",     16.8,  0.5,  4,   "b1",    "vbnc",  "d3c"),
-    ("xmr1",    "nfet_03v3_nvt", 2.0,   0.9,  1,   "a1",    "vbr",   "ga1"),
+    ("xm3a",    "nfet_01v8",     8.4,   0.35, 4,   "d3a",   "ga1",   "vss"),
+    ("xm3b",    "nfet_01v8",     2.1,   0.35, 1,   "d3b",   "a2",    "vss"),
+    ("xm3",     "nfet_01v8",     18.9,  0.35, 9,   "fold2", "a1",    "vss"),
+    ("xm3c",    "nfet_01v8",     8.4,   0.35, 4,   "d3c",   "a1",    "vss"),
+    ("xm5a",    "nfet_01v8",     24,    0.5,  4,   "a1",    "vbnc",  "d3a"),
+    ("xm5b",    "nfet_01v8",     6,     0.5,  1,   "a1",    "vbnc",  "d3b"),
+    ("xm5c",    "nfet_01v8",     24,    0.5,  4,   "b1",    "vbnc",  "d3c"),
+    ("xmr1",    "nfet_03v3_nvt", 0.8,   0.9,  1,   "a1",    "vbr",   "ga1"),
     ("xmrp",    "pfet_01v8_lvt", 4,     0.5,  1,   "vbr",   "vbp",   "vdd"),
     ("xmrd",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "vbr",   "vbr",   "ar"),
-    ("xmra",    "nfet_01v8",     2.6,   0.5,  1,   "ar",    "ar",    "vss"),
+    ("xmra",    "nfet_01v8",     2.1,   0.35, 1,   "ar",    "ar",    "vss"),
     ("xmcp",    "pfet_01v8_lvt", 4,     0.5,  1,   "cpd",   "vbp",   "vdd"),
     ("xmcq",    "pfet_01v8",     8,     0.5,  1,   "vbcmf", "vbpc",  "cpd"),
     ("xmcc",    "nfet_01v8",     4,     0.5,  1,   "vbcmf", "vbnc",  "cmr"),
-    ("xmcd",    "nfet_01v8",     4,     0.5,  1,   "cmr",   "vbcmf", "vss"),
-    ("xm4a",    "nfet_01v8",     10.4,  0.5,  4,   "d4a",   "ga2",   "vss"),
-    ("xm4b",    "nfet_01v8",     5.2,   0.5,  2,   "d4b",   "a1",    "vss"),
-    ("xm4",     "nfet_01v8",     23.4,  0.5,  9,   "fold1", "a2",    "vss"),
-    ("xm4c",    "nfet_01v8",     10.4,  0.5,  4,   "d4c",   "a2",    "vss"),
-    ("xm6a",    "nfet_01v8",     16.8,  0.5,  4,   "a2",    "vbnc",  "d4a"),
-    ("xm6b",    "nfet_01v8",     8.4,   0.5,  2,   "a2",    "vbnc",  "d4b"),
-    ("xm6c",    "nfet_01v8",     16.8,  0.5,  4,   "b2",    "vbnc",  "d4c"),
+    ("xmcd",    "nfet_01v8",     5.0,   0.5,  1,   "cmr",   "vbcmf", "vss"),
+    ("xm4a",    "nfet_01v8",     8.4,   0.35, 4,   "d4a",   "ga2",   "vss"),
+    ("xm4b",    "nfet_01v8",     2.1,   0.35, 1,   "d4b",   "a1",    "vss"),
+    ("xm4",     "nfet_01v8",     18.9,  0.35, 9,   "fold1", "a2",    "vss"),
+    ("xm4c",    "nfet_01v8",     8.4,   0.35, 4,   "d4c",   "a2",    "vss"),
+    ("xm6a",    "nfet_01v8",     24,    0.5,  4,   "a2",    "vbnc",  "d4a"),
+    ("xm6b",    "nfet_01v8",     6,     0.5,  1,   "a2",    "vbnc",  "d4b"),
+    ("xm6c",    "nfet_01v8",     24,    0.5,  4,   "b2",    "vbnc",  "d4c"),
     ("xcl1",    "nfet_01v8",     1,     0.5,  1,   "b1",    "b1",    "b2"),
     ("xcl2",    "nfet_01v8",     1,     0.5,  1,   "b2",    "b2",    "b1"),
-    ("xmr2",    "nfet_03v3_nvt", 2.0,   0.9,  1,   "a2",    "vbr",   "ga2"),
+    ("xmr2",    "nfet_03v3_nvt", 0.8,   0.9,  1,   "a2",    "vbr",   "ga2"),
 
-    ("xm9a",    "pfet_01v8",     27,    0.5,  4,   "d9a",   "gb1",   "vdd"),
-    ("xm9b",    "pfet_01v8",     13.5,  0.5,  2,   "d9b",   "b2",    "vdd"),
-    ("xm9",     "pfet_01v8",     67.5,  0.5,  10,  "d9",    "b1",    "vdd"),
-    ("xm7a",    "pfet_01v8",     22,    0.5,  4,   "b1",    "vbpc",  "d9a"),
-    ("xm7b",    "pfet_01v8",     11,    0.5,  2,   "b1",    "vbpc",  "d9b"),
-    ("xm7",     "pfet_01v8",     112,   1,    8,   "outn",  "vbpc",  "d9"),
+    ("xm9a",    "pfet_01v8",     44,    0.5,  4,   "d9a",   "gb1",   "vdd"),
+    ("xm9b",    "pfet_01v8",     11,    0.5,  1,   "d9b",   "b2",    "vdd"),
+    ("xm9",     "pfet_01v8",     110,   0.5,  10,  "d9",    "b1",    "vdd"),
+    ("xm7a",    "pfet_01v8",     80,    0.75, 4,   "b1",    "vbpc",  "d9a"),
+    ("xm7b",    "pfet_01v8",     20,    0.75, 1,   "b1",    "vbpc",  "d9b"),
+    ("xm7",     "pfet_01v8",     200,   0.75, 10,  "outn",  "vbpc",  "d9"),
     ("xmr3",    "nfet_03v3_nvt", 8,     0.5,  1,   "b1",    "vdd",   "gb1"),
-    ("xm10a",   "pfet_01v8",     27,    0.5,  4,   "d10a",  "gb2",   "vdd"),
-    ("xm10b",   "pfet_01v8",     13.5,  0.5,  2,   "d10b",  "b1",    "vdd"),
-    ("xm10",    "pfet_01v8",     67.5,  0.5,  10,  "d10",   "b2",    "vdd"),
-    ("xm8a",    "pfet_01v8",     22,    0.5,  4,   "b2",    "vbpc",  "d10a"),
-    ("xm8b",    "pfet_01v8",     11,    0.5,  2,   "b2",    "vbpc",  "d10b"),
-    ("xm8",     "pfet_01v8",     112,   1,    8,   "outp",  "vbpc",  "d10"),
+    ("xm10a",   "pfet_01v8",     44,    0.5,  4,   "d10a",  "gb2",   "vdd"),
+    ("xm10b",   "pfet_01v8",     11,    0.5,  1,   "d10b",  "b1",    "vdd"),
+    ("xm10",    "pfet_01v8",     110,   0.5,  10,  "d10",   "b2",    "vdd"),
+    ("xm8a",    "pfet_01v8",     80,    0.75, 4,   "b2",    "vbpc",  "d10a"),
+    ("xm8b",    "pfet_01v8",     20,    0.75, 1,   "b2",    "vbpc",  "d10b"),
+    ("xm8",     "pfet_01v8",     200,   0.75, 10,  "outp",  "vbpc",  "d10"),
     ("xmr4",    "nfet_03v3_nvt", 8,     0.5,  1,   "b2",    "vdd",   "gb2"),
 
-    ("xm5",     "nfet_01v8",     28,    0.5,  7,   "outn",  "vbnc",  "fold1"),
-    ("xm6",     "nfet_01v8",     28,    0.5,  7,   "outp",  "vbnc",  "fold2"),
-    ("xm3d",    "nfet_01v8",     16,    0.5,  4,   "fold1", "cmi",   "vss"),
-    ("xm4d",    "nfet_01v8",     16,    0.5,  4,   "fold2", "cmi",   "vss"),
+    ("xm5",     "nfet_01v8",     48,    0.5,  8,   "outn",  "vbnc",  "fold1"),
+    ("xm6",     "nfet_01v8",     48,    0.5,  8,   "outp",  "vbnc",  "fold2"),
+    ("xm3d",    "nfet_01v8",     22.4,  0.5,  4,   "fold1", "cmi",   "vss"),
+    ("xm4d",    "nfet_01v8",     22.4,  0.5,  4,   "fold2", "cmi",   "vss"),
 
-    ("xshortn", "nfet_03v3_nvt", 4,     0.5,  1,   "outp",  "phi2b", "outn"),
+    ("xshortn", "nfet_01v8",     4,     0.5,  1,   "outp",  "phi2b", "outn"),
     ("xshortp", "pfet_01v8_lvt", 4,     0.35, 1,   "outp",  "phi2",  "outn"),
 
-    ("xrtpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopp", "phi1",  "vcmo"),
+    ("xrtpn",   "nfet_01v8",     1,     0.5,  1,   "rtopp", "phi1",  "vcmo"),
     ("xrtpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi1b", "vcmo"),
     ("xrbpn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotp", "phi1",  "vbcmf"),
     ("xrbpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotp", "phi1b", "vbcmf"),
-    ("xrtnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rtopn", "phi1",  "vcmo"),
+    ("xrtnn",   "nfet_01v8",     1,     0.5,  1,   "rtopn", "phi1",  "vcmo"),
     ("xrtnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopn", "phi1b", "vcmo"),
     ("xrbnn",   "nfet_03v3_nvt", 1,     0.5,  1,   "rbotn", "phi1",  "vbcmf"),
     ("xrbnp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rbotn", "phi1b", "vbcmf"),
@@ -126,9 +126,10 @@ ROWS = [
                          (["xmra", "xmcd", "xmcc"], "plain")]),
     ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xcl1", "xcl2", "xm6c"], "plain"),
                          (["xm6b", "xm6a"], "interdigitate")]),
-    ("nmos",    "down", [(["xcbpn", "xm3d", "xm5", "xm6", "xm4d", "xcbnn"], "plain")]),
-    ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmrd", "xmr4", "xmr2"], "plain")]),
-    ("native",  "down", [(["xrtpn", "xctpn", "xrbpn", "xrbnn", "xctnn", "xrtnn"], "plain")]),
+    ("nmos",    "down", [(["xrtpn", "xcbpn", "xm3d", "xm5", "xshortn", "xm6", "xm4d", "xcbnn", "xrtnn"],
+                          "plain")]),
+    ("native",  "up",   [(["xmr1", "xmr3", "xmrd", "xmr4", "xmr2"], "plain")]),
+    ("native",  "down", [(["xctpn", "xrbpn", "xrbnn", "xctnn"], "plain")]),
     ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),
     ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xmcq", "xm8"], "plain"),
@@ -257,23 +258,37 @@ def units(name, fingers=None):
 
 
 def arrange(names, arrangement, quad_half):
+    """Runs of units, each run drawn on islands of its own."""
     if arrangement == "plain":
-        return [unit for name in names for unit in units(name)]
+        return [[unit for name in names for unit in units(name)]]
+
+    singles, middle = [], []
     if arrangement == "centroid":
         halves = [units(name, device[name]["fingers"] // 2) for name in names]
-        order = [unit for k in range(max(map(len, halves))) for half in halves if k < len(half)
-                 for unit in [half[k]]]
-        return order if quad_half == 0 else order[::-1]
+        singles = [unit for half in halves for unit in half if unit[1] == 1]
+        pairs = [[unit for unit in half if unit[1] == 2] for half in halves]
+        middle = [unit for k in range(max(map(len, pairs))) for half in pairs if k < len(half)
+                  for unit in [half[k]]]
+    else:
+        spread = []
+        for rank, name in enumerate(names):
+            pieces = units(name)
+            singles += [unit for unit in pieces if unit[1] == 1]
+            pairs = [unit for unit in pieces if unit[1] == 2]
+            spread += [((k + 0.5) / len(pairs), rank, unit) for k, unit in enumerate(pairs)]
+        middle = [unit for _, _, unit in sorted(spread)]
 
     # Single fingers go to the ends, where they break no shared diffusion.
-    spread, singles = [], []
-    for rank, name in enumerate(names):
-        pieces = units(name)
-        singles += [unit for unit in pieces if unit[1] == 1]
-        pairs = [unit for unit in pieces if unit[1] == 2]
-        spread += [((k + 0.5) / len(pairs), rank, unit) for k, unit in enumerate(pairs)]
-    middle = [unit for _, _, unit in sorted(spread)]
-    return singles[0::2] + middle + singles[1::2][::-1]
+    # Only two fit there, so the others pair up on islands of their own,
+    # each pair sharing its source.
+    extra, ends = singles[:-2], singles[-2:]
+    runs = [extra[k:k + 2] for k in range(0, len(extra), 2)]
+    runs.append(ends[:1] + middle + ends[1:])
+
+    # The second row of a quad mirrors the first.
+    if arrangement == "centroid" and quad_half:
+        runs = [run[::-1] for run in runs[::-1]]
+    return runs
 
 
 def options(unit):
@@ -336,7 +351,8 @@ def build_row(group, gates, segments, quad_half):
     """Row geometry with the gate side at y = 0 and the diffusion below it."""
     row = {"group": group, "gates": gates, "islands": [], "pins": []}
     for names, arrangement in segments:
-        row["islands"] += islands(arrange(names, arrangement, quad_half))
+        for run in arrange(names, arrangement, quad_half):
+            row["islands"] += islands(run)
     if any(arrangement != "plain" for _, arrangement in segments):
         add_dummies(row)
     x = 0
