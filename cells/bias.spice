@@ -49,17 +49,16 @@ xpcastri    ptop     vbpcb     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=
 * every corner.
 xpnsrc      vbnc     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit feeds 10 uA
 xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=35                                               $ I R sets the sink drain voltage, low enough for xm5 and xm6 at full swing
-xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=8.5   l=0.5    ad=2.465   as=2.465   pd=17.58   ps=17.58   $ one xm5a finger
-xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3.0   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ one xm3a finger
+xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=8.5   l=0.5    ad=2.465   as=2.465   pd=17.58   ps=17.58   $ xm5's density
+xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3.0   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ xm3's density at 10 uA
 
 xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
 xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=62                                               $ I R sets the mirror drain voltage
-xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=36     l=0.75    ad=10.44    as=10.44    pd=72.58  ps=72.58  $ xm7a density, standard threshold as xm7a
-* xpmirrep keeps the L = 1 of the first upper mirrors, though xm9a is now
-* L = 0.5: at L = 0.5 it set vbpc so that xm9 ran up to 7 mV into triode at
-* full swing at four corners, while at L = 1 xm9 keeps 40 mV or more there
-* and xm7 is 19 mV short at fs_hot (make design BENCH=ota_op, schematic).
-xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=19.6   l=0.5      ad=5.684   as=5.684   pd=39.78  ps=39.78  $ xm9a's density at the first mirrors' length
+xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=36     l=0.75    ad=10.44    as=10.44    pd=72.58  ps=72.58  $ xm7's density, standard threshold as xm7
+* The resistor sets how the 0.41 V of each 1.62 V stack is shared between
+* mirror and cascode. Shorter, xm9 runs short of margin at ss_cold; longer,
+* xm7 does at the hot crossings (make design BENCH=ota_op, schematic).
+xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=19.6   l=0.5      ad=5.684   as=5.684   pd=39.78  ps=39.78  $ xm9's density
 
 * ----------------------------------------------------------------------------
 * Input common mode

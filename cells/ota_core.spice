@@ -9,10 +9,13 @@
 * Tail and input quad
 * ----------------------------------------------------------------------------
 
-* Ia = 180 uA. Each input device carries Ia / 2 at 4 uA per um, the density
-* that the bias cell's vcmi replica assumes.
-xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=56   l=0.5  nf=14  ad=16.24  as=16.24  pd=112.58  ps=112.58  $ 2 Ia, 26 vbp units
-xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ Ia / 2 at 4 uA/um
+* Ia = 7 vbp units (about 78 uA at tt). Each input device carries Ia / 2 at
+* 0.65 uA/um and L = 0.5, gm/ID 12.9 at tt in moderate inversion, so its
+* source-gate voltage is near 0.55 V and the tail keeps its margin at 1.62 V.
+* The quad's gates load each summing node with about 0.2 pF. The bias cell's
+* vcmi replica runs at this density.
+xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=56   l=0.5  nf=14  ad=16.24  as=16.24  pd=112.58  ps=112.58  $ 2 Ia, 14 vbp units
+xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ Ia / 2, gm/ID 12.9 at tt
 xm1a a1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ equal split feeds the lower mirror
 xm2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1
 xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1a
@@ -21,20 +24,23 @@ xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.
 * Lower mirrors
 * ----------------------------------------------------------------------------
 
-* One 2.6 um finger per unit of ratio sets k = 9/4, m = 1/2 and p = 1, and
-* the shared finger keeps the mirrors matched at any current density.
-* xmr1 and xmr3 were set for phase margin in the loop bench, not by
-* relation 16 of the improved recycling paper (section 2.5): its R1 gave a
-* peaking loop and its R2 cost 10 degrees. At w = 1.4 the mirror pair
-* lifted the loop gain back to unity near 230 MHz at fs_hot (49 deg);
-* w = 1.0 left the cold corners unstable, and w = 2.0 keeps 62 deg or more
-* at every corner.
-xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ diode, Ia / 3 at 6 uA/um
-xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ m = 0.5, cross-coupled
+* One 2.1 um finger per unit sets k = 9/4, m = 1/4 and p = 1, and the shared
+* finger keeps the mirrors matched at any current density. The fingers run
+* near 3.3 uA/um at L = 0.35, so xm3 and xm4 need 0.10 V of saturation
+* voltage at the 1.62 V, 85 C crossings, and the short length keeps the
+* mirror pole pair above the crossover. With m = 1/2 and the quad at
+* gm/ID 12 the phase margin fell to 47 deg at the cold crossings, because
+* the crossover rose and the diode node kept only half its gm.
+* xmr1 and xmr2 were set for phase margin in the loop bench, not by
+* relation 16 of the improved recycling paper (section 2.5). Narrower
+* than 0.8 um the pair peaks above unity near 250 MHz at fs_hot, and
+* wider it costs 3 to 8 deg at the cold corners.
+xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ diode, 0.4 Ia
+xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ m = 0.25, cross-coupled
 xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=18.9  l=0.35   nf=9   ad=5.481  as=5.481  pd=38.38   ps=38.38   $ k = 2.25 into the other folding node
 xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ p = 1 into the upper diode
-xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ cascode near the vbnc unit density
-xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half of xm5a
+xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ cascodes at xm5's density
+xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ a quarter of xm5a
 xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ same as xm5a
 xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
 
@@ -59,25 +65,26 @@ xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.2
 * Upper mirrors
 * ----------------------------------------------------------------------------
 
-* Fingers of 6.75 um, four to the diode, set n = 1/2 and q = 5/2. The
-* mirrors and their cascodes are standard-threshold devices. With
+* Fingers of 11 um, four to the diode, set n = 1/4 and q = 5/2, at about
+* 0.5 uA/um, so xm9 and xm10 need 0.12 V of saturation voltage at the 1.62 V,
+* 85 C crossings. The mirrors and their cascodes are standard-threshold
+* devices. With
 * low-threshold ones the diode's source-gate voltage fell to 0.48 V at
 * fs_hot, less than the saturation voltages of xm9a and xm7a stacked under
 * it, so xm7a ran 112 mV into triode and the DC gain fell to 69 dB. Mirror
 * and cascode keep one threshold type, because the vbpc generator sets
 * xm9's drain from their difference.
-* The mirrors are L = 0.5 at the widths first drawn at L = 1: half the gate
-* area at twice the W/L. At L = 1 the gate of b1 took 10 ns to come back
+* The mirrors are L = 0.5. At L = 1 the gate of b1 took 10 ns to come back
 * after a full-scale slew at ss_hot and the output overshot by 80 mV; at
 * ss_cold the diode could not carry the slew current within 1.62 V, so the
 * common mode fell 164 mV during the slew and was still 5 mV low at the
 * hold. The cascodes xm7 and xm8 give the output resistance.
-xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ diode, 2 Ia / 9
-xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ n = 0.5, cross-coupled
+xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ diode, 0.32 Ia
+xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ n = 0.25, cross-coupled
 xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=110   l=0.5  nf=10  ad=31.9  as=31.9  pd=220.58   ps=220.58   $ q = 2.5 into the output branch
-xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ cascode near the vbpc unit density
-xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ half of xm7a
-xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ L = 1 for gain
+xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ cascodes at xm7's density
+xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ a quarter of xm7a
+xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ L = 0.75 for gain, 0.1 V of saturation
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
 * During a full-scale slew one upper mirror's gate rises toward vdd while
@@ -102,18 +109,18 @@ xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 * Output cascodes and balancing sources
 * ----------------------------------------------------------------------------
 
-xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ 0.56 Ia, L = 0.5 keeps the folding pole high
+xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ 0.8 Ia, L = 0.5 keeps the folding pole high
 xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ matches xm5
-* The CMFB sinks carry four vbp units at a quarter of the vbcm unit's
-* density, which raises their gm: the amplify-phase common-mode loop was
-* 13 MHz at ss_hot, and the common mode that a full-scale slew pulls down
-* returned too slowly for the hold; it is 24 MHz there now. Their own
-* unit xmcd, cascoded by xmcc at xm5's density so that its drain sits at
-* the folding nodes' level, sets vbcmf, the CMFB reference, so cmi at
-* vbcmf holds the outputs at t4.
-* Its vbp unit is cascoded too: with 1.07 V across it at tt, it carried
-* 35 % more than a tail unit, and the outputs sat 18 mV low.
-xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ four xmcd units
+* The CMFB sinks carry 0.4 Ia, about 3.4 vbp units once the quad's split
+* is counted: xm1 carries 30 % more than xm1a at L = 0.5, because their
+* drains sit 0.5 V apart. xmcd is sized to that ratio; at 8 um the outputs
+* sat 31 mV above t4. The sinks' low density keeps the amplify-phase
+* common-mode loop fast enough to return the common mode that a full-scale
+* slew pulls down before the hold. Their own unit xmcd, cascoded by xmcc at
+* the folding nodes' level, sets vbcmf, the CMFB reference, so cmi at vbcmf
+* holds the outputs at t4. Its vbp unit is cascoded too: with 1.07 V across
+* it at tt, it carried 35 % more than a tail unit.
+xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ 4.5 xmcd units
 xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ matches xm3d
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
 xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ xm7a's density, cpd near the tail's level
@@ -127,8 +134,12 @@ xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=5.0   l=0.5     
 * Gated by phi2b rather than phi1, so the outputs are also held through both
 * non-overlap gaps. With the short open there, the switch charge left on the
 * floating summing nodes drove the open-loop outputs to the rails.
-xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ native, on near mid-rail at ss_cold
-xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ covers the upper half of the swing
+* The native device closes earliest in the falling edge of phi2, when the
+* load's switches open and kick the outputs apart; a low-threshold one let
+* the low output dip 60 mV past full scale at tt. Its off leakage between
+* the outputs costs static error at the hot crossings.
+xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9  nf=3   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ native, on first in the phi2 edge, L = 0.9 against leakage
+xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ covers the upper half of the swing
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB

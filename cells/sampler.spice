@@ -18,7 +18,7 @@ xcf       top  feedback  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF, m
 * Input switches
 * ----------------------------------------------------------------------------
 
-xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
+xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
 xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
 xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
 xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -56,7 +56,11 @@ xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=
 xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
 xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides
+* The zero switch is low-threshold, not native. In the next stage's copy two
+* native ones in series, off, joined the two outputs through its zero node
+* and leaked enough at 85 C to take the full-swing gain of the gain
+* testbench from 70 dB to 48 dB at ff, 1.62 V, 85 C.
+xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides, on to 1.0 V at ss_cold
 xzerop    sample  selzb  zero  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------

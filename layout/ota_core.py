@@ -67,8 +67,8 @@ DEVICES = [
     ("xm3d",    "nfet_01v8",     22.4,  0.5,  4,   "fold1", "cmi",   "vss"),
     ("xm4d",    "nfet_01v8",     22.4,  0.5,  4,   "fold2", "cmi",   "vss"),
 
-    ("xshortn", "nfet_01v8",     4,     0.5,  1,   "outp",  "phi2b", "outn"),
-    ("xshortp", "pfet_01v8_lvt", 4,     0.35, 1,   "outp",  "phi2",  "outn"),
+    ("xshortn", "nfet_03v3_nvt", 24,    0.9,  3,   "outp",  "phi2b", "outn"),
+    ("xshortp", "pfet_01v8_lvt", 8,     0.35, 1,   "outp",  "phi2",  "outn"),
 
     ("xrtpn",   "nfet_01v8",     1,     0.5,  1,   "rtopp", "phi1",  "vcmo"),
     ("xrtpp",   "pfet_01v8_lvt", 1,     0.35, 1,   "rtopp", "phi1b", "vcmo"),
@@ -126,9 +126,9 @@ ROWS = [
                          (["xmra", "xmcd", "xmcc"], "plain")]),
     ("nmos",    "up",   [(["xm5a", "xm5b"], "interdigitate"), (["xm5c", "xcl1", "xcl2", "xm6c"], "plain"),
                          (["xm6b", "xm6a"], "interdigitate")]),
-    ("nmos",    "down", [(["xrtpn", "xcbpn", "xm3d", "xm5", "xshortn", "xm6", "xm4d", "xcbnn", "xrtnn"],
+    ("nmos",    "down", [(["xrtpn", "xcbpn", "xm3d", "xm5", "xm6", "xm4d", "xcbnn", "xrtnn"],
                           "plain")]),
-    ("native",  "up",   [(["xmr1", "xmr3", "xmrd", "xmr4", "xmr2"], "plain")]),
+    ("native",  "up",   [(["xmr1", "xmr3", "xshortn", "xmrd", "xmr4", "xmr2"], "plain")]),
     ("native",  "down", [(["xctpn", "xrbpn", "xrbnn", "xctnn"], "plain")]),
     ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),

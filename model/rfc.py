@@ -15,6 +15,12 @@ from dataclasses import dataclass
 
 START = dict(k=2.25, m=0.5, n=0.5, p=1.0, q=2.5)
 
+# Ratios drawn in cells/ota_core.spice. The cross-coupled devices are one
+# finger against four, so each mirror's diode node keeps 3/4 of its gm and
+# its pole pair sits far enough above the crossover once the input quad runs
+# at gm/ID 12, and Gm / gm1 falls from 15.5 to 8.44.
+DESIGN = dict(k=2.25, m=0.25, n=0.25, p=1.0, q=2.5)
+
 
 # ----------------------------------------------------------------------------
 # Mirror ratios
@@ -189,4 +195,7 @@ def summary(r=Ratios()):
 
 
 if __name__ == "__main__":
+    print("start ratios")
     print(summary())
+    print("drawn ratios")
+    print(summary(Ratios(**DESIGN)))

@@ -156,7 +156,7 @@ def test_device_table_equals_the_schematic():
     ("xm7", "w=200", "w=100"),
     ("xm3", "l=0.35", "l=0.5"),
     ("xm9", "nf=10", "nf=5"),
-    ("xshortn", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_03v3_nvt"),
+    ("xshortn", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__nfet_01v8"),
     ("xm6c", "vbnc", "vbcn"),
     ("xmr3", "vss", "vdd"),
     ("xccp", "w=10", "w=12"),

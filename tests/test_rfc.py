@@ -125,3 +125,20 @@ def test_garbled_ratio_is_refused(value):
 
 def test_ratio_just_below_one_is_accepted():
     assert rfc.gm_ratio(rfc.Ratios(m=0.99)) > rfc.gm_ratio(START)
+
+
+# ----------------------------------------------------------------------------
+# Drawn ratios, worked by hand
+# ----------------------------------------------------------------------------
+
+def test_drawn_ratios_by_hand():
+    drawn = rfc.Ratios(**rfc.DESIGN)
+    # (m + 1)(n + 1) = 1.5625
+    assert rfc.balancing_current(drawn) == pytest.approx(1.25 / 3.125, rel=1e-12)
+    assert rfc.total_current(drawn) == pytest.approx(6.875 / 1.5625, rel=1e-12)
+    assert rfc.gm_ratio(drawn) == pytest.approx(4.75 / 0.5625, rel=1e-12)
+    # both slew rates are 4 Ia / CL, so relation (10) holds
+    assert rfc.slew_negative(drawn) == pytest.approx(4.0, rel=1e-12)
+    assert rfc.slew_positive(drawn) == pytest.approx(4.0, rel=1e-12)
+    assert rfc.slew_imbalance(drawn) == pytest.approx(0.0, abs=1e-12)
+    assert rfc.balanced_k(drawn) == pytest.approx(2.25, rel=1e-9)
