@@ -124,7 +124,8 @@ set num_threads=1
 * charge from one conversion to the next, because every other floating
 * plate is reset in phi1. The common mode at the hold of each run goes to
 * stage_warmup.txt, from which the post-processor extrapolates the drift
-* still to come. The warm-up measures take the names of the sequence's,
+* still to come. A failed measure keeps the zero it is given before, which
+* the post-processor refuses. The warm-up measures take the names of the sequence's,
 * because signoff lists only 30 names on a bench's figure line and the
 * row figures must stay on it.
 
@@ -142,6 +143,8 @@ echo "run cm t4" > stage_warmup.txt
 foreach run 0 1 2 3 4 5 6
   tran 0.02n 100.5n 0 0.1n
   let cmout = (v(voutp) + v(voutn))/2
+  let s_op = 0
+  let s_on = 0
   meas tran s_op        find v(voutp)          at=94.25n
   meas tran s_on        find v(voutn)          at=94.25n
   meas tran s_t4        find v(xdut.xcore.t4)  at=94.25n

@@ -19,6 +19,7 @@ CONVERSIONS = 16
 WARMUP_RUNS = 7          # runs of conversion 0 before the sequence
 WARMUP_STEPS = 3         # last warm-up steps that the drift is taken from
 CM_DRIFT_LIMIT = 1e-3    # V, common-mode drift still to come after the warm-up
+STEP_FLOOR = 10e-6       # V, warm-up steps under it are the simulator's resolution
 HALF = 8                 # the ripple polarity turns over at this conversion
 FULL_SCALE = 0.79        # |expected residue| of a full-scale conversion, V
 SWING = 0.45             # V, each output against t4 in a gap
@@ -223,12 +224,17 @@ def warmup_drift(runs):
     last = runs[-(WARMUP_STEPS + 1):]
     steps = [after.cm - before.cm for before, after in zip(last, last[1:])]
 
-    # A failed measurement repeats the value before it, so a step of zero
-    # is refused rather than read as settled.
-    for before, after in zip(last, last[1:]):
-        if after.cm == before.cm:
-            raise SampleError(f"warm-up runs {before.index} and {after.index} give the same "
-                              "common mode, as a failed measurement would")
+    # The deck zeroes each measure before it is taken, so a failed one shows
+    # as a common mode far from t4.
+    for run in runs:
+        if abs(run.cm - run.t4) > CM_WINDOW:
+            raise SampleError(f"warm-up run {run.index}: common mode {run.cm:.4f} V is "
+                              f"{(run.cm - run.t4) * 1e3:+.1f} mV from t4, as a failed "
+                              "measurement would leave it")
+
+    # Steps under the floor are solver noise, whose ratios mean nothing.
+    if abs(steps[-1]) < STEP_FLOOR:
+        return Drift(steps, [], None, 0.0)
 
     ratios = step_ratios(steps)
     for number, ratio in enumerate(ratios):
@@ -326,7 +332,10 @@ def main(argv):
     print(f"residue_error_mv = {residue:.4f}")
     print(f"settle_error_mv = {settle:.4f}")
     print(f"warmup_drift_mv = {drift.remaining * 1e3:.4f}")
-    print(f"warmup_step_ratio = {drift.ratio:.4f}")
+    if drift.ratio is None:
+        print(f"warm-up steps under {STEP_FLOOR * 1e3:g} mV: settled to the simulator's resolution")
+    else:
+        print(f"warmup_step_ratio = {drift.ratio:.4f}")
     return 0
 
 

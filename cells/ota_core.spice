@@ -123,9 +123,9 @@ xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad
 xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ 4.5 xmcd units
 xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ matches xm3d
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
-xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ xm7a's density, cpd near the tail's level
+xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low threshold, so xmcp keeps 0.25 V of margin
 xmcc   vbcmf  vbnc   cmr    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ xm5's density, cmr at the folding level
-xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=5.0   l=0.5        ad=1.45   as=1.45   pd=10.58   ps=10.58    $ the sinks' unit
+xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=7.0   l=0.5        ad=2.03   as=2.03   pd=14.58   ps=14.58    $ the sinks' unit
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low

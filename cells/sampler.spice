@@ -23,6 +23,13 @@ xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=
 xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
 xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
+* Half-size dummies on the input side take back the channel charge that the
+* two input switches release into it when phi1 falls. In the next stage's
+* copy that side is this stage's output, which the release kicked apart by
+* up to 30 mV a side as the output short closed.
+xindn     in  phi1b  in        vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ half of xinsn and xinfn
+xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ half of xinsp and xinfp
+
 * ----------------------------------------------------------------------------
 * Top-plate reset
 * ----------------------------------------------------------------------------
@@ -44,6 +51,8 @@ xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 ko
 xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn, about 0.05 ns with the pfet gate
 xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
 xflipp    feedback  phi2bd  out  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xflipdn   out       phi2bd  out  vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ half-size dummy, takes back xflipn's charge
+xflipdp   out       phi2d   out  nwf sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ half-size dummy, takes back xflipp's charge
 
 * ----------------------------------------------------------------------------
 * Reference and zero positions

@@ -33,9 +33,9 @@ DEVICES = [
     ("xmrd",    "nfet_03v3_nvt", 1.4,   0.9,  1,   "vbr",   "vbr",   "ar"),
     ("xmra",    "nfet_01v8",     2.1,   0.35, 1,   "ar",    "ar",    "vss"),
     ("xmcp",    "pfet_01v8_lvt", 4,     0.5,  1,   "cpd",   "vbp",   "vdd"),
-    ("xmcq",    "pfet_01v8",     8,     0.5,  1,   "vbcmf", "vbpc",  "cpd"),
+    ("xmcq",    "pfet_01v8_lvt", 8,     0.5,  1,   "vbcmf", "vbpc",  "cpd"),
     ("xmcc",    "nfet_01v8",     4,     0.5,  1,   "vbcmf", "vbnc",  "cmr"),
-    ("xmcd",    "nfet_01v8",     5.0,   0.5,  1,   "cmr",   "vbcmf", "vss"),
+    ("xmcd",    "nfet_01v8",     7.0,   0.5,  1,   "cmr",   "vbcmf", "vss"),
     ("xm4a",    "nfet_01v8",     8.4,   0.35, 4,   "d4a",   "ga2",   "vss"),
     ("xm4b",    "nfet_01v8",     2.1,   0.35, 1,   "d4b",   "a1",    "vss"),
     ("xm4",     "nfet_01v8",     18.9,  0.35, 9,   "fold1", "a2",    "vss"),
@@ -119,7 +119,7 @@ CAPACITORS = [
 
 ROWS = [
     # group     gates   segments
-    ("pmos",    "down", [(["xm11"], "interdigitate"), (["xmrp", "xmcp"], "plain")]),
+    ("pmos",    "down", [(["xm11"], "interdigitate"), (["xmrp", "xmcp", "xmcq"], "plain")]),
     ("pmos",    "up",   [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("pmos",    "down", [(["xm1", "xm2", "xm1a", "xm2a"], "centroid")]),
     ("nmos",    "down", [(["xm3a", "xm4a", "xm3b", "xm4b", "xm3", "xm4", "xm3c", "xm4c"], "interdigitate"),
@@ -132,7 +132,7 @@ ROWS = [
     ("native",  "down", [(["xctpn", "xrbpn", "xrbnn", "xctnn"], "plain")]),
     ("switch",  "up",   [(["xrtpp", "xctpp", "xcbpp", "xrbpp", "xrbnp", "xcbnp", "xctnp", "xrtnp"], "plain"),
                          (["xshortp"], "plain")]),
-    ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xmcq", "xm8"], "plain"),
+    ("switch",  "down", [(["xm7a", "xm7b"], "interdigitate"), (["xm7", "xm8"], "plain"),
                          (["xm8b", "xm8a"], "interdigitate")]),
     ("switch",  "up",   [(["xm9a", "xm10a", "xm9b", "xm10b", "xm9", "xm10"], "interdigitate")]),
 ]

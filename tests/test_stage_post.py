@@ -232,7 +232,7 @@ def test_only_the_last_steps_count():
     ([1e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.06e-3], "still drifting"),
     ([1e-3, 0.5e-3, 0.3e-3, -0.3e-3, 0.3e-3, -0.3e-3], "still drifting"),
     (geometric(0.9, 0.2e-3), "1.800 mV to come"),                       # shrinking, too slow
-    ([1e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.0, 0.0], "same common mode"),     # failed measurement
+    ([1e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.05e-3, -0.9], "as a failed measurement"),  # measure left at 0 V
 ])
 def test_drifting_start_fails(tmp_path, steps, message):
     runs = warmup_runs(steps)
@@ -326,3 +326,25 @@ def test_bad_input_fails(tmp_path, damage):
     result = run(path)
     assert result.returncode != 0
     assert "residue_error_mv" not in result.stdout
+
+
+def test_steps_under_the_floor_are_settled():
+    # microvolt steps that grow are solver noise, not drift
+    drift = stage_post.warmup_drift(warmup_runs([1e-3, 0.3e-3, 3e-6, 1e-6, 2e-6, 0.0]))
+    assert drift.remaining == 0.0
+    assert drift.ratio is None
+
+
+def test_step_just_over_the_floor_is_judged():
+    with pytest.raises(stage_post.SampleError, match="still drifting"):
+        stage_post.warmup_drift(warmup_runs([1e-3, 0.3e-3, 3e-6, 11e-6, 12e-6, 13e-6]))
+
+
+def test_settled_warmup_prints_no_ratio(tmp_path):
+    runs = warmup_runs([1e-3, 0.3e-3, 3e-6, 1e-6, 2e-6, 0.0])
+    warmup = write_warmup(tmp_path / "warmup.txt", runs)
+    result = run(write(tmp_path, rows(), warmup=warmup))
+    assert result.returncode == 0
+    assert "settled to the simulator's resolution" in result.stdout
+    assert "warmup_step_ratio" not in result.stdout
+    assert "warmup_drift_mv = 0.0000" in result.stdout
