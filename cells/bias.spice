@@ -8,18 +8,25 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 
+* One vbp unit carries about 11 uA at tt. The amplifier's tail takes 14 units
+* (156 uA at tt), not the 36 units of the first plan: with the quad at
+* gm/ID 12 that current already puts the crossover near 70 MHz at ss_hot.
 xpleft      left     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit, 10 uA
 xpleftc     vbcm     vbpcb     left     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbpc unit cascode
 xnleftc     vbcm     vbncb     nleft    vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbnc unit cascode
-xnleft      nleft    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit, sets vbcm directly
+* The vbcm unit is 2 um by 1 um. At 1 um by 0.5 um the mismatch of the
+* K = 4 pair moved the reference current by up to 30 % between the psrr
+* testbench's samples, and with it vcmi and the cascode bias, so that one
+* sample left the upper mirrors 72 mV across.
+xnleft      nleft    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit, sets vbcm directly
 
 xpright     right    vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches xpleft, 1:1 mirror
 xprightc    vbp      vbpcb     right    vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbpc unit cascode
 xnrightc    vbp      vbncb     nright   vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbnc unit cascode
-xnright1    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ four units, K = 4 against xnleft
-xnright2    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
-xnright3    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
-xnright4    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+xnright1    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ four units, K = 4 against xnleft
+xnright2    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xnright3    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xnright4    nright   vbcm     degen    vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
 
 xdegen      degen    vss      vss               sky130_fd_pr__res_high_po    w=1     l=29.5                                             $ 10 kohm sets 10 uA at tt
 
@@ -34,7 +41,7 @@ xpncas      vbncb     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=
 xncasdiode  vbncb     vbncb     nbottom  vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ replica of the vbncb unit cascode
 xncastri    nbottom  vbncb     vss      vss      sky130_fd_pr__nfet_01v8      w=0.6   l=1      ad=0.29    as=0.29    pd=2.58   ps=2.58   $ triode, drops about 0.25 V
 
-xnpcas      vbpcb     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
+xnpcas      vbpcb     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
 xpcasdiode  vbpcb     vbpcb     ptop     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ replica of the vbpcb unit cascode
 xpcastri    ptop     vbpcb     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.9   l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ triode, drops about 0.25 V
 
@@ -52,8 +59,8 @@ xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1
 xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=8.5   l=0.5    ad=2.465   as=2.465   pd=17.58   ps=17.58   $ xm5's density
 xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3.0   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ xm3's density at 10 uA
 
-xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
-xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=62                                               $ I R sets the mirror drain voltage
+xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
+xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=71                                               $ I R sets the mirror drain voltage
 xpcasrep    pgate    vbpc     pmid     vdd      sky130_fd_pr__pfet_01v8      w=36     l=0.75    ad=10.44    as=10.44    pd=72.58  ps=72.58  $ xm7's density, standard threshold as xm7
 * The resistor sets how the 0.41 V of each 1.62 V stack is shared between
 * mirror and cascode. Shorter, xm9 runs short of margin at ss_cold; longer,
@@ -66,13 +73,15 @@ xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1
 
 * vcmi sits one input-device source-gate voltage below a node held I R under
 * vdd, so the tail node of the amplifier stays near vdd - I R at every
-* corner. The quad's source-gate voltage moves by 0.2 V across the corners,
+* corner. At fs_hot vcmi must lie between about 0.55 V and 0.68 V: 50 mV
+* above that window the tail left saturation while the amplifier slewed, and
+* the full-scale residues grew to 1.65 mV. The quad's source-gate voltage moves by 0.2 V across the corners,
 * and a vcmi that does not follow it leaves either the tail or the a-branch
 * input devices short of saturation at 1.62 V.
-xrcmtop     vdd      cmtop    vss               sky130_fd_pr__res_high_po    w=1     l=66                                               $ 22 kohm, I R near 0.45 V
+xrcmtop     vdd      cmtop    vss               sky130_fd_pr__res_high_po    w=1     l=73.5                                               $ 25 kohm, I R near 0.5 V
 xpcmrep     cmtop    vcmi     vcmi     cmtop    sky130_fd_pr__pfet_01v8_lvt  w=27    l=0.5    nf=5   ad=7.83    as=7.83    pd=54.58  ps=54.58  $ input device at the quad's density, 20 uA
-xncmsnk1    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit sinks 10 uA
-xncmsnk2    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ unit
+xncmsnk1    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
+xncmsnk2    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
 
 xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                               $ 1.9 pF shares the reset kick
 
@@ -85,7 +94,7 @@ xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=3
 * generator carries no current and holds vbpc near vdd. Once the multiplier
 * runs, xsense holds kick at vss and both start devices are off.
 xpullup     kick     vss      vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=8      ad=0.12    as=0.12    pd=1.42   ps=1.42   $ long, under 1 uA while running
-xsense      kick     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ vbcm unit overpowers xpullup
+xsense      kick     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit overpowers xpullup
 xstart      vbp      kick     vbcm     vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ injects well above the 10 uA point
 xstartc     vbpcb     kick     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ overpowers the 10 uA vbpcb stack while kick is high
 

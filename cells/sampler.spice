@@ -18,16 +18,21 @@ xcf       top  feedback  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21  $ 1 pF, m
 * Input switches
 * ----------------------------------------------------------------------------
 
+* Native nfets beside the low-threshold pfets pass 0.41 V to 1.21 V at
+* ss_cold. Every native that faces an output in the amplify phase is at
+* L = 0.9: at L = 0.5 an open one leaks up to 0.5 uA at 85 C with the swing
+* across it, and in the next stage's copy these switches load this stage's
+* outputs. The Cs switch is held by the reference in the amplify phase.
 xinsn     in  phi1   sample    vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native, on across 0.41 V to 1.21 V at ss_cold
 xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ carries the top of the range
-xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ same as the Cs switch
+xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ only tracks the input, 0.8 kohm at most
 xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * Half-size dummies on the input side take back the channel charge that the
 * two input switches release into it when phi1 falls. In the next stage's
 * copy that side is this stage's output, which the release kicked apart by
 * up to 30 mV a side as the output short closed.
-xindn     in  phi1b  in        vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ half of xinsn and xinfn
+xindn     in  phi1b  in        vss  sky130_fd_pr__nfet_03v3_nvt  w=6.2  l=0.9   ad=1.798  as=1.798  pd=12.98  ps=12.98  $ half of xinsn and xinfn
 xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ half of xinsp and xinfp
 
 * ----------------------------------------------------------------------------
@@ -42,16 +47,15 @@ xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 
 * ----------------------------------------------------------------------------
 
 * The gates take phi2 and phi2b through 5 kohm, which delays their edges
-* by 0.12 ns and 0.05 ns at ss_cold (scratch run), so the flip switch opens
-* after the output short has begun to close. On a shared edge, the channel
-* charge of the low output's native device kicked that output 40 mV below
-* its held level before the short held it, past t4 - 0.45 V at ss_cold;
-* with the resistors the low point rose 12 mV (scratch run, core extracted).
+* by about 0.1 ns, so the flip switch opens after the output short has
+* begun to close. The half-size dummies on the output side take back most
+* of the channel charge that the switch releases into the output; without
+* them the low output dipped 28 mV below its held level at tt.
 xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm, about 0.12 ns with the native gate
 xrflipp   phi2b     phi2bd  vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ matches xrflipn, about 0.05 ns with the pfet gate
-xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 120 to 255 ohm inside the loop, worst at ss_hot
+xflipn    feedback  phi2d   out  vss  sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ 150 to 410 ohm inside the loop, worst at ss_hot
 xflipp    feedback  phi2bd  out  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
-xflipdn   out       phi2bd  out  vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ half-size dummy, takes back xflipn's charge
+xflipdn   out       phi2bd  out  vss  sky130_fd_pr__nfet_03v3_nvt  w=12   l=0.9   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ half-size dummy, takes back xflipn's charge
 xflipdp   out       phi2d   out  nwf sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ half-size dummy, takes back xflipp's charge
 
 * ----------------------------------------------------------------------------
@@ -65,12 +69,10 @@ xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=
 xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
 xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* The zero switch is low-threshold, not native. In the next stage's copy two
-* native ones in series, off, joined the two outputs through its zero node
-* and leaked enough at 85 C to take the full-swing gain of the gain
-* testbench from 70 dB to 48 dB at ff, 1.62 V, 85 C.
-xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ two in series join the sides, on to 1.0 V at ss_cold
-xzerop    sample  selzb  zero  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* In the next stage's copy two zero switches in series, off, join the two
+* outputs through its zero node, so they are long natives too.
+xzeron    sample  selz   zero  vss  sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ two in series join the sides
+xzerop    sample  selzb  zero  nwf sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------------
 * Switch wells

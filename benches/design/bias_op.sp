@@ -20,18 +20,20 @@ xbias    vdd vss vbp vbpc vbnc vbcm vcmi  bias
 * Unit loads
 * ----------------------------------------------------------------------------
 
-* The P probe is a vbp unit under its cascode at vbpc, as the amplifier's
-* CMFB reference draws it, and the N probe a vbcm unit, both drains at vdd/2.
+* The CMFB reference probe is a vbp unit under its cascode at vbpc, as the
+* amplifier draws it, drain at vdd/2, and the N probe a vbcm unit with its
+* drain there too. The P load is the tail probe below.
 xpunit    psource  vbp   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpcasc    pdrain   vbpc  psource  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58
 vpmeter   pdrain   mid   0
-xnunit    ndrain   vbcm  vss      vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnunit    ndrain   vbcm  vss      vss  sky130_fd_pr__nfet_01v8      w=2    l=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 vnmeter   mid      ndrain  0
 vmid      mid      0     {vdd/2}
 
 * Tail unit and an input device at the quad's density, gate at vcmi
+vtmeter   tdrain   0     0
 xtail     common   vbp   vdd      vdd     sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xinput    vss      vcmi  common   common  sky130_fd_pr__pfet_01v8_lvt  w=15.4  l=0.5  ad=4.466  as=4.466  pd=31.38  ps=31.38
+xinput    tdrain   vcmi  common   common  sky130_fd_pr__pfet_01v8_lvt  w=15.4  l=0.5  ad=4.466  as=4.466  pd=31.38  ps=31.38
 
 * Reset kick, 1 pF moved by 0.2 V in 0.2 ns.
 ikick     vcmi     vss   pulse(0 1m 100n 0 0 0.2n 1)
@@ -40,7 +42,8 @@ ikick     vcmi     vss   pulse(0 1m 100n 0 0 0.2n 1)
 set num_threads=1
 op
 let supply_ua     = -i(vdd) * 1e6
-let pload_ua      = i(vpmeter) * 1e6
+let pload_ua      = i(vtmeter) * 1e6
+let cmref_ua      = i(vpmeter) * 1e6
 let nload_ua      = i(vnmeter) * 1e6
 let pmargin_mv    = (v(vdd) - v(psource) - @m.xpunit.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 let nmargin_mv    = (v(ndrain) - @m.xnunit.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
@@ -48,6 +51,7 @@ let psource_mv    = (v(vdd) - v(psource)) * 1000
 let tailmargin_mv = (v(vdd) - v(common) - @m.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 echo "supply_ua = $&supply_ua"
 echo "pload_ua = $&pload_ua"
+echo "cmref_ua = $&cmref_ua"
 echo "nload_ua = $&nload_ua"
 echo "vbp = $&v(vbp)"
 echo "vbpc = $&v(vbpc)"
@@ -83,7 +87,7 @@ echo "kick_40ns_mv = $&kick_40ns_mv"
 * of the design current, far above the leakage of the zero state) and
 * within 10% of each other, and every probe, the tail unit included, must
 * keep 80 mV above saturation. The current itself is printed, not judged:
-* a constant-gm reference runs from 8 uA to 18 uA across the corners. The
+* a constant-gm reference runs from 7 uA to 17 uA across the corners. The
 * vcmi kick is printed too.
 let pload = $pload
 let nload = $nload

@@ -1,6 +1,6 @@
-switch_ron: sampler switch on-resistance and native leakage
+switch_ron: sampler switch on-resistance and output-short leakage
 * ============================================================================
-* switch_ron.sp: sampler switch on-resistance and native leakage
+* switch_ron.sp: sampler switch on-resistance and output-short leakage
 * ============================================================================
 
 .include hdr.spice
@@ -13,30 +13,36 @@ vsupply  vdd     0       {vdd}
 vsignal  signal  0       0.81
 
 * Each pair carries 1 mV from the swept signal node to its far side.
-vacross8   far8   signal  1m
-vacross12  far12  signal  1m
+vacrossin    farin    signal  1m
+vacrosscf    farcf    signal  1m
+vacrosslong  farlong  signal  1m
 
 * ----------------------------------------------------------------------------
-* Switch pairs, gates at the rails
+* Switch pairs of the sampler, gates at the rails
 * ----------------------------------------------------------------------------
 
-xnative8   signal  vdd  far8   0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
-xlvt8      signal  0    far8   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xnative12  signal  vdd  far12  0    sky130_fd_pr__nfet_03v3_nvt  w=12  l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58
-xlvt12     signal  0    far12  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+* Cs input
+xinn      signal  vdd  farin  0    sky130_fd_pr__nfet_03v3_nvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xinp      signal  0    farin  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* Cf input
+xcfn      signal  vdd  farcf    0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xcfp      signal  0    farcf    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* zero and flip
+xlongn    signal  vdd  farlong  0    sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9   ad=6.96  as=6.96  pd=48.58  ps=48.58
+xlongp    signal  0    farlong  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------------
-* Native device off
+* Output short off, outputs at full swing
 * ----------------------------------------------------------------------------
 
-* Gate at vss with 0.4 V across it, once at the bottom of the signal range
-* (worst, the gate sits 0.41 V under the source) and once at the top.
-vlowa    lowa   0  0.41
-vlowb    lowb   0  0.81
-vhigha   higha  0  0.81
-vhighb   highb  0  1.21
-xofflow   lowb   0  lowa   0  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xoffhigh  highb  0  higha  0  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* The amplifier's output short as drawn in ota_core, off as in phi2, with
+* the outputs at t4 - 0.4 V and t4 + 0.4 V.
+vlow     low    0  {vdd/2-0.4}
+vhigh    high   0  {vdd/2+0.4}
+xshortn  high   0    low  0    sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9   nf=3  ad=6.96  as=6.96  pd=48.58  ps=48.58
+xshortp  high   vdd  low  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -45,44 +51,49 @@ xoffhigh  highb  0  higha  0  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.5  ad=2.32  
 .control
 set num_threads=1
 dc vsignal 0.41 1.21 0.1
-let ron8 = 1m / abs(i(vacross8))
-let ron12 = 1m / abs(i(vacross12))
-echo ron_table signal_v ron8_ohm ron12_ohm
+let ronin = 1m / abs(i(vacrossin))
+let roncf = 1m / abs(i(vacrosscf))
+let ronlong = 1m / abs(i(vacrosslong))
+echo ron_table signal_v ronin_ohm roncf_ohm ronlong_ohm
 let k = 0
-while k < length(ron8)
+while k < length(ronlong)
   let level = v(signal)[k]
-  let value8 = ron8[k]
-  let value12 = ron12[k]
-  echo ron_row $&level $&value8 $&value12
+  let valuein = ronin[k]
+  let valuecf = roncf[k]
+  let valuelong = ronlong[k]
+  echo ron_row $&level $&valuein $&valuecf $&valuelong
   let k = k + 1
 end
-let worst8 = vecmax(ron8)
-let worst12 = vecmax(ron12)
-echo ron8_max_ohm = $&worst8
-echo ron12_max_ohm = $&worst12
-set worst8 = "$&worst8"
-set worst12 = "$&worst12"
+let worstin = vecmax(ronin)
+let worstcf = vecmax(roncf)
+let worstlong = vecmax(ronlong)
+set worstin = "$&worstin"
+set worstcf = "$&worstcf"
+set worstlong = "$&worstlong"
 
 op
-let leak_low = abs(i(vlowb))
-let leak_high = abs(i(vhighb))
-echo leak_native_low_a = $&leak_low
-echo leak_native_high_a = $&leak_high
+let leak = abs(i(vhigh)) * 1e9
+echo short_leak_na = $&leak
+set leak = "$&leak"
 
 * Verdict
-* A switch in series with 1 pF must keep its time constant under a tenth of
-* the loop's, 4.5 ns at the 35 MHz crossover that the settling budget
-* assumes, so neither pair may exceed 450 ohm anywhere in the signal range.
-* The leakage is printed, not judged, because in the amplify phase an open
-* native switch faces a driven node, or the CMFB node, where it moves only
-* the common mode.
-let worst8 = $worst8
-let worst12 = $worst12
+* The flip and zero switches sit in series with 1 pF inside the loop and
+* must keep their time constant under a tenth of the loop's, 4.5 ns at the
+* 35 MHz crossover of the first settling budget, so they may not exceed
+* 450 ohm anywhere in the signal range; the Cs input switch is held to the
+* same. The Cf input switch only tracks the input through phi1, ten time
+* constants of 1 pF in 45 ns, so it may reach 4.5 kohm. A leak I between the
+* outputs costs 2 I / (beta Gm) of residue; the leakage share of the
+* settling budget, 0.2 mV, allows 160 nA at beta 0.43 and Gm 3.8 mS.
+let worstin = $worstin
+let worstcf = $worstcf
+let worstlong = $worstlong
+let leak = $leak
 echo
-if worst8 le 450 and worst12 le 450
-  echo "verdict pass ron8_max_ohm=$&worst8 ron12_max_ohm=$&worst12 leak_native_low_a=$&leak_low"
+if worstin le 450 and worstcf le 4500 and worstlong le 450 and leak le 160
+  echo "verdict pass ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong short_leak_na=$&leak"
 else
-  echo "verdict fail ron8_max_ohm=$&worst8 ron12_max_ohm=$&worst12 leak_native_low_a=$&leak_low"
+  echo "verdict fail ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong short_leak_na=$&leak"
 end
 .endc
 
