@@ -17,6 +17,7 @@ SWING_TOLERANCE = 0.05    # V
 SAMPLING_CAP = 2e-12      # F per side, Cs + Cf
 STAGE_GAIN = 2.0
 NOISE_CLOSURE = 0.005     # share of the output noise power left to rounding
+NOISE_NEGATIVE = 0.05     # share that the kit's negative densities may take off
 NOISE_BANDS = (1e6, 10e6, 30e6, 100e6, 300e6)   # Hz, edges of the output bands
 
 # Signal-path devices of ota_core as (type, drain, source), by the nets that
@@ -468,8 +469,11 @@ def noise_groups(total, totals, cards, signatures):
         groups[group] += power
         names[name] = names.get(name, 0.0) + power
 
+    # The nan generators' negative densities take power off onoise_total, so
+    # with them the groups may exceed it, by a bounded share.
     left = total * total - sum(groups.values())
-    if abs(left) > NOISE_CLOSURE * total * total:
+    low = -(NOISE_NEGATIVE if silent else NOISE_CLOSURE) * total * total
+    if not low <= left <= NOISE_CLOSURE * total * total:
         raise BenchError(f"noise groups add up to {(1 - left / total ** 2) * 100:.2f} % "
                          "of the output noise power")
     return groups, names, left, silent

@@ -566,3 +566,23 @@ def test_ota_core_device_without_group_fails(tmp_path):
     (tmp_path / "ota_core.spice").write_text(schematic)
     with pytest.raises(ac_post.BenchError, match="xm99 is in no noise group"):
         ac_post.ota_signatures(tmp_path / "ota_core.spice")
+
+
+@pytest.mark.parametrize("negative, passes", [(0.01, True), (0.045, True), (0.06, False)])
+def test_noise_negative_share_with_nan_is_bounded(tmp_path, negative, passes):
+    # With a nan generator the groups may exceed the total by up to 5 %.
+    powers = {QUAD_FINGER: 3e-8, UPPER_TRIODE: 4e-10}
+    counted = 3e-8 + 1e-10
+    total = math.sqrt(counted * (1 - negative))
+    result = run("noise", noise_folder(tmp_path, powers, total, nan={UPPER_TRIODE}), NOISE_ENV)
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "groups add up to" in result.stderr
+
+
+def test_noise_excess_without_nan_still_fails(tmp_path):
+    # 1 % more in the groups than in the total, and no nan to explain it
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-8}, math.sqrt(3e-8 * 0.99))
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode != 0
+    assert "groups add up to 101.01 %" in result.stderr
