@@ -113,8 +113,9 @@ xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad
 xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ matches xm5
 * The CMFB sinks carry 0.4 Ia, about 3.4 vbp units once the quad's split
 * is counted: xm1 carries 30 % more than xm1a at L = 0.5, because their
-* drains sit 0.5 V apart. xmcd is sized to that ratio; at 8 um the outputs
-* sat 31 mV above t4. The sinks' low density keeps the amplify-phase
+* drains sit 0.5 V apart. xmcd is sized to that ratio on the extracted core,
+* whose wiring on cmo shifts the common mode: at 7 um the outputs sat 19 mV
+* below t4 there at the hold. The sinks' low density keeps the amplify-phase
 * common-mode loop fast enough to return the common mode that a full-scale
 * slew pulls down before the hold. Their own unit xmcd, cascoded by xmcc at
 * the folding nodes' level, sets vbcmf, the CMFB reference, so cmi at vbcmf
@@ -125,7 +126,7 @@ xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
 xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low threshold, so xmcp keeps 0.25 V of margin
 xmcc   vbcmf  vbnc   cmr    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ xm5's density, cmr at the folding level
-xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=7.0   l=0.5        ad=2.03   as=2.03   pd=14.58   ps=14.58    $ the sinks' unit
+xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=8.6   l=0.5        ad=2.494   as=2.494   pd=17.78   ps=17.78    $ the sinks' unit
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low

@@ -35,7 +35,7 @@ DEVICES = [
     ("xmcp",    "pfet_01v8_lvt", 4,     0.5,  1,   "cpd",   "vbp",   "vdd"),
     ("xmcq",    "pfet_01v8_lvt", 8,     0.5,  1,   "vbcmf", "vbpc",  "cpd"),
     ("xmcc",    "nfet_01v8",     4,     0.5,  1,   "vbcmf", "vbnc",  "cmr"),
-    ("xmcd",    "nfet_01v8",     7.0,   0.5,  1,   "cmr",   "vbcmf", "vss"),
+    ("xmcd",    "nfet_01v8",     8.6,   0.5,  1,   "cmr",   "vbcmf", "vss"),
     ("xm4a",    "nfet_01v8",     8.4,   0.35, 4,   "d4a",   "ga2",   "vss"),
     ("xm4b",    "nfet_01v8",     2.1,   0.35, 1,   "d4b",   "a1",    "vss"),
     ("xm4",     "nfet_01v8",     18.9,  0.35, 9,   "fold1", "a2",    "vss"),
