@@ -94,7 +94,7 @@ wrdata static_wave.txt v(voutp) v(voutn) held v(xdut.xcore.t4)
 
 meas tran s_vdd find v(vdd) at=1n
 echo "supply $&s_vdd" > static_samples.txt
-echo "conversion vin d1 d0 held held_before held_amplify cm t4 vref_source" >> static_samples.txt
+echo "conversion vin d1 d0 held held_edge held_before held_amplify cm t4 vref_source" >> static_samples.txt
 * conversion length, amplify + 55 ns
 let length = 250n
 let k = 0
@@ -103,12 +103,16 @@ while k < 5
   let t_code   = k*length + 90n
   let t_stage  = k*length + 94.25n
   let t_hold   = k*length + length - 5.75n
-  let t_before = t_hold - 100n
+  * the load's bottom-plate switch opens over the 0.25 ns before the hold;
+  * its charge moves held by some 25 uV, so the drift is judged before it
+  let t_edge   = t_hold - 0.25n
+  let t_before = t_edge - 100n
   meas tran s_inp  find v(sinp)  at=$&t_in
   meas tran s_inn  find v(sinn)  at=$&t_in
   meas tran s_d1   find v(d1)    at=$&t_code
   meas tran s_d0   find v(d0)    at=$&t_code
   meas tran s_held find held     at=$&t_hold
+  meas tran s_edge find held     at=$&t_edge
   meas tran s_pre  find held     at=$&t_before
   meas tran s_amp  find held     at=$&t_stage
   meas tran s_op   find v(voutp) at=$&t_hold
@@ -119,7 +123,7 @@ while k < 5
   let s_vin = s_inp - s_inn
   let s_cm  = (s_op + s_on)/2
   let s_src = s_sp - s_sn
-  echo "$&k $&s_vin $&s_d1 $&s_d0 $&s_held $&s_pre $&s_amp $&s_cm $&s_t4 $&s_src" >> static_samples.txt
+  echo "$&k $&s_vin $&s_d1 $&s_d0 $&s_held $&s_edge $&s_pre $&s_amp $&s_cm $&s_t4 $&s_src" >> static_samples.txt
   let k = k + 1
 end
 shell sh $ROOT/scripts/ngspice_cpu.sh

@@ -8,9 +8,9 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 
-* One vbp unit carries about 11 uA at tt. The amplifier's tail takes 14 units
-* (156 uA at tt), not the 36 units of the first plan: with the quad at
-* gm/ID 12 that current already puts the crossover near 70 MHz at ss_hot.
+* One vbp unit carries about 10.4 uA at tt. The amplifier's tail takes 20
+* units (208 uA at tt), not the 36 units of the first plan: with the quad at
+* gm/ID 12 that current puts the crossover near 90 MHz at ss_hot.
 xpleft      left     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit, 10 uA
 xpleftc     vbcm     vbpcb     left     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbpc unit cascode
 xnleftc     vbcm     vbncb     nleft    vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbnc unit cascode
@@ -57,7 +57,7 @@ xpcastri    ptop     vbpcb     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=
 xpnsrc      vbnc     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ vbp unit feeds 10 uA
 xrnbias     vbnc     ngate    vss               sky130_fd_pr__res_high_po    w=1     l=35                                               $ I R sets the sink drain voltage, low enough for xm5 and xm6 at full swing
 xncasrep    ngate    vbnc     nmid     vss      sky130_fd_pr__nfet_01v8      w=8.5   l=0.5    ad=2.465   as=2.465   pd=17.58   ps=17.58   $ xm5's density
-xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3.0   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ xm3's density at 10 uA
+xnmirrep    nmid     ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=3   l=0.35    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ xm3's density at 10 uA
 
 xpnsnk      vbpc     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
 xrpbias     pgate    vbpc     vss               sky130_fd_pr__res_high_po    w=1     l=71                                               $ I R sets the mirror drain voltage

@@ -9,40 +9,42 @@
 * Tail and input quad
 * ----------------------------------------------------------------------------
 
-* Ia = 7 vbp units (about 78 uA at tt). Each input device carries Ia / 2 at
-* 0.65 uA/um and L = 0.5, gm/ID 12.9 at tt in moderate inversion, so its
-* source-gate voltage is near 0.55 V and the tail keeps its margin at 1.62 V.
-* The quad's gates load each summing node with about 0.2 pF. The bias cell's
-* vcmi replica runs at this density.
-xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=56   l=0.5  nf=14  ad=16.24  as=16.24  pd=112.58  ps=112.58  $ 2 Ia, 14 vbp units
-xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ Ia / 2, gm/ID 12.9 at tt
-xm1a a1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ equal split feeds the lower mirror
-xm2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1
-xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ matches xm1a
+* Ia = 10 vbp units (about 104 uA at tt). Each input device carries about
+* Ia / 2 at 0.74 uA/um and L = 0.5, gm/ID 12.6 at tt in moderate inversion,
+* so its source-gate voltage is near 0.57 V and the tail keeps its margin at
+* 1.62 V. With 7 units the full-scale reversal still slewed 35 ns into the
+* amplify phase at ss_hot and missed settling at ss_cold. The quad's gates
+* load each summing node with about 0.23 pF. The bias cell's vcmi replica
+* runs at this density.
+xm11   tail   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.5  nf=20  ad=23.2  as=23.2  pd=160.58  ps=160.58  $ 2 Ia, 20 vbp units
+xm1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ Ia / 2, gm/ID 12.6 at tt
+xm1a a1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ equal split feeds the lower mirror
+xm2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ matches xm1
+xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ matches xm1a
 
 * ----------------------------------------------------------------------------
 * Lower mirrors
 * ----------------------------------------------------------------------------
 
-* One 2.1 um finger per unit sets k = 9/4, m = 1/4 and p = 1, and the shared
+* One 3.0 um finger per unit sets k = 9/4, m = 1/4 and p = 1, and the shared
 * finger keeps the mirrors matched at any current density. The fingers run
-* near 3.3 uA/um at L = 0.35, so xm3 and xm4 need 0.10 V of saturation
+* near 3.0 uA/um at L = 0.35, so xm3 and xm4 need 0.10 V of saturation
 * voltage at the 1.62 V, 85 C crossings, and the short length keeps the
 * mirror pole pair above the crossover. With m = 1/2 and the quad at
 * gm/ID 12 the phase margin fell to 47 deg at the cold crossings, because
 * the crossover rose and the diode node kept only half its gm.
 * xmr1 and xmr2 were set for phase margin in the loop bench, not by
-* relation 16 of the improved recycling paper (section 2.5). Narrower
-* than 0.8 um the pair peaks above unity near 250 MHz at fs_hot, and
-* wider it costs 3 to 8 deg at the cold corners.
-xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ diode, 0.4 Ia
-xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ m = 0.25, cross-coupled
-xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=18.9  l=0.35   nf=9   ad=5.481  as=5.481  pd=38.38   ps=38.38   $ k = 2.25 into the other folding node
-xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ p = 1 into the upper diode
-xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ cascodes at xm5's density
-xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ a quarter of xm5a
-xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ same as xm5a
-xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
+* relation 16 of the improved recycling paper (section 2.5). At 0.8 um
+* the loop kept 49 deg at fs_hot and 22 deg at ss, 1.62 V, 85 C, with a
+* peak of the mirror pair near 250 MHz.
+xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ diode, 0.4 Ia
+xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=3   l=0.35   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ m = 0.25, cross-coupled
+xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=27  l=0.35   nf=9   ad=7.83  as=7.83  pd=54.58   ps=54.58   $ k = 2.25 into the other folding node
+xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ p = 1 into the upper diode
+xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ cascodes at xm5's density
+xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=8.6   l=0.5   ad=2.494  as=2.494  pd=17.78   ps=17.78   $ a quarter of xm5a
+xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ same as xm5a
+xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=1.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ deep triode, overdrive from xmrd
 
 * The gate of xmr1 and xmr2 sits one native diode drop above a replica of
 * the mirror diode, so their resistance follows 1/gm of the mirror over
@@ -50,23 +52,23 @@ xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.2
 * three across the corners and peaked the loop at the hot ones.
 xmrp   vbr    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one vbp unit
 xmrd   vbr    vbr  ar     vss  sky130_fd_pr__nfet_03v3_nvt  w=1.4  l=0.9  ad=0.406  as=0.406  pd=3.38    ps=3.38    $ sets the triode overdrive
-xmra   ar     ar   vss    vss  sky130_fd_pr__nfet_01v8      w=2.1  l=0.35  ad=0.609  as=0.609  pd=4.78    ps=4.78    $ one xm3a finger, stands for a1
+xmra   ar     ar   vss    vss  sky130_fd_pr__nfet_01v8      w=3  l=0.35  ad=0.87  as=0.87  pd=6.58    ps=6.58    $ one xm3a finger, stands for a1
 
-xm4a   d4a    ga2  vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm3a
-xm4b   d4b    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=2.1   l=0.35   ad=0.609  as=0.609  pd=4.78   ps=4.78   $ matches xm3b
-xm4    fold1  a2   vss    vss  sky130_fd_pr__nfet_01v8  w=18.9  l=0.35   nf=9   ad=5.481  as=5.481  pd=38.38   ps=38.38   $ matches xm3
-xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=8.4  l=0.35   nf=4   ad=2.436  as=2.436  pd=17.38   ps=17.38   $ matches xm3c
-xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ matches xm5a
-xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=6   l=0.5   ad=1.74  as=1.74  pd=12.58   ps=12.58   $ matches xm5b
-xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4   ad=6.96  as=6.96  pd=48.58   ps=48.58   $ matches xm5c
-xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ matches xmr1
+xm4a   d4a    ga2  vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ matches xm3a
+xm4b   d4b    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=3   l=0.35   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ matches xm3b
+xm4    fold1  a2   vss    vss  sky130_fd_pr__nfet_01v8  w=27  l=0.35   nf=9   ad=7.83  as=7.83  pd=54.58   ps=54.58   $ matches xm3
+xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ matches xm3c
+xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ matches xm5a
+xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=8.6   l=0.5   ad=2.494  as=2.494  pd=17.78   ps=17.78   $ matches xm5b
+xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ matches xm5c
+xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=1.0  l=0.9  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ matches xmr1
 
 * ----------------------------------------------------------------------------
 * Upper mirrors
 * ----------------------------------------------------------------------------
 
-* Fingers of 11 um, four to the diode, set n = 1/4 and q = 5/2, at about
-* 0.5 uA/um, so xm9 and xm10 need 0.12 V of saturation voltage at the 1.62 V,
+* Fingers of 7.85 um, eight to the diode, set n = 1/4 and q = 5/2, at about
+* 0.46 uA/um, so xm9 and xm10 need 0.12 V of saturation voltage at the 1.62 V,
 * 85 C crossings. The mirrors and their cascodes are standard-threshold
 * devices. With
 * low-threshold ones the diode's source-gate voltage fell to 0.48 V at
@@ -79,12 +81,12 @@ xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=0.8  l=0.9  ad=0.2
 * ss_cold the diode could not carry the slew current within 1.62 V, so the
 * common mode fell 164 mV during the slew and was still 5 mV low at the
 * hold. The cascodes xm7 and xm8 give the output resistance.
-xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ diode, 0.32 Ia
-xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ n = 0.25, cross-coupled
-xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=110   l=0.5  nf=10  ad=31.9  as=31.9  pd=220.58   ps=220.58   $ q = 2.5 into the output branch
-xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ cascodes at xm7's density
-xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ a quarter of xm7a
-xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ L = 0.75 for gain, 0.1 V of saturation
+xm9a   d9a    gb1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=62.8     l=0.5  nf=8   ad=18.212   as=18.212   pd=126.18   ps=126.18   $ diode, 0.32 Ia
+xm9b   d9b    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=15.7   l=0.5  nf=2   ad=4.553   as=4.553   pd=31.98   ps=31.98   $ n = 0.25, cross-coupled
+xm9    d9     b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=157   l=0.5  nf=20  ad=45.53  as=45.53  pd=314.58   ps=314.58   $ q = 2.5 into the output branch
+xm7a   b1     vbpc d9a    vdd  sky130_fd_pr__pfet_01v8      w=114.4    l=0.75  nf=8   ad=33.176   as=33.176   pd=229.38   ps=229.38   $ cascodes at xm7's density
+xm7b   b1     vbpc d9b    vdd  sky130_fd_pr__pfet_01v8      w=28.6    l=0.75  nf=2   ad=8.294   as=8.294   pd=57.78   ps=57.78   $ a quarter of xm7a
+xm7    outn   vbpc d9     vdd  sky130_fd_pr__pfet_01v8      w=286   l=0.75       nf=20   ad=82.94  as=82.94  pd=572.58  ps=572.58  $ L = 0.75 for gain, 0.1 V of saturation
 xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 0.36 kohm, well under relation 16 for margin
 
 * During a full-scale slew one upper mirror's gate rises toward vdd while
@@ -97,36 +99,38 @@ xmr3   b1     vdd  gb1    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       a
 xcl1   b1     b1   b2     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b1 to b2
 xcl2   b2     b2   b1     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ conducts from b2 to b1
 
-xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=44     l=0.5  nf=4   ad=12.76   as=12.76   pd=88.58   ps=88.58   $ matches xm9a
-xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=11   l=0.5   ad=3.19   as=3.19   pd=22.58   ps=22.58   $ matches xm9b
-xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=110   l=0.5  nf=10  ad=31.9  as=31.9  pd=220.58   ps=220.58   $ matches xm9
-xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=80    l=0.75  nf=4   ad=23.2   as=23.2   pd=160.58   ps=160.58   $ matches xm7a
-xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.75   ad=5.8   as=5.8   pd=40.58   ps=40.58   $ matches xm7b
-xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.75       nf=10   ad=58.0  as=58.0  pd=400.58  ps=400.58  $ matches xm7
+xm10a  d10a   gb2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=62.8     l=0.5  nf=8   ad=18.212   as=18.212   pd=126.18   ps=126.18   $ matches xm9a
+xm10b  d10b   b1   vdd    vdd  sky130_fd_pr__pfet_01v8      w=15.7   l=0.5  nf=2   ad=4.553   as=4.553   pd=31.98   ps=31.98   $ matches xm9b
+xm10   d10    b2   vdd    vdd  sky130_fd_pr__pfet_01v8      w=157   l=0.5  nf=20  ad=45.53  as=45.53  pd=314.58   ps=314.58   $ matches xm9
+xm8a   b2     vbpc d10a   vdd  sky130_fd_pr__pfet_01v8      w=114.4    l=0.75  nf=8   ad=33.176   as=33.176   pd=229.38   ps=229.38   $ matches xm7a
+xm8b   b2     vbpc d10b   vdd  sky130_fd_pr__pfet_01v8      w=28.6    l=0.75  nf=2   ad=8.294   as=8.294   pd=57.78   ps=57.78   $ matches xm7b
+xm8    outp   vbpc d10    vdd  sky130_fd_pr__pfet_01v8      w=286   l=0.75       nf=20   ad=82.94  as=82.94  pd=572.58  ps=572.58  $ matches xm7
 xmr4   b2     vdd  gb2    vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.5       ad=2.32   as=2.32   pd=16.58   ps=16.58    $ matches xmr3
 
 * ----------------------------------------------------------------------------
 * Output cascodes and balancing sources
 * ----------------------------------------------------------------------------
 
-xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ 0.8 Ia, L = 0.5 keeps the folding pole high
-xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=48    l=0.5  nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58   $ matches xm5
-* The CMFB sinks carry 0.4 Ia, about 3.4 vbp units once the quad's split
-* is counted: xm1 carries 30 % more than xm1a at L = 0.5, because their
+xm5    outn   vbnc fold1  vss  sky130_fd_pr__nfet_01v8  w=68.8    l=0.5  nf=8   ad=19.952   as=19.952   pd=138.18   ps=138.18   $ 0.8 Ia, L = 0.5 keeps the folding pole high
+xm6    outp   vbnc fold2  vss  sky130_fd_pr__nfet_01v8  w=68.8    l=0.5  nf=8   ad=19.952   as=19.952   pd=138.18   ps=138.18   $ matches xm5
+* The CMFB sinks carry about 50 uA at tt, 4.8 vbp units once the quad's
+* split is counted: xm1 carries 30 % more than xm1a at L = 0.5, because their
 * drains sit 0.5 V apart. xmcd is sized to that ratio on the extracted core,
 * whose wiring on cmo shifts the common mode: at 7 um the outputs sat 19 mV
-* below t4 there at the hold. The sinks' low density keeps the amplify-phase
+* below t4 there at the hold, and with twenty tail units at 8.6 um 8 mV to
+* 13 mV at tt and 18 mV to 24 mV at ff_cold, which left the low output
+* 7 mV inside its gap window there. The sinks' low density keeps the amplify-phase
 * common-mode loop fast enough to return the common mode that a full-scale
 * slew pulls down before the hold. Their own unit xmcd, cascoded by xmcc at
 * the folding nodes' level, sets vbcmf, the CMFB reference, so cmi at vbcmf
 * holds the outputs at t4. Its vbp unit is cascoded too: with 1.07 V across
 * it at tt, it carried 35 % more than a tail unit.
-xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ 4.5 xmcd units
-xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=22.4  l=0.5  nf=4  ad=6.496   as=6.496   pd=45.38  ps=45.38   $ matches xm3d
+xm3d   fold1  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=32  l=0.5  nf=4  ad=9.28   as=9.28   pd=64.58  ps=64.58   $ 3.3 xmcd widths
+xm4d   fold2  cmi    vss    vss  sky130_fd_pr__nfet_01v8      w=32  l=0.5  nf=4  ad=9.28   as=9.28   pd=64.58  ps=64.58   $ matches xm3d
 xmcp   cpd    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ one vbp unit
 xmcq   vbcmf  vbpc   cpd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.5        ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low threshold, so xmcp keeps 0.25 V of margin
 xmcc   vbcmf  vbnc   cmr    vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58    $ xm5's density, cmr at the folding level
-xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=8.6   l=0.5        ad=2.494   as=2.494   pd=17.78   ps=17.78    $ the sinks' unit
+xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=9.6   l=0.5        ad=2.784   as=2.784   pd=19.78   ps=19.78    $ the sinks' unit
 
 * ----------------------------------------------------------------------------
 * Output short while phi2 is low
@@ -135,11 +139,14 @@ xmcd   cmr    vbcmf  vss    vss  sky130_fd_pr__nfet_01v8      w=8.6   l=0.5     
 * Gated by phi2b rather than phi1, so the outputs are also held through both
 * non-overlap gaps. With the short open there, the switch charge left on the
 * floating summing nodes drove the open-loop outputs to the rails.
-* The native device closes earliest in the falling edge of phi2, when the
-* load's switches open and kick the outputs apart; a low-threshold one let
-* the low output dip 60 mV past full scale at tt. Its off leakage between
-* the outputs costs static error at the hot crossings.
-xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9  nf=3   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ native, on first in the phi2 edge, L = 0.9 against leakage
+* The stage drives phi2 and phi2b here through 10 kohm, so the short
+* closes about 1 ns after the flip switches open (see the stage). The
+* native device still closes early in that delayed edge and holds the
+* outputs against the load's switches, whose charge kicks them apart; a
+* low-threshold one let the low output dip 60 mV past full scale at tt.
+* Its off leakage between the outputs costs static error at the hot
+* crossings.
+xshortn  outp  phi2b  outn  vss  sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9  nf=3   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ native, on early in the delayed edge, L = 0.9 against leakage
 xshortp  outp  phi2   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ covers the upper half of the swing
 
 * ----------------------------------------------------------------------------

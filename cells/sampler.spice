@@ -28,12 +28,16 @@ xinsp     in  phi1b  sample    nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=
 xinfn     in  phi1   feedback  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ only tracks the input, 0.8 kohm at most
 xinfp     in  phi1b  feedback  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* Half-size dummies on the input side take back the channel charge that the
-* two input switches release into it when phi1 falls. In the next stage's
-* copy that side is this stage's output, which the release kicked apart by
-* up to 30 mV a side as the output short closed.
-xindn     in  phi1b  in        vss  sky130_fd_pr__nfet_03v3_nvt  w=6.2  l=0.9   ad=1.798  as=1.798  pd=12.98  ps=12.98  $ half of xinsn and xinfn
-xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ half of xinsp and xinfp
+* Dummies on the input side take back the channel charge that the two
+* input switches release into it when phi1 falls. In the next stage's copy
+* that side is this stage's output, which neither its feedback nor its
+* output short holds for the first nanosecond of the gap after phi2, and
+* which the bottom-plate switch has already cut from the copy's capacitors,
+* so most of the charge goes there. At half size the low output left its
+* gap window by 11 mV at ff_cold; at the two switches' full size it stays
+* 7 mV inside it.
+xindn     in  phi1b  in        vss  sky130_fd_pr__nfet_03v3_nvt  w=12.4  l=0.9   ad=3.596  as=3.596  pd=25.78  ps=25.78  $ xinsn and xinfn together
+xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.35  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ xinsp and xinfp together
 
 * ----------------------------------------------------------------------------
 * Top-plate reset
@@ -47,8 +51,9 @@ xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 
 * ----------------------------------------------------------------------------
 
 * The gates take phi2 and phi2b through 5 kohm, which delays their edges
-* by about 0.1 ns, so the flip switch opens after the output short has
-* begun to close. The half-size dummies on the output side take back most
+* by about 0.1 ns. The stage delays the output short's gates by about
+* 1 ns, so the flip switch opens well before the short closes, and the
+* collapse of the outputs does not reach the summing nodes through Cf. The half-size dummies on the output side take back most
 * of the channel charge that the switch releases into the output; without
 * them the low output dipped 28 mV below its held level at tt.
 xrflipn   phi2      phi2d   vss  sky130_fd_pr__res_high_po  w=1  l=14.75  $ 5 kohm, about 0.12 ns with the native gate

@@ -31,8 +31,17 @@ xsamn   vdd vss vinn topn voutn vrefn vrefp zero vcmi phi1 phi1b phi1e phi1eb ph
 +       dacp dacpb dacn dacnb dacz daczb                             sampler
 
 * amplifier, P-side summing node on the inverting input
+* The amplifier's output short and CMFB switches take phi2 and phi2b
+* through 10 kohm, about 1 ns with the short's gates, so that at the end
+* of phi2 the flip switches open before the short closes. With the short
+* first, a full-scale output collapsed while the flip switch of the low
+* output still conducted, Cf carried 0.12 V of it onto that summing node,
+* and the open-loop amplifier rang through the gap: the output common mode
+* fell 185 mV below t4 at ss_cold against the testbench's 150 mV window.
+xrshn   phi2b   phi2bs  vss  sky130_fd_pr__res_high_po  w=1  l=29.5  $ 10 kohm, delays the short's native gate
+xrshp   phi2    phi2s   vss  sky130_fd_pr__res_high_po  w=1  l=29.5  $ matches xrshn, on the short's pfet gate
 xota    vdd vss gaten gatep voutp voutn t4 vbp vbpc vbnc cmo cmi
-+       phi1 phi1b phi2 phi2b                                        ota_core
++       phi1 phi1b phi2s phi2bs                                      ota_core
 
 * wire estimates
 cwtopp  topp  vss 15f

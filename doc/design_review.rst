@@ -5,7 +5,9 @@ wurfold design review
 The plan of the stage was reviewed before design work by readings that
 worked concrete failing cases through it. A second reading of the plan and
 the specification added two cases (R13 and R14), and the review of the
-landed stage added R15 to R20. Each finding is kept below with the test or
+landed stage added R15 to R20. A review of the stage at the crossings of the
+specification's ranges added R21 to R28, and a reading of the revised
+budgets B1 to B5 and two minor points. Each finding is kept below with the test or
 run that covers it. R1 to R14 were covered on earlier revisions with the
 amplifier core as a schematic, and their figures come from the CI run of
 the revision of the time unless the row names another run. R15 to R20 name
@@ -220,6 +222,132 @@ that the covering test or run has been made on the current design.
        corner, with the flip switches opening after the short closes
        (design failure 24). Tests:
        tests/cases/stage_gaps.txt passes, stage_gaps_railed.txt fails.
+   * - R21
+     - At sf, 1.62 V, 85 C the full-scale residue was 5.26 mV short and at
+       ff there 4.14 mV, in proportion to the residue; the gain testbench
+       gave 43.6 dB to 50.8 dB at plus and minus 0.4 V per side there.
+     - serious
+     - Stacks re-biased at lower density with replica cascode bias, and the
+       off-leakage of the native switches on the outputs removed: the
+       output short and the sampler's flip, zero and Cf input switches are
+       natives at L = 0.9 (design failures 36, 39 and 44).
+     - Run: gain testbench (schematic, scratch runs on the cells of 1739e44):
+       69.7 dB at plus and minus 0.4 V per side at ff, 1.62 V, 85 C, 67.0 dB at fs_hot; the
+       stage at every crossing in make crossings, see "wurfold at the
+       crossings of its ranges". Open: the 80 mV margin (stack_margin in
+       signoff/pending, design failure 44).
+   * - R22
+     - The input quad ran in strong inversion, gm/ID 5.6 at tt, so its
+       source-gate voltage starved the tail at 1.62 V, 85 C and the mirrors
+       set the noise (475.6 uV at tt).
+     - serious
+     - Quad at L = 0.5 and 0.65 uA/um, gm/ID 12.9 at tt; tail of 14 vbp
+       units; m = n = 1/4, so the mirror pair stays clear of the crossover;
+       vcmi from an input-device replica (design failures 36 to 38).
+     - Run: ``make design BENCH=ota_op`` over the 15 corners prints gm/ID of
+       every device (10.3 to 16.4 for the quad). Noise testbench split by
+       group and band: datasheet section 6. Open: noise_stretch and
+       noise_budget in signoff/pending.
+   * - R23
+     - The drawn core turns supply ripple into a differential error, because
+       matched nets differ in extracted capacitance by 6 % to 30 %.
+     - serious
+     - Open: the halves are to be drawn as mirror images, with a table of
+       the matched nets from the extracted netlist.
+     - Open: settling_ripple in signoff/pending.
+   * - R24
+     - The stage testbench refused ordinary inputs: a common mode that moved
+       1 mV to 2.5 mV with the residue stopped the figures.
+     - serious
+     - The start-up drift is judged on seven repeated warm-up runs of
+       conversion 0, by the drift still to come extrapolated from their last
+       three steps (under 1 mV), and every conversion of the sequence is
+       then judged (design failure 43).
+     - Tests: test_stage_post.py, a common mode moving 3 mV with the
+       residue passes, drifting starts and failed measures fail, the
+       extrapolation is checked on geometric sequences.
+   * - R25
+     - At sf, 1.98 V, -40 C the stage gave no figure: the output common
+       mode fell 153 mV to 159 mV below t4 in the gap after phi2.
+     - serious
+     - The stage runs at all ten crossings in make crossings, and its gap
+       windows are judged there.
+     - Run: make crossings, see "wurfold at the crossings of its ranges".
+   * - R26
+     - bias_op's verdict failed at tt: its P probe was half a vbp unit under
+       a low-threshold cascode, and the tail carried 289 uA against the
+       plan's 360 uA.
+     - minor
+     - bias_op probes a whole vbp unit under its cascode at vbpc, as the
+       CMFB reference draws it, a vbcm unit, and a tail unit with an input
+       device at the quad's density, and judges 10 % and 80 mV. The plan's
+       tail current is revised in the bias cell's comments: 14 units,
+       147 uA at tt, set by the crossover (design failure 36).
+     - Run: ``make design BENCH=bias_op`` passes at the five corners and
+       the ten crossings (schematic).
+   * - R27
+     - The loop crossed over at 88 MHz to 128 MHz, and a slow tail near
+       9 ns set the error at 45 ns.
+     - minor
+     - The crossover follows from the quad's gm and Gm / gm1 = 8.44.
+     - Run: loop testbench (schematic): 65 MHz at ss_hot, 52 MHz to
+       117 MHz over the corners and crossings, margin 68 deg to 86 deg.
+       The model testbench prints the tail per corner (datasheet
+       section 5).
+   * - R28
+     - ``make stage`` failed on a fresh clone: the layout that the
+       configuration simulates was not built.
+     - serious
+     - ``make stage`` and ``make bench`` build the layout first.
+     - Run: .ci/run runs ``make stage`` on its fresh clone before
+       ``make check``, and fails on an unmeasured row that
+       signoff/pending does not list.
+   * - B1
+     - 200 V/us of slew would force a 309 MHz crossover at gm/ID 12.
+     - serious
+     - The slew line of the budget is a slew and linear-settling split.
+     - Run: the model testbench prints the slew of each output and
+       direction per corner (datasheet section 5).
+   * - B2
+     - 80 mV above saturation for two stack devices does not fit 0.41 V at
+       0.12 V of overdrive.
+     - serious
+     - Stack devices at 0.10 V to 0.13 V of saturation voltage at the 1.62 V,
+       85 C crossings.
+     - Run: ota_op over the 15 corners: 50 mV to 93 mV. Open: stack_margin
+       (design failure 44).
+   * - B3
+     - The settling split had no line for leakage; native switches leak
+       0.45 uA to 0.55 uA at the hot crossings.
+     - serious
+     - Every native switch that faces an output in the amplify phase at
+       L = 0.9 (design failure 39).
+     - Run: switch_ron, under 1 nA through the open output short at every
+       corner and crossing; gain testbench at ff, 1.62 V, 85 C, 69.7 dB at
+       full swing (schematic); stage at the hot crossings in make
+       crossings.
+   * - B4
+     - A rule on total capacitance cannot see a coupling of the summing
+       nodes to one clock.
+     - serious
+     - Open, with R23.
+     - Open.
+   * - B5
+     - The model was expected to lack the slow tail.
+     - not borne out
+     - None needed: the model takes its tail from a transistor run.
+     - model_agreement in CI.
+   * - minor
+     - The quad at L = 1 would load each summing node with 0.8 pF.
+     - minor
+     - Quad at L = 0.5: 0.2 pF of gate a summing node.
+     - ota_op, and the loop testbench's feedback factor in the model
+       testbench.
+   * - minor
+     - A warm-up step of 1 mV still leaves r / (1 - r) mV to come.
+     - minor
+     - The warm-up gate judges the extrapolated remaining drift.
+     - test_stage_post.py.
 
 2 Review runs
 =============

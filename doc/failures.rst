@@ -658,3 +658,221 @@ Three measurements of the model testbench were wrong in their first cut
   stage runs into another line, so their CPU time went unrecorded. ngspice
   now runs under stdbuf -oL, as in the other testbenches.
 
+
+36. Input quad in strong inversion (fixed)
+==========================================
+
+The input devices ran at 4 uA/um and L = 1, gm/ID 5.6 at tt with 0.35 V of
+overdrive. Their 0.96 V of source-gate voltage at sf, 1.62 V, 85 C left the
+tail 0.8 mV into triode, and their small gm made the mirrors' noise large
+once referred to the input (475.6 uV at tt, design review R22).
+
+Fix: the quad is 60 um at L = 0.5 (0.65 uA/um, gm/ID 12.9 at tt, 10.3 to
+16.4 over the corners and crossings, ``make design BENCH=ota_op``) and the
+tail is 14 vbp units instead of 26, so the crossover stays near its old
+value (70 MHz at ss_hot, schematic loop testbench).
+
+37. Phase margin lost to the mirror pair with the quad at gm/ID 12 (fixed)
+==========================================================================
+
+With the quad at gm/ID 12 and the mirrors at the lower densities that the
+headroom needs, the pair of each mirror fell to within twice the crossover.
+The schematic loop testbench gave 48.3 deg at ss_hot, and with the lower
+mirror at L = 0.35 and the deep-triode devices retuned 47 deg to 52 deg at
+the cold crossings, where a pole near 25 MHz and a zero near 120 MHz formed
+a doublet. Shorter upper mirrors (L = 0.35) raised the crossover and cost
+more margin (43 deg at ff_cold).
+
+Fix: the cross-coupled devices are one finger against the diode's four
+(m = n = 1/4 instead of 1/2). Each diode node keeps 3/4 of its gm, and
+Gm / gm1 falls from 15.5 to 8.44 (model/rfc.py), which offsets the larger
+gm of the quad. Both slew rates are 4 Ia / CL by relations (8) and (9), so
+the ratios also balance the slew. The loop testbench gives 67 deg to 91 deg
+over the five corners and ten crossings (schematic).
+
+38. vcmi left behind by the quad's smaller source-gate voltage (fixed)
+======================================================================
+
+vcmi came from a divider with a weight of 0.1 on vdd less a replica's
+source-gate voltage. With the quad's source-gate voltage now 0.43 V (fs_hot)
+to 0.64 V (ss, 1.62 V, 85 C), the tail node fell to 0.89 V at fs_hot and the
+a-branch input devices ran 12 mV into triode against mirror gates near
+0.8 V (ota_op, schematic).
+
+Fix: vcmi is one input-device source-gate voltage, at the quad's density,
+below a node held 25 kohm x 20 uA under vdd, so the tail node stays near
+vdd - 0.5 V at every corner. The window is narrow at fs_hot: with vcmi
+50 mV higher (0.71 V) the tail left saturation while the amplifier slewed
+and the full-scale residues grew to 1.65 mV, against 0.53 mV at 0.65 V
+(schematic stage testbench). bias_op gives the tail probe 240 mV to 404 mV
+above saturation over the corners and crossings, and a reset kick that is
+56 mV to 78 mV low after 40 ns, against 93 mV before.
+
+39. Full-swing gain lost to switch leakage, not to the stacks (fixed)
+=====================================================================
+
+Design review R21 put the full-swing gain of 44 dB to 51 dB at the 1.62 V,
+85 C crossings on the stacks' margins. With every stack device re-biased to
+70 mV or more, the gain testbench still gave 44.9 dB at ff, 1.62 V, 85 C
+(plus swing). The cause was off-state leakage of native switches that hang
+on the outputs in the amplify phase, each of which conducts a fraction of
+a microamp at 85 C with 0.4 V to 0.8 V across it and loads the outputs like
+a resistor of a few megohm. The scratch runs of the gain testbench at that
+crossing, plus swing, were:
+
+* output short's nfet plain instead of native: 44.9 dB to 47.6 dB;
+* CMFB refresh switches plain instead of native: no change;
+* the sampler's four native nfets low-threshold: 47.9 dB to 69.6 dB;
+* with the output short native again (W = 8, L = 0.5), and the Cs input
+  switch native again: 42.9 dB;
+* the same short at L = 0.9: 69.5 dB;
+* the sampler's Cf input and flip switches native again at L = 0.5: 44.1 dB;
+  at L = 0.9 (flip and zero 24 um, Cf input 8 um): 69.0 dB.
+
+A native at L = 0.9 leaks about a thousandth of one at L = 0.5 with the
+same gate and swing (switch_ron: under 1 nA for the 24 um short at every
+corner and crossing). The low-threshold nfets had leaked little too, but
+were slow at mid-rail: 1.4 kohm for the flip switch at ss_cold.
+
+Fix: every native switch that faces an output in the amplify phase (the
+output short, and the sampler's flip, zero and Cf input switches, which
+the next stage's copy hangs on this stage's outputs) is at L = 0.9, with
+the flip and zero switches 24 um wide and their pfets 12 um, so the pairs
+stay under 450 ohm (switch_ron, 412 ohm at ss_hot). The Cs input switch
+stays native at L = 0.5, because its plate is held by the reference in the
+amplify phase. The full-swing gain at ff, 1.62 V, 85 C is 69.7 dB
+(schematic gain testbench).
+
+40. Outputs kicked past their gap window at the end of phi2 (fixed)
+===================================================================
+
+As phi2 falls the load's input switches and this stage's flip switches
+release their channel charge onto the outputs, the nfet on the low output
+and the pfet on the high one, so the outputs step apart by up to 30 mV
+before the output short holds them. With the quad's lower current and a
+plain or low-threshold nfet in the short, which closes later in the edge
+than a native one, the low output reached 0.42 V at tt against the
+testbench's 0.449 V floor, and 0.52 V at ff_cold against 0.539 V (schematic
+stage testbench). A 15 kohm gate resistor on the flip switches helped by
+11 mV; 50 kohm kept them closed while the short closed and made it worse.
+With the Cf input switch at 24 um the phi1 edge pulled the common mode
+153 mV below t4 at ff_cold.
+
+Fix: the short's nfet is native again, at L = 0.9 and 24 um, which closes
+first and leaks little; the sampler has half-size dummies on the output
+side of its flip switches and on the input side of its input switches,
+whose channel charge offsets the switches' own; and the Cf input switch is
+8 um, since it only tracks the input. Every gap window then holds at the
+five corners (schematic stage testbench).
+
+41. Testbench resistors that turned hot leakage into offset (fixed)
+===================================================================
+
+The charge sources on the CMFB node of the ota_op testbench and of the AC
+fixture sit behind 3.33 Gohm and 3.3 Gohm. At 85 C the switches on that
+node leak up to 0.2 nA, which moved the output common mode by 0.4 V in
+ota_op at sf, 1.62 V, 85 C and by 25 mV in the gain testbench at ff,
+1.62 V, 85 C. The testbenches then judged the stacks at a common mode that
+the stage never has, because in the stage the switched capacitors refresh
+that node every 100 ns.
+
+Fix: both resistors are 100 times lower. Across the outputs they load
+about 66 Mohm, far above the amplifier's output resistance. ota_op also
+repeats its charge set-up once, since its first operating point starts
+from guessed charges.
+
+42. Output common mode off t4 after the quad moved to L = 0.5 (fixed)
+=====================================================================
+
+At L = 0.5 the two devices of each input pair carry different currents,
+because their drains sit 0.5 V apart (xm1 30 % more than xm1a). The CMFB
+sinks then need about 0.24 times the tail current, not the 0.4 Ia that
+relation (2) gives, and at the old reference ratio the outputs sat 31 mV
+above t4. Under a standard-threshold cascode the CMFB reference's own vbp
+unit ran 36 mV into triode at tt, which moved the reference again (bias_op,
+P probe). On the extracted core the wiring on cmo shifted the common mode
+at the hold again, to 19 mV below t4 at tt, and the dip at the end of phi2
+then reached 151 mV below t4, outside the gap window (CI run of 5c1f38e,
+``make stage``).
+
+Fix: the reference cascode xmcq is low-threshold, so the unit keeps 240 mV
+or more above saturation, and xmcd is sized on the extracted core, 8.6 um:
+the common mode at the hold is 6 mV below t4 at tt and the lowest gap
+common mode 132 mV below it (scratch run of the stage testbench, core
+extracted).
+
+43. Warm-up gate that refused a settled start (fixed)
+=====================================================
+
+The first cut of the warm-up gate refused two equal warm-up values as a
+failed measurement. At tt the common mode settled within 2 uV, so runs 4
+and 5 were equal and the ratio of two microvolt steps read 2.0. Steps that
+small are the solver's resolution, not drift.
+
+Fix: the deck zeroes each warm-up measure before it is taken, so a failed
+one shows as a common mode far from t4, which the gate refuses. A last step
+under 0.01 mV counts as settled. Tests cover both, and a step just over the
+floor that grows is still refused.
+
+44. Stack margins short of 80 mV (open, three attempts)
+=======================================================
+
+The plan gives every output-stack, mirror and tail device 80 mV above
+saturation at full swing at every corner and crossing. On the final cells
+ota_op gives 50 mV to 93 mV: xm9 and xm10 64 mV at ss_cold and 77 mV to
+79 mV at the 1.98 V, -40 C crossings, xm7 and xm8 50 mV at fs_hot and
+54 mV at ss, 1.62 V, 85 C. At 1.62 V the two stack devices of each side
+share 0.41 V, and their saturation voltages add to 0.21 V to 0.25 V at the
+hot crossings, which leaves about 80 mV each only if the cascode bias
+splits the rest exactly. The vbpc generator sets xm9's drain from I R
+across a res_high_po resistor, and I R is lower at the cold corners, where
+xm9 needs 25 mV more. Sizing the CMFB reference for the extracted core's
+common mode (failure 42) raised the schematic common mode by 14 mV, which
+took xm7 at fs_hot from 64 mV to 50 mV. Attempts (make design BENCH=ota_op
+over the 15 corners, schematic):
+
+* Wider stacks (mirror fingers 2.6 um to 4.5 um at L = 0.5, upper mirrors
+  to 120 um, cascodes to 200 um at L = 0.75): margins rose from -75 mV to
+  72 mV, but the phase margin fell to 48 deg (failure 37).
+* PMOS cascodes at L = 0.5 instead of 0.75 at the same width: the best
+  split of the vbpc resistor gave 63 mV, at the cost of 3 dB of full-swing
+  gain at the hot crossings.
+* A sweep of both generator resistors (vbnc 25 um to 52 um, vbpc 40 um to
+  100 um): the best split is 64 mV (PMOS) and 80 mV (NMOS), at 71 um and
+  35 um.
+
+The full-swing gain that the margins leave is 67.0 dB at fs_hot, 67.3 dB
+at ss, 1.62 V, 85 C and 69.3 dB to 70.5 dB at the other hot 1.62 V corners
+(schematic gain testbench), short of the plan's 70 dB there, while the
+static error stays within its budget (ota_op, 0.39 mV at most against
+0.52 mV). A generator whose drop follows the
+mirrors' saturation voltage over temperature, rather than a resistor's
+I R, is the next step.
+
+45. Reference current moved by mismatch (fixed)
+===============================================
+
+In the psrr testbench's ten mismatch samples at tt the tail node ran from
+1.24 V to 1.58 V and xm9's drain from 72 mV to 215 mV under vdd, and sample
+10 gave no figure because its upper mirrors sat under the operating-point
+gate's 75 mV (CI run of f68b7ec). The beta multiplier's K = 4 pair of
+1 um by 0.5 um units moved the reference current by up to 30 %, and with
+it vcmi and the cascode bias.
+
+Fix: every vbcm unit of the bias cell is 2 um by 1 um, four times the
+area at the same W/L. The ten samples then span 1.34 V to 1.53 V at the
+tail node and all give a figure, 59.2 dB to 79.4 dB (scratch run, core
+extracted).
+
+46. Noise split refused at ff_cold (fixed)
+==========================================
+
+The noise testbench's split requires its device groups to add up to the
+output noise within 0.5 %. The kit's models leave the channel noise of a
+fully-on native switch as nan, a negative density that onoise_total still
+includes; with the longer and wider natives of failure 39 the groups came
+to 101.14 % at ff_cold, and the estimate gave no figure (CI run of f68b7ec).
+
+Fix: where such nan generators are present, the groups may exceed the total
+by up to 5 %, and the excess is printed as the left over. Without them the
+0.5 % closure holds in both directions (tests).

@@ -19,7 +19,8 @@ import stage_post    # noqa: E402
 
 FULL_SCALE = 1.6          # V, differential input and residue span
 FULL_SWING = 0.8          # V, differential output of the full-swing gains
-STATIC_DRIFT = 20e-6      # V, largest move of a static residue over 100 ns
+STATIC_DRIFT = 20e-6      # V, largest move of a static residue over the 100 ns
+                          # before the load's bottom-plate switch opens
 RAMP_STEP = 1e-3          # V, input step of the transfer ramp
 STATIC_PERIOD = 250e-9    # s, conversion of the static testbench
 SLEW_FROM, SLEW_TO = 0.2, 0.8
@@ -129,7 +130,7 @@ def need(figures, name, where):
 # Static run: code errors and slew
 # ============================================================================
 
-STATIC_COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_before", "held_amplify",
+STATIC_COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_edge", "held_before", "held_amplify",
                   "cm", "t4", "vref_source"]
 
 
@@ -160,13 +161,19 @@ def read_static(path):
 
 
 def code_errors(rows):
-    """{code: (vin, static error)} from the last conversion of each code after the warm-up."""
+    """{code: (vin, static error)} from the last conversion of each code after the warm-up.
+
+    The drift is judged from 100 ns before the load's bottom-plate switch
+    starts to open (held_before) to that instant (held_edge), so that the
+    switch's own charge step, which held at the hold includes, is not read
+    as a residue still moving.
+    """
     found = {}
     for row in rows[1:]:
-        drift = abs(row["held"] - row["held_before"])
+        drift = abs(row["held_edge"] - row["held_before"])
         if drift > STATIC_DRIFT:
             raise ModelError(f"static conversion {row['conversion']:g} still moves "
-                             f"{drift * 1e6:.1f} uV over its last 100 ns")
+                             f"{drift * 1e6:.1f} uV over the 100 ns before the hold")
         found[row["code"]] = (row["vin"], row["error"])
     if set(found) != {-1, 0, 1}:
         raise ModelError(f"the static run lacks code {sorted({-1, 0, 1} - set(found))}")
@@ -280,20 +287,52 @@ def tail_fit(times, excess):
     return at, -1 / slope
 
 
+def tail_span(times, excess):
+    """(start, end) of the tail's fit, in time after phi2 rises.
+
+    times and excess cover the amplify phase from phi2 to past TAIL_WINDOW.
+    Where the excess rings through zero after the slew, the tail is the
+    decay after its last swing: the span starts at the later of
+    TAIL_WINDOW[0] and the largest excess between the last sign change
+    before TAIL_AT and TAIL_AT, and keeps the length of TAIL_WINDOW. An
+    excess under TAIL_FLOOR at TAIL_AT is no tail, and keeps TAIL_WINDOW.
+    """
+    width = TAIL_WINDOW[1] - TAIL_WINDOW[0]
+    before = [(time, value) for time, value in zip(times, excess) if time <= TAIL_AT]
+    if len(before) < 2 or before[0][0] > 1e-9 or before[-1][0] < TAIL_WINDOW[0]:
+        raise ModelError("the waveform does not cover the amplify phase up to the tail")
+    at = before[-1][1]
+    start = TAIL_WINDOW[0]
+    if abs(at) >= TAIL_FLOOR:
+        last = 0
+        for index, (_, value) in enumerate(before):
+            if value * at <= 0:
+                last = index + 1
+        swing = max(before[last:], key=lambda point: abs(point[1]))[0]
+        start = max(start, swing)
+    if times[-1] < start + width:
+        raise ModelError("the waveform ends inside the tail's window")
+    return start, start + width
+
+
 def tails(wave, rows, period):
     """Slow-settling tail of each direction, per V^2 of the step, from the reversals.
 
-    The excess is the load's voltage less its static value over the window
-    TAIL_WINDOW after phi2 rises, for the last full-scale conversion of each
-    sign whose previous residue was a full scale the other way.
+    The excess is the load's voltage less its static value, for the last
+    full-scale conversion of each sign whose previous residue was a full
+    scale the other way, fitted over the span that tail_span gives.
     """
     times, held = wave["time"], wave["held"]
     found = {}
     for row in reversals(rows):
         step = 2 * row["expected"]
         start = row["conversion"] * period + PHI2_RISE
-        window = [(time - start, value - row["held"]) for time, value in zip(times, held)
-                  if TAIL_WINDOW[0] <= time - start <= TAIL_WINDOW[1]]
+        phase = [(time - start, value - row["held"]) for time, value in zip(times, held)
+                 if 0 <= time - start <= TAIL_WINDOW[1] + TAIL_AT]
+        if not phase:
+            raise ModelError(f"no waveform in the amplify phase of conversion {row['conversion']:g}")
+        span = tail_span([time for time, _ in phase], [value for _, value in phase])
+        window = [(time, value) for time, value in phase if span[0] <= time <= span[1]]
         at, tau = tail_fit([time for time, _ in window], [value for _, value in window])
         direction = "up" if step > 0 else "down"
         lagging = -at if step > 0 else at

@@ -153,9 +153,9 @@ def test_device_table_equals_the_schematic():
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("xm7", "w=200", "w=100"),
+    ("xm7", "w=286", "w=143"),
     ("xm3", "l=0.35", "l=0.5"),
-    ("xm9", "nf=10", "nf=5"),
+    ("xm9", "nf=20", "nf=10"),
     ("xshortn", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__nfet_01v8"),
     ("xm6c", "vbnc", "vbcn"),
     ("xmr3", "vss", "vdd"),

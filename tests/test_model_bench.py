@@ -119,6 +119,52 @@ def test_tail_fit_refuses_a_sign_change_or_growth():
         model_bench.tail_fit(times, list(reversed(values)))
 
 
+def ringing_tail(peak, tau):
+    # crosses zero at 38 ns, peaks at 40 ns, then decays with tau
+    times = [index * 0.1e-9 for index in range(1001)]
+    values = [peak * (time - 38e-9) / 2e-9 if time < 40e-9
+              else peak * math.exp(-(time - 40e-9) / tau) for time in times]
+    return times, values
+
+
+def test_tail_span_starts_after_the_last_swing():
+    for peak in (0.12e-3, -0.12e-3):
+        times, values = ringing_tail(peak, 12e-9)
+        start, end = model_bench.tail_span(times, values)
+        assert start == pytest.approx(40e-9, abs=0.15e-9)
+        assert end - start == pytest.approx(20e-9)
+        window = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+        at, tau = model_bench.tail_fit(*zip(*window))
+        assert at == pytest.approx(peak * math.exp(-5 / 12), rel=1e-3)
+        assert tau == pytest.approx(12e-9, rel=1e-3)
+    # the fixed window would have straddled the zero crossing
+    fixed = [(time, value) for time, value in zip(times, values) if 35e-9 <= time <= 55e-9]
+    with pytest.raises(ModelError, match="sign"):
+        model_bench.tail_fit(*zip(*fixed))
+
+
+def test_tail_span_keeps_its_window_without_a_ring_or_a_tail():
+    times = [index * 0.1e-9 for index in range(1001)]
+    plain = [0.3e-3 * math.exp(-(time - 45e-9) / 9e-9) for time in times]
+    assert model_bench.tail_span(times, plain) == pytest.approx((35e-9, 55e-9))
+    small = [2e-6 * math.sin(time / 3e-9) for time in times]
+    assert model_bench.tail_span(times, small) == pytest.approx((35e-9, 55e-9))
+
+
+def test_tail_span_refuses_a_short_waveform_and_a_ring_in_its_span():
+    times, values = ringing_tail(0.12e-3, 12e-9)
+    with pytest.raises(ModelError):
+        model_bench.tail_span(times[:500], values[:500])
+    with pytest.raises(ModelError):
+        model_bench.tail_span(times[300:], values[300:])
+    ringing = [value * math.cos((time - 40e-9) / 2e-9) if time >= 40e-9 else value
+               for time, value in zip(times, values)]
+    start, end = model_bench.tail_span(times, ringing)
+    window = [(time, value) for time, value in zip(times, ringing) if start <= time <= end]
+    with pytest.raises(ModelError, match="sign"):
+        model_bench.tail_fit(*zip(*window))
+
+
 def test_tails_scale_by_the_square_of_the_step_and_lag_positive():
     # a rising reversal (conversion 1) 0.4 mV below its static level at
     # 45 ns, a falling one (conversion 2) 0.3 mV above it
@@ -240,17 +286,21 @@ def test_inl_refuses_a_flat_ramp():
 def test_static_samples_give_each_code():
     rows = model_bench.read_static(CASES / "static_samples.txt")
     found = model_bench.code_errors(rows)
-    assert found[1] == (pytest.approx(0.8), pytest.approx(-0.9e-3, abs=1e-9))
+    assert found[1] == (pytest.approx(0.8), pytest.approx(-0.9e-3, abs=1e-9))  # held, not held_edge
     assert found[-1][1] == pytest.approx(0.95e-3, abs=1e-9)
     assert found[0][1] == pytest.approx(-0.2e-3, abs=1e-9)
 
 
 def test_static_run_still_moving_fails(tmp_path):
-    text = (CASES / "static_samples.txt").read_text().replace("0.7991000 0.7991000", "0.7991000 0.7990000")
-    path = tmp_path / "static_samples.txt"
-    path.write_text(text)
-    with pytest.raises(ModelError, match="still moves"):
-        model_bench.code_errors(model_bench.read_static(path))
+    # conversion 2 of the case carries a 25 uV step at the load's edge, which
+    # is no drift; 30 uV over the 100 ns before the edge is, in either sense
+    for before in ("0.7990450", "0.7991050"):
+        text = (CASES / "static_samples.txt").read_text().replace(
+            "0.7990750 0.7990750", "0.7990750 " + before)
+        path = tmp_path / "static_samples.txt"
+        path.write_text(text)
+        with pytest.raises(ModelError, match="still moves 30.0 uV"):
+            model_bench.code_errors(model_bench.read_static(path))
 
 
 def test_static_samples_missing_or_garbled_fail(tmp_path):
