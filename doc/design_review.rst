@@ -241,9 +241,9 @@ that the covering test or run has been made on the current design.
        source-gate voltage starved the tail at 1.62 V, 85 C and the mirrors
        set the noise (475.6 uV at tt).
      - serious
-     - Quad at L = 0.5 and 0.65 uA/um, gm/ID 12.9 at tt; tail of 14 vbp
+     - Quad at L = 0.5 and 0.74 uA/um, gm/ID 12.6 at tt; tail of 20 vbp
        units; m = n = 1/4, so the mirror pair stays clear of the crossover;
-       vcmi from an input-device replica (design failures 36 to 38).
+       vcmi from an input-device replica (design failures 36 to 38 and 47).
      - Run: ``make design BENCH=ota_op`` over the 15 corners prints gm/ID of
        every device (10.3 to 16.4 for the quad). Noise testbench split by
        group and band: datasheet section 6. Open: noise_stretch and
@@ -271,7 +271,10 @@ that the covering test or run has been made on the current design.
        mode fell 153 mV to 159 mV below t4 in the gap after phi2.
      - serious
      - The stage runs at all ten crossings in make crossings, and its gap
-       windows are judged there.
+       windows are judged there. The common mode fell in that gap because
+       the output short closed while a flip switch still conducted: the
+       short now closes about 1 ns after the flip switches open (design
+       failure 48).
      - Run: make crossings, see "wurfold at the crossings of its ranges".
    * - R26
      - bias_op's verdict failed at tt: its P probe was half a vbp unit under
@@ -281,15 +284,25 @@ that the covering test or run has been made on the current design.
      - bias_op probes a whole vbp unit under its cascode at vbpc, as the
        CMFB reference draws it, a vbcm unit, and a tail unit with an input
        device at the quad's density, and judges 10 % and 80 mV. The plan's
-       tail current is revised in the bias cell's comments: 14 units,
-       147 uA at tt, set by the crossover (design failure 36).
+       tail current is revised in the bias cell's comments: 20 units,
+       208 uA at tt, set by the slew of a full-scale reversal (design
+       failures 36 and 47).
      - Run: ``make design BENCH=bias_op`` passes at the five corners and
        the ten crossings (schematic).
    * - R27
      - The loop crossed over at 88 MHz to 128 MHz, and a slow tail near
        9 ns set the error at 45 ns.
      - minor
-     - The crossover follows from the quad's gm and Gm / gm1 = 8.44.
+     - The crossover follows from the quad's gm and Gm / gm1 = 8.44. Budget
+       conflict: the plan's 60 MHz to 100 MHz at ss_hot and its 15 ns slew
+       of a full-scale reversal there cannot both hold with the quad at
+       gm/ID 12 or more, because both scale with the tail current. Fourteen
+       units gave 70 MHz and a slew that ran 35 ns into phi2, and the stage
+       missed settling at ss_cold (4.64 mV); twenty units slew in about
+       14 ns and cross over at 104.6 MHz at ss_hot (extracted core, model
+       testbench's loop run). The settling row comes first, so the
+       crossover budget gave way, by 5 %, at a phase margin of 82 deg
+       (design failure 47).
      - Run: loop testbench (schematic): 65 MHz at ss_hot, 52 MHz to
        117 MHz over the corners and crossings, margin 68 deg to 86 deg.
        The model testbench prints the tail per corner (datasheet

@@ -670,7 +670,9 @@ once referred to the input (475.6 uV at tt, design review R22).
 Fix: the quad is 60 um at L = 0.5 (0.65 uA/um, gm/ID 12.9 at tt, 10.3 to
 16.4 over the corners and crossings, ``make design BENCH=ota_op``) and the
 tail is 14 vbp units instead of 26, so the crossover stays near its old
-value (70 MHz at ss_hot, schematic loop testbench).
+value (70 MHz at ss_hot, schematic loop testbench). Fourteen units proved
+too few to slew (failure 47): the final cells have twenty, with the quad at
+70 um (gm/ID 12.6 at tt).
 
 37. Phase margin lost to the mirror pair with the quad at gm/ID 12 (fixed)
 ==========================================================================
@@ -876,3 +878,80 @@ to 101.14 % at ff_cold, and the estimate gave no figure (CI run of f68b7ec).
 Fix: where such nan generators are present, the groups may exceed the total
 by up to 5 %, and the excess is printed as the left over. Without them the
 0.5 % closure holds in both directions (tests).
+
+47. Full-scale reversal too slow with fourteen tail units (fixed)
+=================================================================
+
+With 14 vbp units in the tail (Ia near 78 uA at tt) the stage missed
+settling at ss_cold: 4.64 mV against 1.6 mV (CI run of 1739e44, core
+extracted). In the model testbench's long amplify phase the full-scale
+reversal at ss_hot still slewed 35 ns into phi2 and overshot its final
+value by 51 mV, and at ss_cold the held residue was still moving at 92 ns.
+The crossover budget had been met (70 MHz at ss_hot), but the slew and
+linear-settling split of the plan asks for the reversal to slew in within
+15 ns at ss_hot, which at 1 pF and beta near 0.43 needs more current than
+that crossover allows at gm/ID 12.
+
+Fix: 20 units (208 uA at tt), with every device of the quad, the mirrors,
+the cascodes and the CMFB sinks widened by 10/7 at its length, so that the
+densities and the ratios stay. The mirror fingers are 3.0 um (lower) and
+7.85 um (upper); the deep-triode devices are 1.0 um wide, since at 0.8 um
+the loop testbench gave 49 deg at fs_hot and 22 deg at ss, 1.62 V, 85 C
+(schematic). The reversal now ends its slew about 14 ns into phi2 at
+ss_hot, and the settling error at ss_cold is 0.46 mV (scratch runs of the
+model and stage testbenches on the cells of 7e690d2, core extracted). The
+crossover rose with the current, to 104.6 MHz at ss_hot (extracted, model
+testbench's loop run), above the plan's 100 MHz: the settling row comes
+first, and the conflict is recorded in the design review (R27).
+
+48. Common mode rung through the gap after phi2 (fixed)
+=======================================================
+
+With twenty tail units the stage gave no figure at tt, ss_cold and
+ff_cold: in the gap after phi2 the output common mode fell 158 mV (tt),
+185 mV (ss_cold) and 202 mV (ff_cold) below t4 in the conversions with a
+full-scale residue, against the testbench's 150 mV window (scratch runs of
+the stage testbench on the cells of 7e690d2 before this fix, core
+extracted). The waveform at ss_cold showed the cause. The output short
+closed early in the falling edge of phi2, while the flip switch of the low
+output, whose native nfet turns off last, still conducted. The collapsing
+outputs then carried the summing node of that side 0.12 V up through Cf,
+the other summing node stayed, and the amplifier, open-loop in the gap
+with its outputs shorted, was driven hard: its lower mirrors split by
+0.26 V and the output common mode swung from -160 mV to +33 mV with a
+period near 4.5 ns until phi1.
+
+Fix: the stage drives the amplifier's phi2 and phi2b through 10 kohm, so
+the short closes about 1 ns after the flip switches open. The outputs are
+then free for that nanosecond, and the charge of the next stage's input
+switches kicked the low output 11 mV out of its gap window at ff_cold
+(20 kohm: 21 mV); with the input-side dummies at the switches' full size
+instead of half it stayed 7 mV inside, and with the CMFB reference unit at
+9.6 um instead of 8.6 um, which lifts the common mode at the hold from
+18 mV to 24 mV below t4 to 12 mV to 18 mV below it at ff_cold (and to 2 mV
+to 6 mV below it at tt, 3 mV to 8 mV above it at the hot corners), 12.6 mV
+inside. The least margins to the gap windows are then 57.5 mV for the
+common mode (ss_cold) and 12.6 mV for an output (ff_cold) at the five
+corners (scratch runs on the cells of 7e690d2, core extracted). A 5 kohm
+delay with the full-size dummies gave about the same margins.
+
+49. Model testbench refused a ringing tail and the load's sampling step (fixed)
+===============================================================================
+
+With twenty tail units the model testbench gave no figure at ss_hot and
+ss_cold (scratch runs on the cells of 7e690d2). At ss_hot the full-scale
+reversal overshoots by 36 mV at 20 ns and crosses back through its final
+value near 35 ns, the first point of the fixed tail window, so the fit
+refused a tail that changed sign. At ss_cold the static residue was read as
+still moving by 26 uV over 100 ns: the waveform is flat to 1 uV from 100 ns
+to 194.5 ns into phi2, and the 26 uV is the step that the load's
+bottom-plate switch makes as it opens, which the hold instant includes and
+the instant 100 ns earlier does not.
+
+Fix: the tail is fitted from the largest excess after its last change of
+sign before 45 ns, over a window of the same 20 ns, and the static drift is
+judged over the 100 ns that end as the load's switch starts to open. The
+20 uV limit is unchanged. Tests: a ringing tail with a known size and time
+constant in both signs, a ring inside the window still refused, a short
+waveform refused; a step at the edge alone passes, and a drift of 30 uV
+before it fails in both senses.
