@@ -65,6 +65,8 @@ STAGE_GROUPS = (
     ("xloadp.",       "next-stage load"),
     ("xloadn.",       "next-stage load"),
     ("xdut.xladder.", "resistors"),
+    ("xdut.xrshn.",   "resistors"),
+    ("xdut.xrshp.",   "resistors"),
     ("xdut.xcomph.",  "remainder"),
     ("xdut.xcompl.",  "remainder"),
     ("xdut.xdecode.", "remainder"),
@@ -73,12 +75,14 @@ STAGE_GROUPS = (
 NOISE_GROUPS = list(OTA_GROUPS) + ["bias cell", "next-stage load", "resistors", "remainder"]
 DEEP_TRIODE = ("xmr1", "xmr2", "xmr3", "xmr4")
 
-# ota_core's ports under the names that the noise bench gives their nets
+# ota_core's ports under the names that the noise bench gives their nets.
+# The stage drives the core's phi2 and phi2b through its short-delay
+# resistors xrshp and xrshn, from the nets phi2s and phi2bs.
 OTA_PORTS = {
     "vdd": "vdd", "0": "vss", "gaten": "inp", "gatep": "inn", "voutp": "outp",
     "voutn": "outn", "xdut.t4": "vcmo", "xdut.vbp": "vbp", "xdut.vbpc": "vbpc",
     "xdut.vbnc": "vbnc", "cmo": "cmo", "cmi": "cmi", "phi1": "phi1", "phi1b": "phi1b",
-    "phi2": "phi2", "phi2b": "phi2b",
+    "xdut.phi2s": "phi2", "xdut.phi2bs": "phi2b",
 }
 OTA_PATH = "xdut.xota."
 OTA_SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "ota_core.spice"

@@ -330,6 +330,8 @@ UPPER_TRIODE = "m.xdut.xota.x156.msky130_fd_pr__nfet_03v3_nvt"      # xmr3
 DUMMY = "m.xdut.xota.x29.msky130_fd_pr__pfet_01v8"
 BIAS = "m.xdut.xbias.xpleft.msky130_fd_pr__pfet_01v8_lvt"
 SAMPLER_RESISTOR = "r.xdut.xsamp.xrflipn.rbody"
+SHORT = "m.xdut.xota.x210.msky130_fd_pr__nfet_03v3_nvt"           # xshortn, gate on phi2bs
+SHORT_RESISTOR = "r.xdut.xrshn.rbody"                              # delays the short's gate
 # In the listing but in no group
 STRAY_FINGER = "m.xdut.xota.x300.msky130_fd_pr__nfet_01v8"
 STRAY_BLOCK = "m.xdut.xnew.x1.msky130_fd_pr__nfet_01v8"
@@ -436,6 +438,18 @@ def test_noise_split_places_every_block(tmp_path):
     assert rows["remainder"][0] == 0.0
     assert ("input quad: 0.333 of its noise power, 0.577 of its rms; "
             "with the replica 0.667 and 0.816") in result.stdout
+
+
+def test_noise_split_places_the_delayed_short(tmp_path):
+    # The core's phi2b port is the stage's net phi2bs behind xrshn
+    folder = noise_folder(tmp_path, {QUAD_FINGER: 3e-9, SHORT: 1e-9, SHORT_RESISTOR: 4e-9,
+                                     DUMMY: 0.0})
+    result = run("noise", folder, NOISE_ENV)
+    assert result.returncode == 0, result.stderr
+    rows = split(result.stdout, "output noise by group")
+    assert rows["input quad"][0] == pytest.approx(37.5, abs=0.01)
+    assert rows["switches"][0] == pytest.approx(12.5, abs=0.01)
+    assert rows["resistors"][0] == pytest.approx(50.0, abs=0.01)
 
 
 def test_noise_split_by_band(tmp_path):
