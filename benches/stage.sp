@@ -122,24 +122,30 @@ set num_threads=1
 * times, each starting from the output common mode and CMFB node that the
 * one before left at 100 ns, in phi1 as at the start. Only these two carry
 * charge from one conversion to the next, because every other floating
-* plate is reset in phi1. The common mode at the hold of each run goes to
-* stage_warmup.txt, from which the post-processor extrapolates the drift
-* still to come. A failed measure keeps the zero it is given before, which
-* the post-processor refuses. The warm-up measures take the names of the sequence's,
-* because signoff lists only 30 names on a bench's figure line and the
-* row figures must stay on it.
+* plate is reset in phi1. Each run's change of the two levels is added to
+* their offsets in mV (out_mv, cmfb_mv) on the first estimate, measured
+* against the levels the run started from, so the levels carry their
+* steps below a microvolt. The offsets live in shell variables, because
+* each tran starts a plot that does not see the vectors of the one before. The common mode at the hold of each run goes to
+* stage_warmup.txt in mV from t4, from which the post-processor
+* extrapolates the drift still to come. A failed measure keeps the zero it
+* is given before, which the post-processor refuses. The warm-up measures
+* take the names of the sequence's, because signoff lists only 30 names on
+* a bench's figure line and the row figures must stay on it: s_rp and s_rn
+* hold the levels a run starts from.
 
 tran 0.02n 40n 0 0.1n
 meas tran start_t4    find v(xdut.xcore.t4)    at=0
 meas tran start_vbcm  find v(xdut.xcore.xota.vbcmf)  at=0
 meas tran start_cmfb  find v(xdut.cmfb)        at=40n
 let start_out = start_cmfb + start_t4 - start_vbcm
-alterparam outp_start = $&start_out
-alterparam outn_start = $&start_out
-alterparam cmfb_start = $&start_cmfb
+alterparam out_base = $&start_out
+alterparam cmfb_base = $&start_cmfb
 reset
 
-echo "run cm t4" > stage_warmup.txt
+set outmv = 0
+set cmfbmv = 0
+echo "run cm_t4_mv t4" > stage_warmup.txt
 foreach run 0 1 2 3 4 5 6
   tran 0.02n 100.5n 0 0.1n
   let cmout = (v(voutp) + v(voutn))/2
@@ -148,19 +154,20 @@ foreach run 0 1 2 3 4 5 6
   meas tran s_op        find v(voutp)          at=94.25n
   meas tran s_on        find v(voutn)          at=94.25n
   meas tran s_t4        find v(xdut.xcore.t4)  at=94.25n
+  meas tran s_rp        find cmout             at=0
+  meas tran s_rn        find v(xdut.cmfb)      at=0
   meas tran start_out   find cmout             at=100n
   meas tran start_cmfb  find v(xdut.cmfb)      at=100n
-  let s_cm = (s_op + s_on)/2
+  let s_cm = ((s_op + s_on)/2 - s_t4)*1e3
   echo "$run $&s_cm $&s_t4" >> stage_warmup.txt
-  alterparam outp_start = $&start_out
-  alterparam outn_start = $&start_out
-  alterparam cmfb_start = $&start_cmfb
+  let out_mv = $outmv + (start_out - s_rp)*1e3
+  let cmfb_mv = $cmfbmv + (start_cmfb - s_rn)*1e3
+  set outmv = "$&out_mv"
+  set cmfbmv = "$&cmfb_mv"
+  alterparam out_mv = $outmv
+  alterparam cmfb_mv = $cmfbmv
   reset
 end
-
-* ----------------------------------------------------------------------------
-* Run
-* ----------------------------------------------------------------------------
 
 save vdd vdd_dc sinp sinn srefp srefn vrefp vrefn voutp voutn d1 d0 i(vsupply)
 + xloadp.sample ltopp xloadn.sample ltopn xdut.xcore.t4

@@ -75,9 +75,15 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 * Both plates of each floating capacitor get a level, because .ic holds a
 * node only in the initial operating point and the charge the run starts
 * with follows from the two plates. The summing nodes start at vcmi through
-* the closed reset switches. The including deck sets the levels.
+* the closed reset switches. The including deck sets the levels, either
+* whole or as a base and an offset in mV. alterparam writes a value with
+* six digits, 10 uV on a level above 1 V, so a deck that carries a level
+* from run to run carries its change in the offset, where six digits
+* resolve far below a microvolt.
 
-.param outp_start = {vdd/2}  outn_start = {vdd/2}  cmfb_start = {vdd/2-0.15}
+.param out_base = {vdd/2}  out_mv = 0  cmfb_base = {vdd/2-0.15}  cmfb_mv = 0
+.param outp_start = {out_base+out_mv*1e-3}  outn_start = {out_base+out_mv*1e-3}
+.param cmfb_start = {cmfb_base+cmfb_mv*1e-3}
 
 .ic v(voutp)={outp_start}  v(voutn)={outn_start}  v(xdut.cmfb)={cmfb_start}
 .ic v(ltopp)={lvcmi}  v(ltopn)={lvcmi}

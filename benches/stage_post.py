@@ -13,7 +13,7 @@ COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_min", "held_max",
            "vout", "cm", "t4", "vref_pins", "vref_source"]
 GAP_COLUMNS = ["conversion", "gap", "cm_min", "cm_max", "outp_min", "outp_max",
                "outn_min", "outn_max"]
-WARMUP_COLUMNS = ["run", "cm", "t4"]
+WARMUP_COLUMNS = ["run", "cm_t4_mv", "t4"]
 GAPS = (46.5, 94.0)      # ns into the conversion where each gap window starts
 CONVERSIONS = 16
 WARMUP_RUNS = 7          # runs of conversion 0 before the sequence
@@ -179,12 +179,12 @@ def read_warmup(path):
             raise SampleError(f"{path}: row with {len(line)} fields")
         try:
             index = int(line[0])
-            cm, t4 = float(line[1]), float(line[2])
+            cm_t4, t4 = float(line[1]) * 1e-3, float(line[2])
         except ValueError as error:
             raise SampleError(f"{path}: unparsed value ({error})")
-        if not (math.isfinite(cm) and math.isfinite(t4)):
+        if not (math.isfinite(cm_t4) and math.isfinite(t4)):
             raise SampleError(f"{path}: value that is not finite")
-        runs.append(WarmupRun(index, cm, t4))
+        runs.append(WarmupRun(index, t4 + cm_t4, t4))
     if [run.index for run in runs] != list(range(WARMUP_RUNS)):
         raise SampleError(f"{path}: expected warm-up runs 0 to {WARMUP_RUNS - 1}")
     return runs
@@ -214,7 +214,7 @@ def step_ratios(steps):
 
 
 def warmup_drift(runs):
-    """Common-mode drift still to come after the last warm-up run.
+    """Common-mode drift against t4 still to come after the last warm-up run.
 
     A step d followed by steps shrinking by a ratio r adds up to
     d r / (1 - r) more. The ratio that gives the most is taken.
@@ -222,7 +222,8 @@ def warmup_drift(runs):
     if len(runs) < WARMUP_STEPS + 1:
         raise SampleError(f"{len(runs)} warm-up runs, {WARMUP_STEPS + 1} needed")
     last = runs[-(WARMUP_STEPS + 1):]
-    steps = [after.cm - before.cm for before, after in zip(last, last[1:])]
+    steps = [(after.cm - after.t4) - (before.cm - before.t4)
+             for before, after in zip(last, last[1:])]
 
     # The deck zeroes each measure before it is taken, so a failed one shows
     # as a common mode far from t4.
@@ -280,13 +281,14 @@ def figures(conversions, gaps, warmup):
 def report(conversions, gaps, warmup):
     print("warm-up runs of conversion 0, common mode at the hold")
     print(f"{'run':>4} {'cm':>9} {'cm_t4_mv':>9} {'step_mv':>9} {'ratio':>7}")
-    steps = [after.cm - before.cm for before, after in zip(warmup, warmup[1:])]
+    steps = [(after.cm - after.t4) - (before.cm - before.t4)
+             for before, after in zip(warmup, warmup[1:])]
     ratios = step_ratios(steps)
     for run in warmup:
         step = f"{steps[run.index - 1] * 1e3:>9.4f}" if run.index >= 1 else f"{'':>9}"
         ratio = ratios[run.index - 2] if run.index >= 2 else None
         ratio = f"{ratio:>7.3f}" if ratio is not None else f"{'':>7}"
-        print(f"{run.index:>4} {run.cm:>9.6f} {(run.cm - run.t4) * 1e3:>9.3f} {step} {ratio}")
+        print(f"{run.index:>4} {run.cm:>9.6f} {(run.cm - run.t4) * 1e3:>9.4f} {step} {ratio}")
     print()
     print(f"{'conv':>4} {'vin':>8} {'D':>3} {'held':>10} {'expected':>10} "
           f"{'error_mv':>9} {'settle_mv':>9} {'vout':>10} {'cm':>8} {'cm_t4_mv':>9} "

@@ -43,8 +43,15 @@ xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.35  ad
 * Top-plate reset
 * ----------------------------------------------------------------------------
 
-xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ vcmi near 0.5 V passes on a plain nfet
-xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half width takes back the charge xreset releases
+* vcmi follows the quad's source-gate voltage from 0.48 V (ss, 1.62 V,
+* 85 C) to 1.10 V (fs, 1.98 V, -40 C). A 4 um nfet alone rose from 0.5 kohm
+* to 17 kohm over that range, and at the high end the summing nodes were
+* still apart at the end of phi1 after a full-scale residue. The gate
+* keeps both halves under 0.8 kohm, about 1.8 ns on 2.2 pF.
+xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_01v8      w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes the low vcmi
+xresetp   top  phi1eb  vcmi  nwf  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes the high vcmi
+xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8      w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ half width takes back the charge xreset releases
+xdummyp   top  phi1e   top   nwf  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ same for xresetp
 
 * ----------------------------------------------------------------------------
 * Flip switch

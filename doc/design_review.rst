@@ -293,18 +293,19 @@ that the covering test or run has been made on the current design.
      - The loop crossed over at 88 MHz to 128 MHz, and a slow tail near
        9 ns set the error at 45 ns.
      - minor
-     - The crossover follows from the quad's gm and Gm / gm1 = 8.44. Budget
-       conflict: the plan's 60 MHz to 100 MHz at ss_hot and its 15 ns slew
-       of a full-scale reversal there cannot both hold with the quad at
-       gm/ID 12 or more, because both scale with the tail current. Fourteen
-       units gave 70 MHz and a slew that ran 35 ns into phi2, and the stage
-       missed settling at ss_cold (4.64 mV); twenty units slew in about
-       14 ns and cross over at 104.6 MHz at ss_hot (extracted core, model
-       testbench's loop run). The settling row comes first, so the
-       crossover budget gave way, by 5 %, at a phase margin of 82 deg
-       (design failure 47).
-     - Run: loop testbench (schematic): 65 MHz at ss_hot, 52 MHz to
-       117 MHz over the corners and crossings, margin 68 deg to 86 deg.
+     - The crossover follows from the quad's gm and Gm / gm1 = 8.44. Twenty
+       tail units, for the 15 ns slew of a full-scale reversal at ss_hot
+       (design failure 47), and deep-triode devices of 1.4 um, so the
+       mirror pair no longer peaks the loop (design failure 50). The
+       104.6 MHz at ss_hot that had looked like a conflict between the
+       crossover and slew budgets was read on the peaked response; without
+       the peak both hold.
+     - Run: loop testbench, core extracted (scratch runs on the cells of
+       388ef99): 84.7 MHz at ss_hot, 64.8 MHz to 157 MHz over the corners
+       and crossings, margin 64.6 deg to 80.1 deg. The mirror pair, read
+       where the loop's phase passes -135 deg, lies 2.0 to 4.5 times above
+       the crossover: under three times at ss_hot, fs_hot and the 1.62 V,
+       85 C crossings of tt, ss and fs (mirror_pair in signoff/pending).
        The model testbench prints the tail per corner (datasheet
        section 5).
    * - R28

@@ -955,3 +955,98 @@ judged over the 100 ns that end as the load's switch starts to open. The
 constant in both signs, a ring inside the window still refused, a short
 waveform refused; a step at the edge alone passes, and a drift of 30 uV
 before it fails in both senses.
+
+50. Mirror pair peaked by the deep-triode devices (fixed)
+=========================================================
+
+With the deep-triode devices of the lower mirrors (xmr1, xmr2) at 1.0 um,
+the sign-off run of 9ffb715 (core extracted) gave a phase margin of
+45.3 deg at fs_hot against 55 deg. Its loop gain stays flat between
+150 MHz and 200 MHz, 0.6 dB above unity, and then falls 6 dB in a third of
+an octave while its phase drops from -101 deg to -157 deg: a lightly
+damped pair near 230 MHz, which the margin reads at the last crossing,
+220.9 MHz. At ss, 1.62 V, 85 C, where the bias current is highest, the
+extracted core kept 30.8 deg (scratch run of the loop testbench on the
+cells of 9ffb715). The gate resistance of each deep-triode device, in the
+loop of the mirror diode, makes the diode node inductive, and with the
+extracted capacitance of the node it resonates; the width of 1.0 um had
+been set on the schematic (entry 47), and the loop testbench had not been
+run at the crossings with the core extracted.
+
+Fix: xmr1 and xmr2 at 1.4 um, the width of the replica xmrd. The loop
+testbench with the core extracted then gives 64.6 deg to 80.1 deg over
+the five corners and ten crossings: 64.6 deg at ff_cold and 65.3 deg to
+77.9 deg at the crossings (scratch runs on the cells of 9ffb715 with the
+change). At 1.2 um the least was 66.5 deg at ff_cold but 71.1 deg at
+ss, 1.62 V, 85 C, where the response still shelved near 200 MHz, 0.2 dB
+above unity; at 1.6 um ff_cold fell to 63.2 deg and the hot crossings
+gained nothing. With the peak gone the crossover at ss_hot is 84.7 MHz,
+inside the plan's 60 MHz to 100 MHz: the 104.6 MHz of entry 47 was read on
+the peaked response.
+
+51. Planted patches that no longer fitted the cells (fixed)
+===========================================================
+
+The weak_startup patch still carried the start-up sense device as it was
+before the bias units became 2 um by 1 um (5c1f38e), so its hunk no longer
+applied to cells/bias.spice, and the floating_cascode patch applied to the
+device table only by fuzz, after the deep-triode devices changed width. No
+test looked at the patches themselves.
+
+Fix: both patches regenerated on the current cells, and
+tests/test_faults.py applies every patch that a configuration plants to a
+copy of the files it touches, with no fuzz and no offset, and checks its
+first line. Tests: a changed context line is refused, and lines moved by
+two are refused as inexact.
+
+52. Warm-up levels carried with six digits (fixed)
+==================================================
+
+At ss, 1.98 V, -40 C the stage testbench gave no figure: the warm-up
+steps of the common mode at the hold fell by about 0.6 a run to 20 uV,
+then gave 12 uV and 13 uV, and the gate refused a ratio above 1 (make
+crossings on 388ef99, core extracted). ngspice writes a vector into
+alterparam with six significant digits, so each run's final output common
+mode, near 1.01 V there, was carried into the next run's start in steps of
+10 uV, and the cm column of the warm-up file had 1 uV steps. The last
+warm-up steps were the rounding, not the circuit: a scratch copy of the
+same run with 16 warm-up runs stopped moving at run 7, after steps of
+6 uV, 7 uV and 6 uV.
+
+Fix: the fixture's start levels are a base and an offset in mV; the
+testbench adds each run's change of the output common mode and CMFB node,
+measured against the levels the run started from, to the offsets, and
+writes the common mode at the hold in mV from t4. The post-processor takes
+the steps of that difference. The 10 uV floor and the 1 mV limit are
+unchanged. Tests: steps of 12.4 uV shrinking by 0.9 keep their ratio
+through the file, and a t4 that moves with the common mode is no drift
+while the same common mode against a steady t4 is.
+
+53. Summing nodes left unreset at the high end of vcmi (fixed)
+===============================================================
+
+At fs, 1.98 V, -40 C the stage's residues were wrong by 236 mV to 443 mV,
+and at ff, 1.98 V, -40 C the output common mode in the gap before phi2
+reached 151 mV below t4 after full-scale conversions (scratch runs of the
+stage testbench on the cells of 388ef99, and make crossings on 388ef99,
+core extracted). vcmi follows the input quad's source-gate voltage, and
+since the quad moved to moderate inversion (entry 36) it lies between
+0.48 V (ss, 1.62 V, 85 C) and 1.10 V (fs, 1.98 V, -40 C) instead of near
+0.5 V. The top-plate reset was a 4 um nfet, which passes 1.08 V with
+2.0 kohm at ff, 1.98 V, -40 C and 1.10 V with 17 kohm at fs there (scratch
+operating points). The waveform at ff, 1.98 V, -40 C showed the summing
+nodes still 16 mV apart 20 ns into phi1 after the kick of a full-scale
+residue, the amplifier with its outputs shorted driven off balance until
+then, and the CMFB node 95 mV under its steady level through the rest of
+phi1. At fs the nodes never came back within phi1, and each conversion
+carried charge into the next.
+
+Fix: the reset is a transmission gate, an 8 um nfet and an 8 um
+low-threshold pfet, with half-size dummies of both. The switch_ron
+testbench judges the pair at the vcmi that the bias cell gives at each
+corner, at most 1 kohm (a 2.25 pF summing node back from 0.5 V to 0.1 mV
+in 20 ns): 272 ohm to 711 ohm at tt, ss_cold, fs_hot and the crossings of
+ss, 1.62 V, 85 C and ff and fs with 1.98 V, -40 C. The stage then gives
+0.268 mV of residue error at fs, 1.98 V, -40 C and holds its gap windows
+there and at ff and ss with 1.98 V, -40 C (scratch runs on the cells of
+388ef99 with the change, core extracted).

@@ -71,7 +71,8 @@ def geometric(ratio, last, count=stage_post.WARMUP_RUNS - 1):
 
 
 def write_warmup(path, runs):
-    rows = ["run cm t4"] + [f"{run.index} {run.cm!r} {run.t4!r}" for run in runs]
+    rows = ["run cm_t4_mv t4"] + [f"{run.index} {(run.cm - run.t4) * 1e3!r} {run.t4!r}"
+                                  for run in runs]
     path.write_text("\n".join(rows) + "\n")
     return path
 
@@ -219,6 +220,28 @@ def test_worst_ratio_in_both_orders():
         assert drift.remaining * 1e3 == pytest.approx(0.16, rel=1e-6)
 
 
+def test_fine_steps_keep_their_ratio(tmp_path):
+    # Steps of a few microvolts, as the file gives them in mV from t4, keep
+    # their ratio: 12.4 uV shrinking by 0.9 leaves 9 times the last step.
+    runs = warmup_runs(geometric(0.9, 12.4e-6), start=0.98, t4=0.989298)
+    back = stage_post.read_warmup(write_warmup(tmp_path / "warmup.txt", runs))
+    drift = stage_post.warmup_drift(back)
+    assert drift.ratio == pytest.approx(0.9, abs=1e-4)
+    assert drift.remaining * 1e3 == pytest.approx(0.1116, abs=1e-4)
+
+
+def test_drift_is_taken_against_t4():
+    # t4 and the common mode moving together leave no drift; the same
+    # common mode against a steady t4 is a drift
+    together = [stage_post.WarmupRun(index, 0.895 + index * 0.1e-3, 0.9 + index * 0.1e-3)
+                for index in range(stage_post.WARMUP_RUNS)]
+    assert stage_post.warmup_drift(together).remaining == 0.0
+    alone = [stage_post.WarmupRun(index, 0.895 + index * 0.1e-3, 0.9)
+             for index in range(stage_post.WARMUP_RUNS)]
+    with pytest.raises(stage_post.SampleError, match="still drifting"):
+        stage_post.warmup_drift(alone)
+
+
 def test_only_the_last_steps_count():
     # A slow first approach (ratio 0.95) would leave 1.9 mV.
     drift = stage_post.warmup_drift(warmup_runs([1e-3, 0.95e-3] + geometric(0.5, 0.1e-3, 4)))
@@ -252,7 +275,7 @@ def test_figures_and_drift_printed(tmp_path):
     assert "warmup_step_ratio = 0.7500" in result.stdout
     assert "warmup_drift_mv = 0.7290" in result.stdout
     assert "residue_error_mv = 1.2000" in result.stdout
-    assert "   6  0.899371    -0.629    0.2430   0.750" in result.stdout
+    assert "   6  0.899371   -0.6290    0.2430   0.750" in result.stdout
 
 
 def test_each_ripple_half_needs_both_full_scale_signs(tmp_path):
@@ -284,15 +307,15 @@ def test_bad_input_fails(tmp_path, damage):
             if damage == "warmup_short":
                 text = text[:-1]
             elif damage == "warmup_extra":
-                text.append("7 0.899553 0.9")
+                text.append("7 -0.447 0.9")
             elif damage == "warmup_swapped":
                 text[-2], text[-1] = text[-1], text[-2]
             elif damage == "warmup_garbled":
-                text[-1] = "6 0.8993.71 0.9"
+                text[-1] = "6 -0.62.9 0.9"
             elif damage == "warmup_not_finite":
                 text[-1] = "6 nan 0.9"
             elif damage == "warmup_fraction":
-                text[-1] = "6.5 0.899371 0.9"
+                text[-1] = "6.5 -0.629 0.9"
             elif damage == "warmup_no_header":
                 text = [line for line in text if not line.startswith("run")]
             elif damage == "warmup_wide":

@@ -4,6 +4,7 @@ switch_ron: sampler switch on-resistance and output-short leakage
 * ============================================================================
 
 .include hdr.spice
+.include ../../../cells/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supply and signal
@@ -32,6 +33,20 @@ xcfp      signal  0    farcf    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  
 * zero and flip
 xlongn    signal  vdd  farlong  0    sky130_fd_pr__nfet_03v3_nvt  w=24  l=0.9   ad=6.96  as=6.96  pd=48.58  ps=48.58
 xlongp    signal  0    farlong  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ----------------------------------------------------------------------------
+* Top-plate reset at the corner's own vcmi
+* ----------------------------------------------------------------------------
+
+* vcmi follows the input quad from 0.48 V to 1.10 V over the corners, so
+* the reset pair is judged at the level the bias cell gives, copied by a
+* buffer so that the 1 mV across the pair draws nothing from vcmi.
+xbias     vdd 0 vbp vbpc vbnc vbcm vcmi  bias
+.nodeset v(vbcm)=0.85  v(vbp)=1.0  v(vbnc)=1.1  v(vbpc)=0.7
+evcmi     rstnear  0    vcmi     0    1
+vacrossrst farrst  rstnear  1m
+xrstn     rstnear  vdd  farrst   0    sky130_fd_pr__nfet_01v8      w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrstp     rstnear  0    farrst   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Output short off, outputs at full swing
@@ -75,6 +90,10 @@ op
 let leak = abs(i(vhigh)) * 1e9
 echo short_leak_na = $&leak
 set leak = "$&leak"
+let ronrst = 1m / abs(i(vacrossrst))
+echo vcmi = $&v(vcmi)
+echo ronreset_ohm = $&ronrst
+set ronrst = "$&ronrst"
 
 * Verdict
 * The flip and zero switches sit in series with 1 pF inside the loop and
@@ -85,15 +104,19 @@ set leak = "$&leak"
 * constants of 1 pF in 45 ns, so it may reach 4.5 kohm. A leak I between the
 * outputs costs 2 I / (beta Gm) of residue; the leakage share of the
 * settling budget, 0.2 mV, allows 160 nA at beta 0.43 and Gm 3.8 mS.
+* The top-plate reset takes a summing node of about 2.25 pF back from a
+* kick of 0.5 V at the start of phi1 to within 0.1 mV in 20 ns, 8.5 time
+* constants, so it may not exceed 1 kohm at vcmi.
 let worstin = $worstin
 let worstcf = $worstcf
 let worstlong = $worstlong
+let ronrst = $ronrst
 let leak = $leak
 echo
-if worstin le 450 and worstcf le 4500 and worstlong le 450 and leak le 160
-  echo "verdict pass ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong short_leak_na=$&leak"
+if worstin le 450 and worstcf le 4500 and worstlong le 450 and ronrst le 1000 and leak le 160
+  echo "verdict pass ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak"
 else
-  echo "verdict fail ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong short_leak_na=$&leak"
+  echo "verdict fail ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak"
 end
 .endc
 
