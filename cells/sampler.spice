@@ -46,12 +46,14 @@ xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.35  ad
 * vcmi follows the quad's source-gate voltage from 0.48 V (ss, 1.62 V,
 * 85 C) to 1.10 V (fs, 1.98 V, -40 C). A 4 um nfet alone rose from 0.5 kohm
 * to 17 kohm over that range, and at the high end the summing nodes were
-* still apart at the end of phi1 after a full-scale residue. The gate
-* keeps both halves under 0.8 kohm, about 1.8 ns on 2.2 pF.
+* still apart at the end of phi1 after a full-scale residue. A native
+* beside the nfet carries the high end, so the pair stays under 0.8 kohm,
+* about 1.8 ns on 2.2 pF. A pfet would hang its drain junction on a well:
+* on the filtered well nwf it gave the held residue a tail near 100 ns.
 xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_01v8      w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes the low vcmi
-xresetp   top  phi1eb  vcmi  nwf  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes the high vcmi
+xresetn   top  phi1e   vcmi  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ native passes the high vcmi, L = 0.9 against leakage
 xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_01v8      w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ half width takes back the charge xreset releases
-xdummyp   top  phi1e   top   nwf  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ same for xresetp
+xdummyn   top  phi1eb  top   vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.9   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ same for xresetn
 
 * ----------------------------------------------------------------------------
 * Flip switch

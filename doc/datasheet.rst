@@ -16,7 +16,7 @@ capacitor is switched to the reference, so that the residue is
 -0.2 V. The code leaves the stage as d1 d0.
 
 The amplifier is a recycling folded-cascode OTA with cross-coupled positive
-feedback in both active mirrors (ratios k = 2.25, m = n = 0.5, p = 1,
+feedback in both active mirrors (ratios k = 2.25, m = n = 0.25, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
@@ -334,18 +334,21 @@ cells/.
 ==========  =====  ===============================================================
 Block       Count  Construction
 ==========  =====  ===============================================================
-ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 16/1 and
-                   tail of 104/0.5, standard-threshold upper mirrors at L = 0.5 and
-                   cascodes, native deep-triode devices with a replica-set gate in
-                   the lower mirrors, CMFB sinks at a quarter of the vbcm unit's
-                   density on their own reference unit (vbcmf), SC CMFB with
-                   0.2 pF sensing and 0.1 pF refresh capacitors, output short
-                   gated by phi2b; drawn by layout/ota_core.py
+ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 70/0.5
+                   (gm/ID 12.6 at tt) and tail of 80/0.5 (20 vbp units), lower
+                   mirrors at L = 0.35 and upper mirrors at L = 0.5 with their
+                   cascodes, native deep-triode devices of 1.4/0.9 with a
+                   replica-set gate in the lower mirrors, CMFB sinks on their own
+                   reference unit (vbcmf), SC CMFB with 0.2 pF sensing and 0.1 pF
+                   refresh capacitors, native output short at L = 0.9 gated by
+                   phi2b through 10 kohm; drawn by layout/ota_core.py
 bias        1      Beta multiplier (K = 4, 10 kohm res_high_po) with wide-swing
                    cascodes, 10 uA units, two start devices; vcmi from a divider
                    of an NMOS diode level and an input-pair replica
 sampler     2 + 2  Cs = Cf = 1 pF cap_mim_m3_1, native and lvt transmission gates,
-                   pfet wells on an RC-filtered vdd, flip switch gates through 5 kohm
+                   natives at L = 0.9 where they face an output, top-plate reset
+                   as an nfet and a native beside it, pfet wells on an RC-filtered vdd,
+                   flip switch gates through 5 kohm
 ladder      1      Eight 5 kohm res_high_po units, 20 uA from its own pins
 comparator  2      StrongARM with signal and threshold pairs, inverters, NOR latch,
                    1 pF on each threshold pin

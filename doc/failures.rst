@@ -1041,12 +1041,33 @@ then, and the CMFB node 95 mV under its steady level through the rest of
 phi1. At fs the nodes never came back within phi1, and each conversion
 carried charge into the next.
 
-Fix: the reset is a transmission gate, an 8 um nfet and an 8 um
-low-threshold pfet, with half-size dummies of both. The switch_ron
-testbench judges the pair at the vcmi that the bias cell gives at each
-corner, at most 1 kohm (a 2.25 pF summing node back from 0.5 V to 0.1 mV
-in 20 ns): 272 ohm to 711 ohm at tt, ss_cold, fs_hot and the crossings of
-ss, 1.62 V, 85 C and ff and fs with 1.98 V, -40 C. The stage then gives
-0.268 mV of residue error at fs, 1.98 V, -40 C and holds its gap windows
-there and at ff and ss with 1.98 V, -40 C (scratch runs on the cells of
-388ef99 with the change, core extracted).
+Fix: the reset is an 8 um nfet and, beside it, an 8 um native at
+L = 0.9, which carries the high end of vcmi, with half-size dummies of
+both. The switch_ron testbench judges the pair at the vcmi that the bias
+cell gives at each corner, at most 1 kohm (a 2.25 pF summing node back
+from 0.5 V to 0.1 mV in 20 ns): 200 ohm to 603 ohm at tt, ss_cold, ss_hot,
+fs_hot and the crossings of ss, 1.62 V, 85 C and ff and fs with 1.98 V,
+-40 C (make design). The stage then gives residue errors of 0.248 mV at
+fs, 1.98 V, -40 C and 0.388 mV at ff there, and holds its gap windows with
+the common mode 64 mV or more inside (scratch runs on the cells of 546f392
+with this reset, core extracted). A transmission gate with an 8 um
+low-threshold pfet was tried first and is entry 54.
+
+54. Held residue tail from a pfet on the filtered well (fixed)
+==============================================================
+
+With the top-plate reset as a transmission gate, its pfet and the pfet's
+dummy on the sampler's filtered well nwf (100 kohm and 1 pF to vdd), the
+model testbench refused every corner: in its static run the held residue
+still moved 20 uV to 131 uV over the 100 ns before the hold, 95 ns to
+195 ns into phi2, against its 20 uV limit (sign-off run of 546f392, core
+extracted). The pfets' channel leakage with the gate off and 10 mV across
+is under 1 fA (scratch operating points), so it was not the cause. Their
+drain junctions couple each summing node to nwf, which moves with the
+step at the start of phi2 and returns with its own time constant near
+100 ns, and the summing node follows it.
+
+Fix: the native of entry 53 in place of the pfet, whose junctions face the
+substrate. In the static run at tt the held residue then moves 3 uV or
+less over those 100 ns (scratch run of the model testbench on the cells
+of 546f392 with the change, core extracted).

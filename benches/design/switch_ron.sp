@@ -46,7 +46,7 @@ xbias     vdd 0 vbp vbpc vbnc vbcm vcmi  bias
 evcmi     rstnear  0    vcmi     0    1
 vacrossrst farrst  rstnear  1m
 xrstn     rstnear  vdd  farrst   0    sky130_fd_pr__nfet_01v8      w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrstp     rstnear  0    farrst   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrstnat   rstnear  vdd  farrst   0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Output short off, outputs at full swing
