@@ -96,15 +96,19 @@ class BenchError(Exception):
 # Readers
 # ----------------------------------------------------------------------------
 
-def read_values(path):
-    """Lines of 'name value', as written by the decks' echo."""
+def numbered_lines(path):
+    """(number, text) of each line of a file that must exist, blank lines left out."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no file {path}")
+    return [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+            if line.strip()]
+
+
+def read_values(path):
+    """Lines of 'name value', as written by the decks' echo."""
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
+    for number, line in numbered_lines(path):
         fields = line.split()
         if len(fields) != 2:
             raise BenchError(f"{path}:{number}: unparsed line {line!r}")
@@ -277,13 +281,8 @@ def read_noise_totals(path):
     The kit's models leave nan where a generator's density is negative, so
     nan is read here and judged by the split.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no file {path}")
     totals = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
+    for number, line in numbered_lines(path):
         fields = line.split()
         if len(fields) != 3 or fields[1] != "=":
             raise BenchError(f"{path}:{number}: unparsed line {line!r}")
@@ -301,12 +300,9 @@ def read_noise_totals(path):
 
 def read_listing(path):
     """Element name and nodes of each card of ngspice's expanded listing."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no file {path}")
     cards = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.strip().startswith("*"):
+    for number, line in numbered_lines(path):
+        if line.strip().startswith("*"):
             continue
         head, separator, card = line.partition(" : ")
         fields = card.split()
@@ -320,13 +316,8 @@ def read_listing(path):
 
 def read_spectrum(path):
     """An ngspice wrdata table of frequency and output noise density, V/sqrt(Hz)."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no file {path}")
     frequencies, densities = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
+    for number, line in numbered_lines(path):
         fields = line.split()
         if len(fields) != 2:
             raise BenchError(f"{path}:{number}: unparsed line {line!r}")

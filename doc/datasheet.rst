@@ -20,19 +20,18 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.25, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet comes from the sign-off run of cc5027e
+Every figure in this datasheet comes from the sign-off run of d97829a
 (``signoff run signoff/wurfold.toml`` on that commit, the command that
 ``make check`` runs in CI) unless its paragraph names another run. In that
 run every testbench simulates the amplifier core (ota_core with its CMFB)
 as extracted from its drawn layout, capacitance only, and the other blocks
 as schematics, in ngspice with the kit's models and junction areas. The
 model figures come from the real-number model run against that extracted
-stage. Between d658665 and cc5027e the cells changed only in their
-comments, so the stage's netlists are those of d658665.
+stage.
 
 The drawn core is signed off alone by ``signoff run signoff/ota_core.toml``
 (DRC in KLayout and Magic, LVS in Netgen, and its DC gain row at every
-corner), which gave SIGNOFF PASS on cc5027e (section 8).
+corner), which gave SIGNOFF PASS on d97829a (section 8).
 
 2 Ports
 =======
@@ -86,19 +85,19 @@ name. Figures in bold miss their limit and stand in signoff/pending.
 ====================================  ============  =========  =========  =========  =========  =========  ==============
 Row                                   Limit         tt         ss_cold    ss_hot     ff_cold    fs_hot     Source
 ====================================  ============  =========  =========  =========  =========  =========  ==============
-Residue error, tt alone (mV)          at most 1.6   0.254                                                  extracted core
-Residue error, 16 conversions (mV)    at most 1.6   0.254      0.765      0.952      0.171      0.917      extracted core
-Settling error, full scale (mV)       at most 1.6   0.273      0.906      1.035      0.175      0.934      extracted core
-Settling error, 100 mVpp ripple (mV)  at most 1.6   **1.795**                                              extracted core
-Analog supply power (mW)              at most 2.7   1.226                                                  extracted core
-DC gain at mid-scale (dB)             at least 72   80.41      83.09      79.42      81.27      76.57      extracted core
-Differential phase margin (deg)       at least 55   65.47      66.93      72.13      57.71      75.79      extracted core
-Common-mode phase margin (deg)        at least 55   66.63      65.64      67.29      66.05      66.38      extracted core
-Start-up error, fast ramp (%)         at most 1     0.0016     0.0000     0.0009     0.0023     0.0000     extracted core
-Start-up error, slow ramp (%)         at most 1     0.0000     0.0000     0.0000     0.0000     0.0000     extracted core
-Model settle_gap (mV)                 at most 0.48  0.0160     0.0350     0.0725     0.0090     0.0274     model
-Noise, estimate (uV rms), stretch     at most 250   **475.6**  **376.8**  **511.2**  **430.9**  **589.8**  extracted core
-Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0044     0.0071     0.0156     0.0037     0.0284     model
+Residue error, tt alone (mV)          at most 1.6   0.302                                                  extracted core
+Residue error, 16 conversions (mV)    at most 1.6   0.302      0.392      0.500      0.197      0.551      extracted core
+Settling error, full scale (mV)       at most 1.6   0.360      0.530      0.554      0.287      0.551      extracted core
+Settling error, 100 mVpp ripple (mV)  at most 1.6   **2.331**                                              extracted core
+Analog supply power (mW)              at most 2.7   0.983                                                  extracted core
+DC gain at mid-scale (dB)             at least 72   76.01      76.45      74.68      77.31      73.53      extracted core
+Differential phase margin (deg)       at least 55   68.42      68.65      74.46      61.49      77.04      extracted core
+Common-mode phase margin (deg)        at least 55   79.63      74.32      79.07      79.93      80.28      extracted core
+Start-up error, fast ramp (%)         at most 1     0.0018     0.0004     0.0000     0.0009     0.0000     extracted core
+Start-up error, slow ramp (%)         at most 1     0.0000     0.0001     0.0000     0.0000     0.0000     extracted core
+Model settle_gap (mV)                 at most 0.48  0.0331     0.1007     0.0195     0.0624     0.0160     model
+Noise, estimate (uV rms), stretch     at most 250   **279.3**  221.3      **298.5**  246.2      **349.9**  extracted core
+Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0080     0.0074     0.0095     0.0080     0.0110     model
 ====================================  ============  =========  =========  =========  =========  =========  ==============
 
 The rows taken over mismatch at tt are given below, from the same run.
@@ -106,9 +105,9 @@ The rows taken over mismatch at tt are given below, from the same run.
 =======================================  ===============  ====================  ==============
 Row                                      Limit            tt, over the samples  Source
 =======================================  ===============  ====================  ==============
-Upper threshold, 20 samples (mV)         150 to 250       187.89 to 208.98      extracted core
-Lower threshold, 20 samples (mV)         -250 to -150     -222.27 to -185.55    extracted core
-Supply rejection at 1 MHz, 10 samples    at least 50 dB   65.90 to 82.38        extracted core
+Upper threshold, 20 samples (mV)         150 to 250       178.52 to 215.23      extracted core
+Lower threshold, 20 samples (mV)         -250 to -150     -211.33 to -183.98    extracted core
+Supply rejection at 1 MHz, 10 samples    at least 50 dB   62.28 to 83.82        extracted core
 =======================================  ===============  ====================  ==============
 
 The residue error is the largest error of the 16 conversions against
@@ -130,40 +129,69 @@ The testbenches also print the figures below, which no row judges.
 ===============================  =====  =======  ======  =======  ======
 Figure                           tt     ss_cold  ss_hot  ff_cold  fs_hot
 ===============================  =====  =======  ======  =======  ======
-Analog supply power (mW)         1.226  0.717    0.965   1.466    1.337
-DC gain at +0.4 V per side (dB)  76.12  79.05    59.29   79.62    55.24
-DC gain at -0.4 V per side (dB)  76.28  79.06    61.43   79.62    56.15
-Differential crossover (MHz)     102.7  88.3     87.9    127.7    101.5
-Amplify-phase CM margin (deg)    99.97  102.86   105.37  96.97    107.90
-Sampling-phase CM margin (deg)   66.63  65.64    67.29   66.05    66.38
-Noise, amplify phase (uV rms)    471.2  372.5    506.4   427.1    585.5
+Analog supply power (mW)         0.983
+DC gain at +0.4 V per side (dB)  74.03  74.30    70.13   76.27    66.51
+DC gain at -0.4 V per side (dB)  74.03  74.30    70.13   76.27    66.52
+Differential crossover (MHz)     84.8   65.7     73.0    102.8    100.1
+Amplify-phase CM margin (deg)    95.40  95.16    97.14   93.82    98.00
+Sampling-phase CM margin (deg)   79.63  74.32    79.07   79.93    80.28
+Noise, amplify phase (uV rms)    271.8  213.9    290.1   239.5    342.7
 Noise, kT/C (uV rms)             64.4   56.7     70.3    56.7     70.3
 ===============================  =====  =======  ======  =======  ======
 
-The gain at full swing falls to 59.3 dB at ss_hot and 55.2 dB at fs_hot.
-It sets most of the static error at those corners (section 5), which is
-0.65 mV and 0.84 mV at full scale against 0.2 mV at tt. The noise of the
-amplifier in the amplify phase dominates the estimate at every corner.
+The gain at full swing falls to 70.1 dB at ss_hot and 66.5 dB at fs_hot,
+where the output cascodes xm7 and xm8 run 43 mV above saturation at full
+swing (``make design BENCH=ota_op``, schematic, design failure 44). It sets
+most of the static error at those corners (section 5), 0.39 mV and
+0.53 mV at full scale against 0.28 mV at tt. The amplifier's noise in the
+amplify phase dominates the estimate at every corner.
 
-The common mode at the hold lies 3.2 mV to 11.5 mV below t4 at every
-corner. It moves less than 1 mV from conversion 0 to 1, so the stage
-testbench judges every conversion from 1 on, and later moves with the
-residue by up to 5.1 mV between conversions at ss_cold and 4.2 mV under
-the ripple (stage samples). Under the ripple at tt the 100 mV supply step
-4 ns before the hold moves the differential output by 1 mV to 2 mV, most
-in the conversions of code +1 and -1, and the loop has not taken it out in
-the last 2 ns. The waveforms of the stage testbench of d658665, whose
-netlists cc5027e keeps, show two excursions outside the judged windows. At
-the start of phi1 the reset kick pulls the shorted outputs' common mode
-0.5 V to 0.65 V below t4, back within 50 mV 4.6 ns to 6.6 ns into phi1.
-During a full-scale slew at ss_cold and ss_hot the low output overshoots
-to 0.29 V to 0.31 V about 23 ns before the hold.
+The waveforms of this run's stage testbench were read as samples at the
+hold and as extremes in each gap. The common mode at the hold lies
+between 18.4 mV below t4 (ff_cold) and 7.8 mV above it (fs_hot), and moves
+with the residue by at most 3.3 mV between conversions (7.1 mV under the
+ripple). The warm-up runs of conversion 0 leave at most 0.035 mV of
+common-mode drift to come (0.44 mV under the ripple), so every conversion
+is judged from conversion 0 on. In the gaps the common mode stays 58.7 mV
+(ss_cold) or more inside its 150 mV window, and each output 13.7 mV
+(ff_cold) or more inside t4 +- 0.45 V. Under the ripple at tt the 100 mV
+supply step 4 ns before the hold moves the differential output by up to
+about 1.6 mV at the hold, most in the full-scale conversions, and the
+loop has not taken it out in the last 2 ns. What happens outside the
+judged windows, such as the reset kick at the start of phi1, was not read
+from this run's waveforms; design failures 48 and 53 describe it from
+scratch runs on earlier cells.
+
+The noise testbench splits the amplify-phase output noise by device group
+and by band. At tt (same run), in share of the output noise power and as
+input-referred rms:
+
+======================  =======  ==========  ======================  =======  ==========
+Group                   Power    rms (uV)    Band                    Power    rms (uV)
+======================  =======  ==========  ======================  =======  ==========
+Input quad              8.1 %    77.1        10 Hz to 1 MHz          7.6 %    74.9
+Lower mirrors           41.9 %   175.8       1 MHz to 10 MHz         9.2 %    82.5
+Lower deep triode       41.7 %   175.6       10 MHz to 30 MHz        14.3 %   102.9
+Upper mirrors           1.8 %    36.8        30 MHz to 100 MHz       38.8 %   169.2
+Cascodes                2.9 %    46.1        100 MHz to 300 MHz      22.2 %   128.0
+CMFB sinks              1.2 %    29.7        300 MHz to 10 GHz       7.9 %    76.6
+Switches                1.3 %    31.2
+Next-stage load         1.1 %    28.1
+Others                  0.1 %    8.1
+======================  =======  ==========  ======================  =======  ==========
+
+The lower mirrors and their deep-triode devices give 81.7 % to 86.2 % of
+the power at every corner, and the deep-triode devices alone 4.8 to 5.4
+times the input quad's; the band from 30 MHz to 300 MHz holds 54 % to
+63 %. The kit's models leave the channel noise of the fully-on natives
+xmr3 and xmr4 as nan, a small negative density that the split counts in
+its left over (-0.03 % at tt, -1.49 % at ff_cold).
 
 .. figure:: plots/residue_error.png
 
    Residue error of each conversion of the stage testbench at tt, at tt
    with the ripple, and at ss_cold, ss_hot and fs_hot, with the limit of
-   1.6 mV (sign-off run of cc5027e, core extracted). Conversions 1 to 3 and
+   1.6 mV (sign-off run of d97829a, core extracted). Conversions 1 to 3 and
    8 to 11 are full-scale residues, and the ripple edge before the hold
    rises in conversions 0 to 7 and falls in 8 to 15.
 
@@ -171,42 +199,45 @@ to 0.29 V to 0.31 V about 23 ns before the hold.
 
    Error of the residue held on the next-stage load against time after
    phi2 rises, for the two full-scale reversals of the static testbench at
-   every corner (sign-off run of cc5027e, core extracted, the model
+   every corner (sign-off run of d97829a, core extracted, the model
    testbench's static run). The amplify phase there lasts 195 ns. The gray
    band is the 2 ns that the stage testbench judges before its hold at
    44.5 ns, and the red lines are the limit of 1.6 mV. The upper plots show
    the whole step and the lower ones the last millivolts.
 
-At every corner the residue slews, passes its final value 6.3 ns (ff_cold)
-to 15.0 ns (ss_hot) after phi2 rises and overshoots it by 55 mV (ss_cold)
-to 129 mV (ff_cold). It crosses back 13.6 ns to 29.4 ns after phi2 rises,
-swings 1.3 mV (fs_hot) to 8.9 mV (ff_cold) to the other side, and stays
-within 1.6 mV from 18.1 ns (ff_cold) to 36.5 ns (ss_cold) on. At ss_cold
-it then recovers from 3.4 mV on the far side with a time constant near
-9 ns and is still 0.7 mV off at 44.5 ns, against a static error of
-0.15 mV. At ss_hot and fs_hot it approaches a static error of 0.65 mV and
-0.84 mV, which the gain at full swing leaves.
+At every corner the residue slews and passes its final value 8 ns to 13 ns
+after phi2 rises (read from the plot), overshoots it by up to about 90 mV
+(ff_cold), swings back, and stays within 1.6 mV of it from about 27 ns on
+at ss_cold, the last corner to get there. It then approaches a static
+error of 0.19 mV (ff_cold) to 0.53 mV (fs_hot), which the gain at full
+swing leaves, with a tail whose fitted time constant is 10 ns to 21 ns
+(section 5). At ff_cold the fit finds a tail near 100 ns of 0.04 mV/V^2,
+under 0.1 mV for a full-scale step.
 
 .. figure:: plots/loop_gain.png
 
    Differential loop gain in the amplify phase at every corner, by double
-   injection at the amplifier's inputs (sign-off run of cc5027e, core
+   injection at the amplifier's inputs (sign-off run of d97829a, core
    extracted).
 
-The loop crosses unity once at every corner. The mirrors' pole pair shows
-near 280 MHz to 400 MHz, 3.1 to 3.6 times the crossover, where the loop
-gain is 14 dB to 16 dB below unity and the phase comes within 7 deg to
-19 deg of -180 deg (20 points a decade).
+The loop crosses unity once at every corner, between 65.7 MHz (ss_cold)
+and 102.8 MHz (ff_cold). The mirrors' pole pair shows as a step of the
+phase beyond the crossover; the loop's phase passes -135 deg at 2.8 times
+the crossover at fs_hot and 3.3 to 4.0 times it at the other corners. The
+loop testbench at the ten crossings (scratch runs on d97829a, core
+extracted) gives margins of 61.8 deg to 77.0 deg and crossovers of
+63.7 MHz to 128.7 MHz; there the -135 deg point is 2.3 times the
+crossover at ss, 1.62 V, 85 C and 2.8 times at fs there.
 
 .. figure:: plots/thresholds.png
 
    Both thresholds of the 20 mismatch samples at tt, with the limits
-   (sign-off run of cc5027e, core extracted, comparators and ladder as
+   (sign-off run of d97829a, core extracted, comparators and ladder as
    schematics). The dashed lines are the nominal +0.2 V and -0.2 V.
 
 The plots of sections 4 and 5 are written by scripts/plots.py from the
 folder of a sign-off run, and ``make plots`` runs it on build/signoff/wurfold.
-Those shown are from the sign-off run of cc5027e.
+Those shown are from the sign-off run of d97829a.
 
 5 Model
 =======
@@ -249,47 +280,50 @@ The model works as follows.
 The static testbench gives the static errors, the slew rates and the
 tails. Each slew rate is taken from 20 % to 80 % of a full-scale reversal
 of that output. Each tail is an exponential fitted by least squares to the
-excess of the held residue over its static value from 35 ns to 55 ns into
-phi2 of a full-scale reversal. The feedback factor is the loop gain over
+excess of the held residue over its static value in a full-scale reversal,
+over 20 ns from the largest excess after its last change of sign before
+45 ns into phi2. The feedback factor is the loop gain over
 the open-loop gain at 10 kHz, mid-scale, above the corner of the AC
 fixture's resistors, which set the divider to 1/2 at DC. The parameters
 at each corner are given below, as the model testbench printed them in the
-sign-off run of cc5027e (transistors, core extracted).
+sign-off run of d97829a (transistors, core extracted).
 
 ================================  =======  =======  =======  =======  =======
 Parameter                         tt       ss_cold  ss_hot   ff_cold  fs_hot
 ================================  =======  =======  =======  =======  =======
-Gain, mid-scale (dB)              80.41    83.09    79.42    81.27    76.57
-Gain, +0.8 V differential (dB)    76.12    79.05    59.29    79.62    55.24
-Gain, -0.8 V differential (dB)    76.28    79.06    61.43    79.62    56.15
-Feedback factor beta              0.4344   0.4427   0.4423   0.4248   0.4348
-Crossover (MHz)                   102.70   88.31    87.93    127.66   101.51
-Phase margin (deg)                65.47    66.93    72.13    57.71    75.79
-Slew, voutp rising (V/us)         95.5     44.9     54.9     131.5    85.3
-Slew, voutp falling (V/us)        120.3    105.3    54.1     182.7    69.9
-Slew, voutn rising (V/us)         95.7     45.5     55.6     132.0    85.6
-Slew, voutn falling (V/us)        119.3    103.2    53.6     181.0    69.8
-Tail, rising step (mV/V^2)        0.020    0.203    0.111    0.005    0.024
-Tail time constant, rising (ns)   7.75     8.83     9.06     13.20    8.87
-Tail, falling step (mV/V^2)       0.019    0.212    0.112    none     0.024
-Tail time constant, falling (ns)  7.32     8.89     8.99     none     8.65
-Static error, code -1 (mV)        0.204    0.152    0.647    0.163    0.840
-Static error, code 0 (mV)         -0.084   -0.060   -0.191   -0.070   -0.223
-Static error, code +1 (mV)        -0.204   -0.153   -0.653   -0.163   -0.844
-Upper threshold (mV)              198.05   198.83   198.05   198.05   196.48
-Lower threshold (mV)              -198.05  -200.39  -198.05  -198.05  -196.48
+Gain, mid-scale (dB)              76.00    76.45    74.68    77.31    73.53
+Gain, +0.8 V differential (dB)    74.03    74.30    70.13    76.27    66.51
+Gain, -0.8 V differential (dB)    74.03    74.30    70.13    76.27    66.52
+Feedback factor beta              0.4091   0.4224   0.4172   0.3995   0.4024
+Crossover (MHz)                   84.82    65.70    73.02    102.82   100.13
+Phase margin (deg)                68.42    68.65    74.46    61.48    77.04
+Slew, voutp rising (V/us)         109.8    81.8     95.8     116.4    137.8
+Slew, voutp falling (V/us)        105.6    99.7     95.7     99.7     69.8
+Slew, voutn rising (V/us)         111.1    82.5     96.1     117.8    137.6
+Slew, voutn falling (V/us)        103.2    96.3     94.4     96.9     70.5
+Tail, rising step (mV/V^2)        0.032    0.076    0.052    0.039    0.000
+Tail time constant, rising (ns)   20.46    21.00    9.99     97.17    none
+Tail, falling step (mV/V^2)       0.030    0.075    0.051    0.036    0.000
+Tail time constant, falling (ns)  20.26    18.68    9.84     99.39    none
+Static error, code -1 (mV)        0.280    0.286    0.394    0.190    0.535
+Static error, code 0 (mV)         -0.108   -0.032   -0.151   -0.073   -0.201
+Static error, code +1 (mV)        -0.278   -0.285   -0.390   -0.189   -0.533
+Upper threshold (mV)              196.48   195.70   196.48   197.27   195.70
+Lower threshold (mV)              -196.48  -195.70  -196.48  -197.27  -195.70
 ================================  =======  =======  =======  =======  =======
 
 The static errors of codes -1 and +1 are taken at -0.8 V and +0.8 V, and
-that of code 0 at +0.19 V (residue 0.38 V). At ff_cold the falling
-reversal leaves less than 10 uV of excess at 45 ns, so the model carries
-no tail there. A full-scale reversal is a step of 1.6 V, so at ss_cold the
-tail is 0.52 mV (rising) and 0.54 mV (falling) at 45 ns.
+that of code 0 at +0.19 V (residue 0.38 V). At fs_hot the reversals leave
+no excess at 45 ns that the fit can size, so the model carries no tail
+there. A full-scale reversal is a step of 1.6 V, so at ss_cold the tail is
+0.19 mV at 45 ns.
 
-The measured slew rates replace the 200 V/us per side of the settling
-budget, which no corner reaches. The least is 44.9 V/us, voutp rising at
-ss_cold, and the rising and falling rates differ by up to a factor of 2.3
-there. The settling row is met at every corner with them.
+The measured slew rates replace the 200 V/us per side of the first
+settling budget; the plan's slew and linear-settling split asks for the
+full-scale reversal to slew in within 15 ns at ss_hot, where the rates are
+94 V/us to 96 V/us. The least is 69.8 V/us, voutp falling at fs_hot, and
+the rising and falling rates differ by up to a factor of 2.0 there. The
+settling row is met at every corner with them.
 
 The agreement with the transistors is judged on the full-scale conversions
 that the stage testbench judges for settling. For each, the settling error
@@ -302,28 +336,25 @@ corner below.
 ==================  ============  =======  =======  =======  =======  =======
 Figure              Limit         tt       ss_cold  ss_hot   ff_cold  fs_hot
 ==================  ============  =======  =======  =======  =======  =======
-settle_gap_mv       at most 0.48  0.0160   0.0350   0.0725   0.0090   0.0274
-Worst conversion                  1        10       1        2, 10    8
-inl_pct, stretch    at most 0.05  0.00437  0.00714  0.01561  0.00367  0.02835
+settle_gap_mv       at most 0.48  0.0331   0.1007   0.0195   0.0624   0.0160
+Worst conversion                  1        8        8        1        9
+inl_pct, stretch    at most 0.05  0.00797  0.00740  0.00952  0.00801  0.01102
 ==================  ============  =======  =======  =======  =======  =======
 
 Conversions 1 and 8 of the stage testbench follow a residue of 0 V and
 0.2 V, so their steps are 0.8 V and 1.0 V, not the reversals that the
-tails are fitted on. At ss_hot the model's error there is 0.07 mV short of
-the transistors', the largest gap of the run, while the reversals agree
-within 0.01 mV.
+tails are fitted on; they give the largest gap at four of the five
+corners, 0.10 mV at ss_cold.
 
 .. figure:: plots/residue_transfer.png
 
    Residue of the model over the ramp at tt (above) and its error against
    2 Vin - D Vref at every corner (below), with the thresholds dashed
-   (sign-off run of cc5027e, model with the parameters above).
+   (sign-off run of d97829a, model with the parameters above).
 
 The error is a gain error within each code, bent at full swing by the
 gain's fall there, most at fs_hot and ss_hot. The steps at the thresholds
-come from the code offsets, and the spikes beside them and at -0.8 V from
-the tail after a step of 0.8 V, where the code changes and where the ramp
-starts from a residue of 0 V.
+come from the code offsets.
 
 6 Blocks
 ========
@@ -355,13 +386,14 @@ comparator  2      StrongARM with signal and threshold pairs, inverters, NOR lat
 decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
-The supply current at tt is 681 uA for the whole stage (1.226 mW in the
-sign-off run of cc5027e), of which the amplifier with its bias cell takes
-667 uA at mid-scale (``make design BENCH=ota_op``, schematic).
+The supply current at tt is 546 uA for the whole stage (0.983 mW in the
+sign-off run of d97829a), of which the amplifier with its bias cell takes
+531 uA at mid-scale (``make design BENCH=ota_op`` on the cells of 388ef99,
+whose ota_core and bias are those of d97829a, schematic).
 
 .. figure:: plots/ota_core_layout.png
 
-   The drawn ota_core with its CMFB, 52.65 um by 155.81 um. From the
+   The drawn ota_core with its CMFB, 83.84 um by 179.09 um. From the
    bottom: the tail, the input quad in two common-centroid rows, the NMOS
    mirrors and cascodes, the CMFB sinks with their nfet switches, the
    native deep-triode devices, output short and CMFB switches, then the
@@ -409,7 +441,7 @@ edge into 20 fF. The clock carries 0.25 ns of uncertainty, and every delay
 is derated by 5% (0.95 early, 1.05 late). Slack is read from the routed
 block with its extracted parasitics, one corner at a time.
 
-The logic's figures are given below, from the sign-off run of cc5027e.
+The logic's figures are given below, from the sign-off run of d97829a.
 The logic testbench runs around the real-number model of section 5 with
 its default parameters, not those of a corner, because it only has to
 catch a wrong code, sign or gain.
@@ -443,56 +475,55 @@ fault (the register of comparator L left off the reset) gave 78 unknowns
 
 Each row is judged by a plain ngspice testbench in benches/ or by a command
 testbench, run by ``signoff``. The testbenches and their ngspice CPU time in
-the sign-off run of cc5027e (``make cpu-times``) are given below. CPU times
-depend on the load of the machine, and have differed by up to a quarter
-between CI runs of the same netlists.
+the sign-off run of d97829a (``make cpu-times``) are given below. CPU times
+depend on the load of the machine; that run shared the machine with
+``make crossings``.
 
 ==========  ====================================================================  ================
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ================
-stage       16 conversions of the closed stage, with and without ripple           605 (6 runs)
-gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        39 (5 runs)
-ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        42 (5 runs)
-loop        Double-injection loop gains, amplify and sampling phases              32 (5 runs)
-psrr        AC supply transfer, 10 mismatch samples                               11 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   1088 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps                             46 (5 runs)
-noise       .noise in the amplify phase                                           11 (5 runs)
-stage_ramp  Whole stage from a 1 us supply ramp, clocks running, outside CI       about 250 a corner
-model       Block runs, static run and stage at each corner, then the model       998 (25 runs)
+stage       16 conversions of the closed stage, with and without ripple           798 (6 runs)
+gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        40 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        40 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              38 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               20 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1100 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps                             54 (5 runs)
+noise       .noise in the amplify phase                                           15 (5 runs)
+stage_ramp  Whole stage from a 1 us supply ramp, clocks running, outside CI       not run here
+model       Block runs, static run and stage at each corner, then the model       1318 (25 runs)
 logic       Verilator testbench and reset test in Icarus                          not counted
 flow        OpenROAD flow of the stage code, slow and fast views                  not counted
 ==========  ====================================================================  ================
 
 The model testbench runs its five ngspice decks one after the other at
-each corner, so a corner takes about 200 s of one core. The logic and flow
-testbenches run no ngspice. The planted faults take 42 s (startup) and
-1013 s (model) more. ``make check`` on a clean clone, with both
-configurations and their faults, took 19.4 minutes of wall time on 8
-cores, with the faults sharing the cores between them.
+each corner, so a corner takes about 260 s of one core. The logic and flow
+testbenches run no ngspice. The planted faults take 35 s (startup) and
+1239 s (model) more.
 
 The planted faults below are run by ``signoff`` in the same runs, each on a
-patched copy, and each was caught.
+patched copy, and each was caught. tests/test_faults.py checks that each
+patch applies to the current files exactly.
 
 =====================================  =====================================================
-Fault                                  Result in the sign-off run of cc5027e
+Fault                                  Result in the sign-off run of d97829a
 =====================================  =====================================================
-weak_startup (bias)                    startup_slow 100 % at ss_cold, fails at tt, ss_cold
-                                       and ff_cold
-ungated_zero_select (decode)           model_agreement 472 mV to 551 mV at every corner
+weak_startup (bias)                    startup_slow 100 % at ss_cold, fails at three of the
+                                       five corners
+ungated_zero_select (decode)           model_agreement 525 mV to 604 mV at every corner
 unreset_comparator_register (logic)    logic_reset 78 at tt
 floating_cascode (layout of ota_core)  LVS, 49 nets in the layout against 48
 =====================================  =====================================================
 
-In weak_startup both start devices have their gates on their sources. At
-ss_hot and fs_hot the reference still starts on the slow ramp without
+In weak_startup both start devices have their gates on their sources, and
+at the other corners the reference still starts on the slow ramp without
 them, through leakage that has not been traced. In ungated_zero_select the
 code 0 select is left ungated by phi2, so the zero switch joins the two
 sampling capacitors' bottom plates in the sampling phase, which the model
 does not do. The drawn core's own sign-off gave SIGNOFF PASS with no DRC
-violation, 70 devices and 16 ports matched in LVS, and its DC gain row met
-at every corner with the same figures as the gain row of section 4. Its
-DRC runs no antenna rules, and its own testbench simulates no mismatch.
+violation, LVS matched, and its DC gain row met at every corner with the
+same figures as the gain row of section 4. Its DRC runs no antenna rules,
+and its own testbench simulates no mismatch.
 
 9 Open items
 ============
@@ -503,19 +534,22 @@ keeps the attempts made on each.
 ====================  ==================================================================
 Item                  What stands
 ====================  ==================================================================
-settling_ripple       1.795 mV against 1.6 mV under the 100 mVpp ripple at tt
-noise_stretch         The noise estimate is 376.8 uV to 589.8 uV against 250 uV
-crossing_stage        At 1.62 V and 85 C the stage misses settling at ff (4.14 mV) and
-                      sf (5.26 mV), in proportion to the residue, not traced yet
-crossing_ota_op       ota_op fails at ss, sf and fs with 1.62 V and 85 C
-crossing_bias_op      bias_op's probe currents differ by 21 % to 34 % at every crossing
-stack_margin          40 mV to 62 mV above saturation at full swing against 80 mV, and
-                      xm7 19 mV into triode at fs_hot (schematic)
-cascode_bias          bias_op's probe unit under vbnc 23 mV below saturation at ss_hot
-                      and fs_hot
-vcmi_recovery         vcmi recovers from a kick with a time constant near 80 ns at tt
+settling_ripple       2.331 mV against 1.6 mV under the 100 mVpp ripple at tt
+noise_stretch         The noise estimate is 279.3 uV at tt, 298.5 uV at ss_hot and
+                      349.9 uV at fs_hot against 250 uV
+noise_budget          The deep-triode devices give 5.2 times the quad's noise power
+                      against a tenth; rho is within 1.3
+stack_margin          43.2 mV above saturation at full swing at fs_hot (xm7, xm8) and
+                      65.6 mV at ss_cold (xm9, xm10) against 80 mV (schematic)
+crossing_ota_op       ota_op's 80 mV margin fails at six crossings
+full_swing_gain       66.5 dB to 69.2 dB at plus and minus 0.4 V per side at the
+                      1.62 V, 85 C corners against 70 dB
+mirror_pair           The mirror pair 2.3 to 2.8 times the crossover at fs_hot and the
+                      ss and fs 1.62 V, 85 C crossings against three times
+feedback_factor       beta 0.3995 at ff_cold against 0.40
+vcmi_recovery         vcmi 61.5 mV low 40 ns after a kick at tt
 ====================  ==================================================================
 
 The crossings are recorded in "wurfold at the crossings of its ranges"
-(make crossings on d658665). The stage misses no binding row of the
+(make crossings on d97829a). The stage misses no binding row of the
 specification at the five sign-off corners except settling_ripple.

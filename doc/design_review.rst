@@ -231,11 +231,13 @@ that the covering test or run has been made on the current design.
        off-leakage of the native switches on the outputs removed: the
        output short and the sampler's flip, zero and Cf input switches are
        natives at L = 0.9 (design failures 36, 39 and 44).
-     - Run: gain testbench (schematic, scratch runs on the cells of 1739e44):
-       69.7 dB at plus and minus 0.4 V per side at ff, 1.62 V, 85 C, 67.0 dB at fs_hot; the
-       stage at every crossing in make crossings, see "wurfold at the
-       crossings of its ranges". Open: the 80 mV margin (stack_margin in
-       signoff/pending, design failure 44).
+     - Run: the stage at every crossing in make crossings on d97829a,
+       0.55 mV of settling error at most, see "wurfold at the crossings of
+       its ranges". Gain testbench, core extracted (scratch runs on
+       d97829a): 66.5 dB to 69.2 dB at plus and minus 0.4 V per side at
+       the 1.62 V, 85 C crossings. Open: the 80 mV margin and the 70 dB
+       at full swing (stack_margin and full_swing_gain in signoff/pending,
+       design failure 44).
    * - R22
      - The input quad ran in strong inversion, gm/ID 5.6 at tt, so its
        source-gate voltage starved the tail at 1.62 V, 85 C and the mirrors
@@ -244,10 +246,11 @@ that the covering test or run has been made on the current design.
      - Quad at L = 0.5 and 0.74 uA/um, gm/ID 12.6 at tt; tail of 20 vbp
        units; m = n = 1/4, so the mirror pair stays clear of the crossover;
        vcmi from an input-device replica (design failures 36 to 38 and 47).
-     - Run: ``make design BENCH=ota_op`` over the 15 corners prints gm/ID of
-       every device (10.3 to 16.4 for the quad). Noise testbench split by
-       group and band: datasheet section 6. Open: noise_stretch and
-       noise_budget in signoff/pending.
+     - Run: ``make design BENCH=ota_op`` prints gm/ID and the margin of
+       every device (quad 10.0 at fs_hot to 17.4 at ss_cold, 12.6 at tt).
+       Noise testbench split by group and band: datasheet section 4,
+       279.3 uV at tt. Open: noise_stretch and noise_budget in
+       signoff/pending.
    * - R23
      - The drawn core turns supply ripple into a differential error, because
        matched nets differ in extracted capacitance by 6 % to 30 %.
@@ -262,7 +265,9 @@ that the covering test or run has been made on the current design.
      - The start-up drift is judged on seven repeated warm-up runs of
        conversion 0, by the drift still to come extrapolated from their last
        three steps (under 1 mV), and every conversion of the sequence is
-       then judged (design failure 43).
+       then judged (design failure 43). The levels carried from run to run
+       and the common mode written for the gate keep their steps below a
+       microvolt (design failure 52).
      - Tests: test_stage_post.py, a common mode moving 3 mV with the
        residue passes, drifting starts and failed measures fail, the
        extrapolation is checked on geometric sequences.
@@ -274,8 +279,10 @@ that the covering test or run has been made on the current design.
        windows are judged there. The common mode fell in that gap because
        the output short closed while a flip switch still conducted: the
        short now closes about 1 ns after the flip switches open (design
-       failure 48).
-     - Run: make crossings, see "wurfold at the crossings of its ranges".
+       failure 48). At the 1.98 V, -40 C crossings the summing nodes now
+       reset over the whole range of vcmi (design failure 53).
+     - Run: make crossings on d97829a, see "wurfold at the crossings of
+       its ranges".
    * - R26
      - bias_op's verdict failed at tt: its P probe was half a vbp unit under
        a low-threshold cascode, and the tail carried 289 uA against the
@@ -300,14 +307,14 @@ that the covering test or run has been made on the current design.
        104.6 MHz at ss_hot that had looked like a conflict between the
        crossover and slew budgets was read on the peaked response; without
        the peak both hold.
-     - Run: loop testbench, core extracted (scratch runs on the cells of
-       388ef99): 84.7 MHz at ss_hot, 64.8 MHz to 157 MHz over the corners
-       and crossings, margin 64.6 deg to 80.1 deg. The mirror pair, read
-       where the loop's phase passes -135 deg, lies 2.0 to 4.5 times above
-       the crossover: under three times at ss_hot, fs_hot and the 1.62 V,
-       85 C crossings of tt, ss and fs (mirror_pair in signoff/pending).
-       The model testbench prints the tail per corner (datasheet
-       section 5).
+     - Run: loop testbench, core extracted (sign-off run of d97829a and
+       scratch runs on it at the crossings): 73.0 MHz at ss_hot, 63.7 MHz
+       to 128.7 MHz over the corners and crossings, margin 61.5 deg to
+       77.0 deg. The mirror pair, read where the loop's phase passes
+       -135 deg, lies 2.3 to 4.4 times above the crossover: under three
+       times at fs_hot and the ss and fs 1.62 V, 85 C crossings
+       (mirror_pair in signoff/pending). The model testbench prints the
+       tail per corner (datasheet section 5).
    * - R28
      - ``make stage`` failed on a fresh clone: the layout that the
        configuration simulates was not built.
@@ -328,8 +335,8 @@ that the covering test or run has been made on the current design.
      - serious
      - Stack devices at 0.10 V to 0.13 V of saturation voltage at the 1.62 V,
        85 C crossings.
-     - Run: ota_op over the 15 corners: 50 mV to 93 mV. Open: stack_margin
-       (design failure 44).
+     - Run: ota_op over the 15 corners: 43.2 mV (fs_hot and fs, 1.62 V,
+       85 C) to 89.8 mV (tt). Open: stack_margin (design failure 44).
    * - B3
      - The settling split had no line for leakage; native switches leak
        0.45 uA to 0.55 uA at the hot crossings.
@@ -337,9 +344,9 @@ that the covering test or run has been made on the current design.
      - Every native switch that faces an output in the amplify phase at
        L = 0.9 (design failure 39).
      - Run: switch_ron, under 1 nA through the open output short at every
-       corner and crossing; gain testbench at ff, 1.62 V, 85 C, 69.7 dB at
-       full swing (schematic); stage at the hot crossings in make
-       crossings.
+       corner and crossing; gain testbench at ff, 1.62 V, 85 C, 69.2 dB at
+       full swing (core extracted, scratch run on d97829a); stage at the
+       hot crossings in make crossings on d97829a.
    * - B4
      - A rule on total capacitance cannot see a coupling of the summing
        nodes to one clock.

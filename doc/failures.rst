@@ -820,11 +820,14 @@ floor that grows is still refused.
 =======================================================
 
 The plan gives every output-stack, mirror and tail device 80 mV above
-saturation at full swing at every corner and crossing. On the final cells
-ota_op gives 50 mV to 93 mV: xm9 and xm10 64 mV at ss_cold and 77 mV to
-79 mV at the 1.98 V, -40 C crossings, xm7 and xm8 50 mV at fs_hot and
-54 mV at ss, 1.62 V, 85 C. At 1.62 V the two stack devices of each side
-share 0.41 V, and their saturation voltages add to 0.21 V to 0.25 V at the
+saturation at full swing at every corner and crossing. With the twenty-unit
+tail (entry 47) ota_op gives 43.2 mV to 89.8 mV over the five corners:
+the cascodes xm7 and xm8 43.2 mV at fs_hot and at fs, 1.62 V, 85 C, 48.0 mV
+at ss there, the upper mirrors xm9 and xm10 65.6 mV at ss_cold and
+77.9 mV to 80.0 mV at the 1.98 V, -40 C crossings (make design
+BENCH=ota_op on the cells of 388ef99, and make crossings on d97829a). At 1.62 V the
+two stack devices of each side share 0.41 V, and their saturation voltages
+add to 0.21 V to 0.25 V at the
 hot crossings, which leaves about 80 mV each only if the cascode bias
 splits the rest exactly. The vbpc generator sets xm9's drain from I R
 across a res_high_po resistor, and I R is lower at the cold corners, where
@@ -843,13 +846,13 @@ over the 15 corners, schematic):
   100 um): the best split is 64 mV (PMOS) and 80 mV (NMOS), at 71 um and
   35 um.
 
-The full-swing gain that the margins leave is 67.0 dB at fs_hot, 67.3 dB
-at ss, 1.62 V, 85 C and 69.3 dB to 70.5 dB at the other hot 1.62 V corners
-(schematic gain testbench), short of the plan's 70 dB there, while the
-static error stays within its budget (ota_op, 0.39 mV at most against
-0.52 mV). A generator whose drop follows the
-mirrors' saturation voltage over temperature, rather than a resistor's
-I R, is the next step.
+The full-swing gain that the margins leave is 66.5 dB at fs_hot and
+70.1 dB at ss_hot (sign-off run of d97829a, core extracted), and 66.5 dB
+to 69.2 dB at the 1.62 V, 85 C crossings where the gain testbench prints
+one (scratch runs on d97829a), short of the plan's 70 dB there, while the
+static error stays within its budget (ota_op, 0.41 mV at most against
+0.52 mV). A generator whose drop follows the mirrors' saturation voltage
+over temperature, rather than a resistor's I R, is the next step.
 
 45. Reference current moved by mismatch (fixed)
 ===============================================

@@ -30,7 +30,7 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of cc5027e, `signoff run` of
+figure comes from the sign-off run of d97829a, `signoff run` of
 signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
 that `make check` runs in CI: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
@@ -38,24 +38,26 @@ schematics, with the kit's device models and junction areas; "extracted"
 marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 C and 85 C), ff_cold (1.98 V, -40 C) and fs_hot (1.62 V,
 85 C). The datasheet gives the conditions of each figure, and "wurfold
-at the crossings of its ranges" the runs at the crossings.
+at the crossings of its ranges" the runs at the ten crossings of supply,
+temperature and process, where the stage meets settling and function at
+every one (make crossings on d97829a).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.25 | 0.77 | 0.95 | 0.17 | 0.92 |
-| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.27 | 0.91 | 1.04 | 0.18 | 0.93 |
-| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **1.80** | | | | |
-| Analog supply power (mW), extracted | at most 2.7 | 1.23 | | | | |
-| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 80.4 | 83.1 | 79.4 | 81.3 | 76.6 |
-| Differential phase margin, worst crossing (deg), extracted | at least 55 | 65.5 | 66.9 | 72.1 | 57.7 | 75.8 |
-| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 66.6 | 65.6 | 67.3 | 66.1 | 66.4 |
-| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 65.9 to 82.4 | | | | |
-| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 187.9 to 209.0 | | | | |
-| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -222.3 to -185.6 | | | | |
-| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0016 | 0.0000 | 0.0009 | 0.0023 | 0.0000 |
-| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **475.6** | **376.8** | **511.2** | **430.9** | **589.8** |
-| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.016 | 0.035 | 0.073 | 0.009 | 0.027 |
-| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0044 | 0.0071 | 0.0156 | 0.0037 | 0.0284 |
+| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.30 | 0.39 | 0.50 | 0.20 | 0.55 |
+| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.36 | 0.53 | 0.55 | 0.29 | 0.55 |
+| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **2.33** | | | | |
+| Analog supply power (mW), extracted | at most 2.7 | 0.98 | | | | |
+| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 76.0 | 76.5 | 74.7 | 77.3 | 73.5 |
+| Differential phase margin, worst crossing (deg), extracted | at least 55 | 68.4 | 68.6 | 74.5 | 61.5 | 77.0 |
+| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 79.6 | 74.3 | 79.1 | 79.9 | 80.3 |
+| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.3 to 83.8 | | | | |
+| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 178.5 to 215.2 | | | | |
+| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -211.3 to -184.0 | | | | |
+| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0018 | 0.0004 | 0.0000 | 0.0009 | 0.0000 |
+| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **279.3** | 221.3 | **298.5** | 246.2 | **349.9** |
+| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.033 | 0.101 | 0.020 | 0.062 | 0.016 |
+| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0080 | 0.0074 | 0.0095 | 0.0080 | 0.0110 |
 | Logic testbench failures, Verilator, model and RTL | 0 | 0 | | | | |
 | Unknown outputs after reset, Icarus, RTL and synthesised netlist | 0 | 0 | | | | |
 | Routing violations, OpenROAD on sky130hd | 0 | 0 | | | | |
@@ -65,31 +67,29 @@ at the crossings of its ranges" the runs at the crossings.
 A blank cell is a corner that the row does not name. The logic rows have
 no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
-with what the waveform showed.
+with what the waveform showed, as do the plan's budgets that the design
+does not meet yet (the stacks' 80 mV above saturation and 70 dB of gain
+at full swing at the hot 1.62 V corners, the mirror pair three times above
+the crossover, the feedback factor at ff_cold and the deep-triode devices'
+noise).
 
 The full-scale reversals of the static testbench, which the model
-testbench runs with a long amplify phase (sign-off run of cc5027e, core
-extracted), show the held residue end its slew 6 ns to 15 ns into phi2
-past its final value by 55 mV (ss_cold) to 129 mV (ff_cold). It crosses
-back 14 ns to 29 ns into phi2, swings at most 8.9 mV the other way
-(ff_cold; 3.4 mV at ss_cold), and then approaches its final value
-monotonically, with a tail that decays with a time constant near 9 ns.
-The stage's own waveforms were looked at on d658665, whose cells are the
-same, at ss_cold, ss_hot and tt with the ripple (core extracted): both
-outputs stay inside their windows through the gaps. The common mode at the
-hold is 3 mV to 12 mV below t4; it moves less than 1 mV from conversion 0
-to 1, so the stage testbench judges every conversion from 1 on, and later
-moves with the residue by up to 5.1 mV between conversions at ss_cold and
-4.2 mV under the ripple (stage samples of the same run). Two excursions lie
-outside the judged windows: at the start of phi1 the reset kick pulls the
-shorted outputs' common mode 0.5 V to 0.65 V below t4, back within 50 mV
-4.6 ns to 6.6 ns into phi1, and during a full-scale slew at ss_cold and
-ss_hot the low output overshoots to 0.29 V to 0.31 V, up to 63 mV past
-t4 - 0.45 V, about 23 ns before the hold. Under the ripple the supply step
-4 ns before the hold moves the differential output by 1 mV to 2 mV, which
-the loop has not taken out in the last 2 ns (design failure 23). The
-drawn core, signed off alone by `signoff run signoff/ota_core.toml`, passes
-DRC (KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
+testbench runs with a long amplify phase (same run), show the held residue
+pass its final value 8 ns to 13 ns into phi2, overshoot it by up to about
+90 mV (ff_cold), swing back and stay within 1.6 mV of it from about 27 ns
+on at the slowest corner (ss_cold), then approach a static error of
+0.19 mV to 0.53 mV. The stage testbench's samples and gap extremes of the
+same run show the output common mode at the hold 18.4 mV below t4
+(ff_cold) to 7.8 mV above it (fs_hot), moving with the residue by at most
+3.3 mV between conversions (7.1 mV under the ripple); the warm-up runs of
+conversion 0 leave at most 0.44 mV of common-mode drift to come, so every
+conversion is judged from conversion 0 on. In the gaps the common mode
+stays 58.7 mV or more inside its 150 mV window and each output 13.7 mV or
+more inside t4 +- 0.45 V. Under the ripple the supply step 4 ns before the
+hold moves the differential output by up to about 1.6 mV, which the loop
+has not taken out in the last 2 ns (design failure 23). The drawn core,
+signed off alone by `signoff run signoff/ota_core.toml`, passes DRC
+(KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
 SIGNOFF PASS in the same run.
 
 The real-number model (model/wurfold_stage.sv, in Verilator) takes its
