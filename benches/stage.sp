@@ -126,9 +126,10 @@ set num_threads=1
 * their offsets in mV (out_mv, cmfb_mv) on the first estimate, measured
 * against the levels the run started from, so the levels carry their
 * steps below a microvolt. The offsets live in shell variables, because
-* each tran starts a plot that does not see the vectors of the one before. The common mode at the hold of each run goes to
-* stage_warmup.txt in mV from t4, from which the post-processor
-* extrapolates the drift still to come. A failed measure keeps the zero it
+* each tran starts a plot that does not see the vectors of the one before.
+* The common mode at the hold of each run goes to stage_warmup.txt in mV
+* from t4, from which the post-processor extrapolates the drift still to
+* come. A failed measure keeps the zero it
 * is given before, which the post-processor refuses. The warm-up measures
 * take the names of the sequence's, because signoff lists only 30 names on
 * a bench's figure line and the row figures must stay on it: s_rp and s_rn

@@ -38,8 +38,9 @@ xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.
 * resistance makes the diode node look inductive, and too much of it
 * peaks the mirror pair: with the core extracted, 1.0 um kept 45 deg at
 * fs_hot and 31 deg at ss, 1.62 V, 85 C, with the pair near 230 MHz.
-* 1.4 um keeps 65 deg to 80 deg over the corners and crossings; 1.6 um
-* gave no more at the hot ones and less at ff_cold.
+* 1.4 um kept 65 deg to 80 deg over the corners and crossings, and 1.6 um
+* gave no more at the hot ones and less at ff_cold; with the sampler's
+* final top-plate reset the loop keeps 61.5 deg to 77 deg.
 xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ diode, 0.4 Ia
 xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=3   l=0.35   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ m = 0.25, cross-coupled
 xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=27  l=0.35   nf=9   ad=7.83  as=7.83  pd=54.58   ps=54.58   $ k = 2.25 into the other folding node

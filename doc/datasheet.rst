@@ -27,7 +27,9 @@ run every testbench simulates the amplifier core (ota_core with its CMFB)
 as extracted from its drawn layout, capacitance only, and the other blocks
 as schematics, in ngspice with the kit's models and junction areas. The
 model figures come from the real-number model run against that extracted
-stage.
+stage. After d97829a the cells and testbenches changed only in their
+comments and in how ac_post.py reads its files, so the netlists of that
+run are those of this revision.
 
 The drawn core is signed off alone by ``signoff run signoff/ota_core.toml``
 (DRC in KLayout and Magic, LVS in Netgen, and its DC gain row at every
