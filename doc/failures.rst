@@ -1074,3 +1074,17 @@ Fix: the native of entry 53 in place of the pfet, whose junctions face the
 substrate. In the static run at tt the held residue then moves 3 uV or
 less over those 100 ns (scratch run of the model testbench on the cells
 of 546f392 with the change, core extracted).
+
+55. Noise split refused the short's delayed clock nets (fixed)
+==============================================================
+
+The noise testbench gave no estimate at any corner in the sign-off run of
+9ffb715: its post-processor stopped at "net xdut.phi2s is neither inside
+ota_core nor one of its ports". Since the stage drives the core's phi2 and
+phi2b through the 10 kohm resistors of entry 48, the core's clock ports
+sit on the stage's nets phi2s and phi2bs, and the resistors belonged to no
+noise group.
+
+Fix: the core's ports map to phi2s and phi2bs, and xrshn and xrshp count
+with the resistors. Test: a listing with the short on phi2bs and its
+resistor places each in its group (a synthetic excerpt in tests/cases).
