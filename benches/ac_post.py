@@ -19,6 +19,8 @@ STAGE_GAIN = 2.0
 NOISE_CLOSURE = 0.005     # share of the output noise power left to rounding
 NOISE_NEGATIVE = 0.05     # share that the kit's negative densities may take off
 NOISE_BANDS = (1e6, 10e6, 30e6, 100e6, 300e6)   # Hz, edges of the output bands
+PAIR_BAND = (0.01, 8.0)   # fit band of the mirror pair, in crossovers
+PAIR_RESIDUAL = 0.05      # largest relative miss of the pair fit
 
 # Signal-path devices of ota_core as (type, drain, source), by the nets that
 # the decks print. The switches and the deep-triode devices are left out.
@@ -264,6 +266,87 @@ def phase_margin(frequencies, gains):
         raise BenchError("loop gain never falls to unity")
     margin, crossover = min(crossings)
     return crossover, margin
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise BenchError("mirror pair fit: singular normal equations")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def mirror_pair(frequencies, response, crossover):
+    """Natural frequency and Q of the lower mirror's complex pole pair.
+
+    The diode node's response to the quad is fitted, from a hundredth of the
+    crossover to 8 times it, as H0 (1 + d s) / ((1 + a s + b s^2) (1 + s / p)),
+    the pair with the zero of the deep-triode gate and one pole of the
+    wiring above it. The fit is linear in the cubic's coefficients, with s
+    in units of the crossover.
+    """
+    low, high = (share * crossover for share in PAIR_BAND)
+    points = [(frequency, value) for frequency, value in zip(frequencies, response)
+              if low <= frequency <= high]
+    if len(points) < 20 or frequencies[0] > low or frequencies[-1] < high:
+        raise BenchError(f"mirror pair fit: the sweep does not span {low / 1e6:.3g} MHz "
+                         f"to {high / 1e6:.3g} MHz")
+    reference = points[0][1]
+    matrix = [[0.0] * 4 for _ in range(4)]
+    vector = [0.0] * 4
+    for frequency, value in points:
+        s = 1j * frequency / crossover
+        columns = [s * value, s ** 2 * value, s ** 3 * value, -reference * s]
+        target = reference - value
+        for part in (lambda number: number.real, lambda number: number.imag):
+            row = [part(column) for column in columns]
+            for i in range(4):
+                vector[i] += row[i] * part(target)
+                for j in range(4):
+                    matrix[i][j] += row[i] * row[j]
+    first, second, third, zero = solve(matrix, vector)
+    worst = 0.0
+    for frequency, value in points:
+        s = 1j * frequency / crossover
+        model = reference * (1 + zero * s) / (1 + first * s + second * s ** 2 + third * s ** 3)
+        worst = max(worst, abs(model - value) / abs(value))
+    if worst > PAIR_RESIDUAL:
+        raise BenchError(f"mirror pair fit: misses the response by {100 * worst:.1f} %")
+    if second <= 0 or first <= 0:
+        raise BenchError("mirror pair fit: a pole in the right half plane")
+
+    # Real root of the cubic, then the quadratic left. With no third pole in
+    # the band the fit leaves the cubic term near zero, of either sign.
+    if third > 1e-6 * second:
+        bound = 1 + max(abs(first), abs(second), 1) / third
+        left, right = -bound, 0.0
+        for _ in range(200):
+            middle = (left + right) / 2
+            if ((third * middle + second) * middle + first) * middle + 1 > 0:
+                right = middle
+            else:
+                left = middle
+        root = (left + right) / 2
+        square, linear = third, second + third * root
+        constant = first + linear * root
+    else:
+        square, linear, constant = second, first, 1.0
+    if linear <= 0 or constant <= 0 or linear ** 2 >= 4 * square * constant:
+        raise BenchError("mirror pair fit: no complex pole pair")
+    natural = math.sqrt(constant / square)
+    return natural * crossover, natural * square / linear
 
 
 def thermal_noise(temperature_c, capacitance=SAMPLING_CAP):
@@ -570,9 +653,17 @@ def loop(folder):
             print(f"{state} phase, {mode} loop: crossover {crossover / 1e6:.2f} MHz, "
                   f"margin {margin:.2f} deg")
             loops[mode] = margin
+            if mode == "diff":
+                mirrors = read_complex(folder / f"loop_{state}_mirror.txt")
+                natural, quality = mirror_pair(mirrors["frequency"], mirrors["mirror"],
+                                               crossover)
+                print(f"{state} phase, lower mirror pair: {natural / 1e6:.1f} MHz, "
+                      f"Q {quality:.2f}, {natural / crossover:.2f} times the crossover")
+                loops["pair"] = natural / crossover
         states.append(loops)
     print(f"pm_diff_deg = {states[0]['diff']:.3f}")
     print(f"pm_cm_deg = {min(states[0]['cm'], states[1]['cm']):.3f}")
+    print(f"mirror_pair_ratio = {states[0]['pair']:.3f}")
 
 
 def psrr(folder):

@@ -53,6 +53,8 @@ while state < 2
   ac dec 20 10 10g
   let tv_diff = -(v(topp) - v(topn))/(v(gatep) - v(gaten))
   wrdata loop_{$name}_tv_diff.txt tv_diff
+  let mirror = (v(xdut.xota.a1) - v(xdut.xota.a2))/(v(gatep) - v(gaten))
+  wrdata loop_{$name}_mirror.txt mirror
   alter @vinjp[acmag] = 0
   alter @vinjn[acmag] = 0
 

@@ -90,10 +90,21 @@ def figure(output, name):
     raise AssertionError(f"{name} not printed")
 
 
-def loop_folder(tmp_path, amplify_cm=two_pole, sampling_cm=two_pole, diff=two_pole):
+def mirror_response(frequency, natural=350e6, quality=1.3, zero=400e6, pole=3e9):
+    """Diode node of a mirror with a deep-triode gate: a pair, its zero and a far pole."""
+    s = 1j * frequency
+    pair = 1 + s / (quality * natural) + (s / natural) ** 2
+    return 1.4 * (1 + s / zero) / (pair * (1 + s / pole))
+
+
+def loop_folder(tmp_path, amplify_cm=two_pole, sampling_cm=two_pole, diff=two_pole,
+                mirror=mirror_response):
     for state in ("amplify", "sampling"):
         shutil.copy(OP, tmp_path / f"op_{state}.txt")
     frequencies = sweep()
+    for state in ("amplify", "sampling"):
+        write_table(tmp_path / f"loop_{state}_mirror.txt", frequencies,
+                    {"mirror": [mirror(f) for f in frequencies]})
     shapes = {("amplify", "diff"): diff, ("amplify", "cm"): amplify_cm,
               ("sampling", "diff"): diff, ("sampling", "cm"): sampling_cm}
     for (state, mode), shape in shapes.items():
@@ -157,6 +168,54 @@ def test_worst_crossing_in_both_orders():
     crossover, margin = ac_post.phase_margin(*second_worse)
     assert margin == pytest.approx(30.0, abs=1e-6)
     assert 3e6 < crossover < 4e6
+
+
+@pytest.mark.parametrize("natural, quality", [(350e6, 1.3), (175e6, 2.0), (520e6, 0.8)])
+def test_mirror_pair_known_answer(natural, quality):
+    frequencies = sweep()
+    response = [mirror_response(f, natural, quality) for f in frequencies]
+    found, found_quality = ac_post.mirror_pair(frequencies, response, 100e6)
+    assert found == pytest.approx(natural, rel=0.01)
+    assert found_quality == pytest.approx(quality, rel=0.03)
+
+
+def test_mirror_pair_ratio_printed(tmp_path):
+    result = run("loop", loop_folder(tmp_path))
+    assert result.returncode == 0, result.stderr
+    crossover = 50e6 * 0.99
+    ratio = figure(result.stdout, "mirror_pair_ratio")
+    assert ratio == pytest.approx(350e6 / crossover, rel=0.03)
+    slow = run("loop", loop_folder(tmp_path, mirror=lambda f: mirror_response(f, 175e6)))
+    assert figure(slow.stdout, "mirror_pair_ratio") == pytest.approx(ratio / 2, rel=0.03)
+
+
+def test_mirror_without_pair_fails():
+    frequencies = sweep()
+    response = [1.4 * (1 + 1j * f / 400e6)
+                / ((1 + 1j * f / 200e6) * (1 + 1j * f / 900e6) * (1 + 1j * f / 3e9))
+                for f in frequencies]
+    with pytest.raises(ac_post.BenchError, match="no complex pole pair"):
+        ac_post.mirror_pair(frequencies, response, 100e6)
+
+
+def test_mirror_pair_fit_that_misses_fails():
+    frequencies = sweep()
+    response = [mirror_response(f) * mirror_response(f, 150e6, 4.0, 1e12, 1e12) / 1.4
+                for f in frequencies]
+    with pytest.raises(ac_post.BenchError, match="misses the response"):
+        ac_post.mirror_pair(frequencies, response, 100e6)
+
+
+def test_mirror_pair_needs_its_band(tmp_path):
+    frequencies = sweep(stop=5e8)
+    response = [mirror_response(f) for f in frequencies]
+    with pytest.raises(ac_post.BenchError, match="does not span"):
+        ac_post.mirror_pair(frequencies, response, 100e6)
+    folder = loop_folder(tmp_path)
+    (folder / "loop_amplify_mirror.txt").unlink()
+    result = run("loop", folder)
+    assert result.returncode != 0
+    assert "mirror_pair_ratio" not in result.stdout
 
 
 def test_inverted_loop_fails():
