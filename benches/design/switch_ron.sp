@@ -39,14 +39,17 @@ xlongp    signal  0    farlong  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=0.35  
 * ----------------------------------------------------------------------------
 
 * vcmi follows the input quad from 0.48 V to 1.10 V over the corners, so
-* the reset pair is judged at the level the bias cell gives, copied by a
-* buffer so that the 1 mV across the pair draws nothing from vcmi.
+* the reset is judged at the level the bias cell gives, copied by a buffer
+* so that the 1 mV across it draws nothing from vcmi. A second copy, off as
+* in phi2, holds its summing-node side 0.1 V below vcmi, where the native
+* leaks most.
 xbias     vdd 0 vbp vbpc vbnc vbcm vcmi  bias
 .nodeset v(vbcm)=0.85  v(vbp)=1.0  v(vbnc)=1.1  v(vbpc)=0.7
 evcmi     rstnear  0    vcmi     0    1
 vacrossrst farrst  rstnear  1m
-xrstn     rstnear  vdd  farrst   0    sky130_fd_pr__nfet_01v8      w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrstnat   rstnear  vdd  farrst   0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.9   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrstnat   rstnear  vdd  farrst   0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.6   ad=2.32  as=2.32  pd=16.58  ps=16.58
+vrstlow   rstlow   rstnear  -0.1
+xrstoff   rstlow   0    rstnear  0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.6   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Output short off, outputs at full swing
@@ -94,6 +97,9 @@ let ronrst = 1m / abs(i(vacrossrst))
 echo vcmi = $&v(vcmi)
 echo ronreset_ohm = $&ronrst
 set ronrst = "$&ronrst"
+let rstleak = abs(i(vrstlow)) * 1e9
+echo reset_leak_na = $&rstleak
+set rstleak = "$&rstleak"
 
 * Verdict
 * The flip and zero switches sit in series with 1 pF inside the loop and
@@ -106,17 +112,19 @@ set ronrst = "$&ronrst"
 * settling budget, 0.2 mV, allows 160 nA at beta 0.43 and Gm 3.8 mS.
 * The top-plate reset takes a summing node of about 2.25 pF back from a
 * kick of 0.5 V at the start of phi1 to within 0.1 mV in 20 ns, 8.5 time
-* constants, so it may not exceed 1 kohm at vcmi.
+* constants, so it may not exceed 1 kohm at vcmi. Open through the 45 ns
+* amplify phase it may leak 1 nA, 0.045 mV on Cf.
 let worstin = $worstin
 let worstcf = $worstcf
 let worstlong = $worstlong
 let ronrst = $ronrst
 let leak = $leak
+let rstleak = $rstleak
 echo
-if worstin le 450 and worstcf le 4500 and worstlong le 450 and ronrst le 1000 and leak le 160
-  echo "verdict pass ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak"
+if worstin le 450 and worstcf le 4500 and worstlong le 450 and ronrst le 1000 and leak le 160 and rstleak le 1
+  echo "verdict pass ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak reset_leak_na=$&rstleak"
 else
-  echo "verdict fail ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak"
+  echo "verdict fail ronin_max_ohm=$&worstin roncf_max_ohm=$&worstcf ronlong_max_ohm=$&worstlong ronreset_ohm=$&ronrst short_leak_na=$&leak reset_leak_na=$&rstleak"
 end
 .endc
 
