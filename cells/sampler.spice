@@ -46,16 +46,16 @@ xindp     in  phi1   in        nwf sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.35  ad
 * vcmi follows the quad's source-gate voltage from 0.48 V (ss, 1.62 V,
 * 85 C) to 1.10 V (fs, 1.98 V, -40 C). A 4 um nfet alone rose from 0.5 kohm
 * to 17 kohm over that range. The native alone keeps at least 0.88 V of
-* gate drive at either end and stays under 0.6 kohm, about 1.3 ns on
-* 2.2 pF. With its dummy it puts 15 fF on the summing node at ff_cold,
+* gate drive at either end and stays under 0.8 kohm, about 1.7 ns on
+* 2.2 pF. With its dummy it puts 11 fF on the summing node at ff_cold,
 * where a plain nfet beside a native at L = 0.9 put 33 fF and held beta
-* under 0.40. L = 0.6 is the shortest native that stays off: at L = 0.5
-* the kit's model leaks 0.12 uA at sf, 1.62 V, 85 C with 0.1 V across,
-* against 0.13 nA at L = 0.6. A pfet would hang its drain junction on a
-* well: on the filtered well nwf it gave the held residue a tail near
-* 100 ns.
-xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_03v3_nvt  w=8  l=0.6   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 0.27 to 0.57 kohm over every vcmi
-xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.6   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ half width takes back the charge xreset releases
+* under 0.40. L = 0.6 is the shortest native that stays off: with 0.1 V
+* across at sf, 1.62 V, 85 C an 8 um one leaks 0.12 uA at L = 0.5 in the
+* kit's model and 0.13 nA at L = 0.6. A pfet would hang its drain
+* junction on a well: on the filtered well nwf it gave the held residue a
+* tail near 100 ns.
+xreset    top  phi1e   vcmi  vss  sky130_fd_pr__nfet_03v3_nvt  w=6  l=0.6   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 0.35 to 0.76 kohm over every vcmi
+xdummy    top  phi1eb  top   vss  sky130_fd_pr__nfet_03v3_nvt  w=3  l=0.6   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ half width takes back the charge xreset releases
 
 * ----------------------------------------------------------------------------
 * Flip switch

@@ -47,9 +47,9 @@ xbias     vdd 0 vbp vbpc vbnc vbcm vcmi  bias
 .nodeset v(vbcm)=0.85  v(vbp)=1.0  v(vbnc)=1.1  v(vbpc)=0.7
 evcmi     rstnear  0    vcmi     0    1
 vacrossrst farrst  rstnear  1m
-xrstnat   rstnear  vdd  farrst   0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.6   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrstnat   rstnear  vdd  farrst   0    sky130_fd_pr__nfet_03v3_nvt  w=6   l=0.6   ad=1.74  as=1.74  pd=12.58  ps=12.58
 vrstlow   rstlow   rstnear  -0.1
-xrstoff   rstlow   0    rstnear  0    sky130_fd_pr__nfet_03v3_nvt  w=8   l=0.6   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrstoff   rstlow   0    rstnear  0    sky130_fd_pr__nfet_03v3_nvt  w=6   l=0.6   ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ----------------------------------------------------------------------------
 * Output short off, outputs at full swing
