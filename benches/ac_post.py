@@ -12,8 +12,8 @@ from pathlib import Path
 BOLTZMANN = 1.380649e-23
 SWING = 0.45              # V, each output against t4
 VDS_FLOOR = 0.075         # V, least drain-source voltage of a signal-path device
-FULL_SWING = 0.8          # V, differential output of the full-swing gain cases
-SWING_TOLERANCE = 0.05    # V
+FULL_SWING = 0.4          # V, each output against t4 in the full-swing gain cases
+SIDE_TOLERANCE = 0.002    # V, each output against its full-swing level
 SAMPLING_CAP = 2e-12      # F per side, Cs + Cf
 STAGE_GAIN = 2.0
 NOISE_CLOSURE = 0.005     # share of the output noise power left to rounding
@@ -612,6 +612,23 @@ def split_lines(title, total, powers):
 # Benches
 # ----------------------------------------------------------------------------
 
+def check_full_swing(values, sign):
+    """Refuse a full-swing point whose outputs are not t4 +- FULL_SWING.
+
+    sign is +1 for voutp high. The deck searches its offsets for this
+    point, so a miss means that the search did not converge.
+    """
+    faults = []
+    for name, side in (("voutp", sign), ("voutn", -sign)):
+        offset = values[name] - values["t4"]
+        if abs(offset - side * FULL_SWING) > SIDE_TOLERANCE:
+            faults.append(f"{name} is {offset * 1e3:+.1f} mV from t4, not "
+                          f"{side * FULL_SWING * 1e3:+.0f} mV")
+    if faults:
+        raise BenchError(f"full swing not reached in {values['steps']:.0f} steps: "
+                         + "; ".join(faults))
+
+
 def gain(folder):
     check_operating_point(read_values(folder / "op_mid.txt"))
     table = read_complex(folder / "gain_mid.txt")
@@ -620,11 +637,14 @@ def gain(folder):
     # Full swing: printed, judged by no row
     for case, sign in (("plus", 1), ("minus", -1)):
         values = read_values(folder / f"op_{case}.txt")
+        for name in ("vinjp", "vinjc", "steps"):
+            if name not in values:
+                raise BenchError(f"op_{case}.txt lacks {name}")
+        print(f"{case} swing: vinjp {values['vinjp'] * 1e3:+.1f} mV, "
+              f"vinjc {values['vinjc'] * 1e3:+.1f} mV, {values['steps']:.0f} steps")
         try:
             check_operating_point(values)
-            if abs(values["vod"] - sign * FULL_SWING) > SWING_TOLERANCE:
-                raise BenchError(f"differential output {values['vod']:.4f} V, not "
-                                 f"{sign * FULL_SWING:+.1f} V")
+            check_full_swing(values, sign)
         except BenchError as error:
             message = f"{case} swing: no dc_gain_{case}_db, {error}"
             print(message)

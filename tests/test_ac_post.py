@@ -36,6 +36,8 @@ def flipped(entries):
                         ("d9b", "d10b"), ("d9", "d10")):
         swapped[left], swapped[right] = entries[right], entries[left]
     swapped["vod"] = str(-float(entries["vod"]))
+    if "vinjp" in entries:
+        swapped["vinjp"] = str(-float(entries["vinjp"]))
     return swapped
 
 
@@ -249,10 +251,57 @@ def test_full_swing_sides_are_not_swapped(tmp_path):
     folder = gain_folder(tmp_path)
     (folder / "op_plus.txt").write_text((folder / "op_minus.txt").read_text())
     result = run("gain", folder)
-    assert "differential output -0.8007 V, not +0.8 V" in result.stderr
+    assert "voutp is -400.0 mV from t4, not +400 mV" in result.stderr
+    assert "voutn is +400.0 mV from t4, not -400 mV" in result.stderr
     assert "dc_gain_plus_db" not in result.stdout.replace("no dc_gain_plus_db", "")
     assert figure(result.stdout, "dc_gain_minus_db") == pytest.approx(63.05, abs=0.01)
     assert figure(result.stdout, "dc_gain_db") == pytest.approx(72.04, abs=0.01)
+
+
+def swing_entries(outp, outn):
+    """The full-swing point with its outputs moved, in mV from t4."""
+    entries = values(OP_SWING)
+    t4 = float(entries["t4"])
+    entries.update(voutp=str(t4 + outp / 1e3), voutn=str(t4 + outn / 1e3),
+                   vod=str((outp - outn) / 1e3), cm=str(t4 + (outp + outn) / 2e3))
+    return entries
+
+
+@pytest.mark.parametrize("outp, outn", [(401.9, -398.1), (398.1, -401.9), (401.5, -401.5)])
+def test_full_swing_within_its_tolerance(tmp_path, outp, outn):
+    result = run("gain", gain_folder(tmp_path, swing=swing_entries(outp, outn)))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "dc_gain_plus_db") == pytest.approx(62.92, abs=0.01)
+    assert figure(result.stdout, "dc_gain_minus_db") == pytest.approx(63.05, abs=0.01)
+
+
+@pytest.mark.parametrize("outp, outn, message", [
+    # twice the swing's step would once have passed as 0.8 V +- 50 mV
+    (430.0, -430.0, "voutp is +430.0 mV from t4, not +400 mV"),
+    (370.0, -370.0, "voutn is -370.0 mV from t4, not -400 mV"),
+    # the right difference about a common mode off t4
+    (410.0, -390.0, "voutn is -390.0 mV from t4, not -400 mV"),
+    (397.5, -402.5, "voutp is +397.5 mV from t4, not +400 mV"),
+    # the refused point of the fixed 0.2 V offset at ss, 1.62 V, 85 C
+    (483.6, -444.0, "voutp is +483.6 mV from t4, outside +- 450 mV"),
+])
+def test_full_swing_off_its_level_is_refused(tmp_path, outp, outn, message):
+    result = run("gain", gain_folder(tmp_path, swing=swing_entries(outp, outn)))
+    assert result.returncode == 0, result.stderr
+    assert message in result.stderr
+    assert "no dc_gain_plus_db" in result.stdout
+    assert "no dc_gain_minus_db" in result.stdout
+    assert figure(result.stdout, "dc_gain_db") == pytest.approx(72.04, abs=0.01)
+
+
+@pytest.mark.parametrize("missing", ["vinjp", "vinjc", "steps"])
+def test_full_swing_needs_its_search(tmp_path, missing):
+    entries = values(OP_SWING)
+    del entries[missing]
+    result = run("gain", gain_folder(tmp_path, swing=entries))
+    assert result.returncode != 0
+    assert f"lacks {missing}" in result.stderr
+    assert "dc_gain_plus_db" not in result.stdout
 
 
 def test_full_swing_needs_its_files(tmp_path):
