@@ -37,11 +37,11 @@ xm2a a2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=10 ad=20.3 as=20.
 * improved recycling paper (section 2.5). Their gate resistance puts a zero
 * under the mirror pair, which buys phase margin at the cold corners, and
 * makes the diode node resonate. At 1.0 um the pair peaked the loop (31 deg
-* at ss, 1.62 V, 85 C); at 1.4 um it sat 2.3 times above the crossover there
-* with a Q of 1.8; at 8 um ff_cold kept only 51 deg. At 2.1 um the pair is
-* 3.1 to 5.0 times the crossover with a Q near 1.2, the loop keeps 57.8 deg
-* to 72 deg over the corners and crossings, and the devices' own noise is
-* 0.7 of what it was at 1.4 um (core extracted).
+* at ss, 1.62 V, 85 C), and at 1.4 um it sat 2.3 times above the crossover
+* there with a Q of 1.8. At 2.8 um it sits 3.1 to 5.4 times above it with
+* a Q near 1, and the loop keeps 61 deg to 73 deg over the corners and
+* crossings (core extracted). Wider, ff_cold loses margin: at 8 um it kept
+* 51 deg.
 xm3a   d3a    ga1  vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad=3.48  as=3.48  pd=24.58   ps=24.58   $ diode, 0.4 Ia
 xm3b   d3b    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=3   l=0.35   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ m = 0.25, cross-coupled
 xm3    fold2  a1   vss    vss  sky130_fd_pr__nfet_01v8  w=27  l=0.35   nf=9   ad=7.83  as=7.83  pd=54.58   ps=54.58   $ k = 2.25 into the other folding node
@@ -49,7 +49,7 @@ xm3c   d3c    a1   vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad
 xm5a   a1     vbnc d3a    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ cascodes at xm5's density
 xm5b   a1     vbnc d3b    vss  sky130_fd_pr__nfet_01v8  w=8.6   l=0.5   ad=2.494  as=2.494  pd=17.78   ps=17.78   $ a quarter of xm5a
 xm5c   b1     vbnc d3c    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ same as xm5a
-xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.1  l=0.9  ad=0.609  as=0.609  pd=4.78    ps=4.78    $ deep triode, overdrive from xmrd
+xmr1   a1     vbr  ga1    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.8  l=0.9  ad=0.812  as=0.812  pd=6.18    ps=6.18    $ deep triode, overdrive from xmrd
 
 * The gate of xmr1 and xmr2 sits one native diode drop above a replica of
 * the mirror diode, so their resistance follows 1/gm of the mirror over
@@ -66,7 +66,7 @@ xm4c   d4c    a2   vss    vss  sky130_fd_pr__nfet_01v8  w=12  l=0.35   nf=4   ad
 xm6a   a2     vbnc d4a    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ matches xm5a
 xm6b   a2     vbnc d4b    vss  sky130_fd_pr__nfet_01v8  w=8.6   l=0.5   ad=2.494  as=2.494  pd=17.78   ps=17.78   $ matches xm5b
 xm6c   b2     vbnc d4c    vss  sky130_fd_pr__nfet_01v8  w=34.4  l=0.5  nf=4   ad=9.976  as=9.976  pd=69.38   ps=69.38   $ matches xm5c
-xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.1  l=0.9  ad=0.609  as=0.609  pd=4.78    ps=4.78    $ matches xmr1
+xmr2   a2     vbr  ga2    vss  sky130_fd_pr__nfet_03v3_nvt  w=2.8  l=0.9  ad=0.812  as=0.812  pd=6.18    ps=6.18    $ matches xmr1
 
 * ----------------------------------------------------------------------------
 * Upper mirrors

@@ -43,9 +43,7 @@ xrshp   phi2    phi2s   vss  sky130_fd_pr__res_high_po  w=1  l=29.5  $ matches x
 xota    vdd vss gaten gatep voutp voutn t4 vbp vbpc vbnc cmo cmi
 +       phi1 phi1b phi2s phi2bs                                      ota_core
 
-* wire estimates
-cwtopp  topp  vss 15f
-cwtopn  topn  vss 15f
+* wire estimates, the summing-node route being the sampler's own cwtop
 cwoutp  voutp vss 25f
 cwoutn  voutn vss 25f
 cwzero  zero  vss 10f

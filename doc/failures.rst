@@ -854,6 +854,24 @@ static error stays within its budget (ota_op, 0.41 mV at most against
 0.52 mV). A generator whose drop follows the mirrors' saturation voltage
 over temperature, rather than a resistor's I R, is the next step.
 
+The full-swing gain is set first by the low output's NMOS cascodes xm5 and
+xm6, whose sources see the folding node's 144 uS (gds 52.5 uS at 104 mV
+above saturation against 17.2 uS at mid-scale, ss, 1.62 V, 85 C, scratch
+ota_op at full swing, schematic), and then by xm7 and xm8 at the high
+output. Two attempts on the NMOS cascodes, with the gain testbench of
+entry 58 (core extracted, scratch runs), were not kept:
+
+* xm5 and xm6 at 120/0.75: 67.3 dB at fs_hot and 67.9 dB at ss, 1.62 V,
+  85 C, but 75.9 mV above saturation at fs_hot, and the stage refused at
+  ss_hot, fs_hot and ss_cold, its common mode still rising after the
+  warm-up (21.7 mV and 25.4 mV above t4).
+* xm5 and xm6 at 80/0.75 with xmcc at their density: 67.0 dB and 67.5 dB
+  there and 70.0 dB to 71.6 dB at the other hot points, but the stage
+  refused at four corners by the same drift. The schematic stage at
+  ss_hot settled to 0.451 mV against 0.544 mV with the common mode where
+  it was, so the shift came from the redrawn rows' coupling onto cmo, not
+  from the devices.
+
 45. Reference current moved by mismatch (fixed)
 ===============================================
 
@@ -1088,3 +1106,96 @@ noise group.
 Fix: the core's ports map to phi2s and phi2bs, and xrshn and xrshp count
 with the resistors. Test: a listing with the short on phi2bs and its
 resistor places each in its group (a synthetic excerpt in tests/cases).
+
+56. Feedback factor under 0.40 at ff_cold (fixed at the locked corners)
+=======================================================================
+
+The model testbench gave beta 0.3995 at ff_cold (sign-off run of d97829a,
+core extracted), about 0.44 pF on each summing node at 10 kHz against
+Cs = Cf = 0.88 pF at the kit's low capacitor corner. Split by device
+copies held at the loop testbench's amplify-phase levels and by injection
+at the amplifier's input (ff_cold, fF per node): the quad's gates 168, the
+extracted wiring of inn 27, the rest of the gate side 12, the top-plate
+reset pair and its dummies 33 (the dummy native at L = 0.9 alone 15), the
+sampler's wire estimate 15 and the stage's 15. A further 172 fF is the
+Miller term of about 4 fF between each summing node and its own folding
+node (2.9 fF of it extracted wiring), which swings 46 times the gate at
+10 kHz, below the output pole. The stage's estimate counted the same
+route from the top plates to the amplifier as the sampler's own.
+
+Attempts (loop and gain testbenches, core extracted): (1) the reset as
+one native 8/0.6 with a 4/0.6 dummy, beta 0.4027 at ff_cold and 0.3979 at
+ss, 1.62 V, 85 C; (2) the native at 6/0.6 with a 3/0.6 dummy, 0.4034 and
+0.3987. A native at L = 0.5 leaks 0.12 uA with 0.1 V across at sf, 1.62 V,
+85 C and at L = 0.6 0.13 nA, so L = 0.6 is the shortest.
+
+Fix: attempt 2, and the stage's duplicate wire estimate removed. The
+reset passes every vcmi with 354 ohm to 763 ohm, and switch_ron now also
+judges its off-leakage (at most 1 nA with 0.1 V across, 0.098 nA at worst).
+Its charge step with the dummy is 0.006 mV to 0.029 mV on 2.2 pF (scratch
+transients). The held residue rose by 0.04 mV to 0.06 mV at ff_cold and
+tt, through the load copies of the sampler: with the old reset in the
+load the stage's own figures were unchanged. The rest lies on the gate
+side at the slow 1.62 V crossing (feedback_factor in signoff/pending).
+
+57. Mirror pair within three crossovers at the slow crossings (fixed)
+=====================================================================
+
+The loop testbench had been reading the mirror pair where the loop's phase
+passes -135 deg, which folds every pole beyond the crossover into one
+number. A fit of the lower mirror's own response (the diode nodes a1 and
+a2 against the quad's gates, as a pair with the deep-triode zero under it
+and one far pole) put the pair of the deep-triode devices at 1.4 um at
+293 MHz with a Q of 1.8 at ss, 1.62 V, 85 C, 2.28 times the crossover of
+128.7 MHz, and 2.74 times at fs_hot (scratch runs of the loop testbench,
+core extracted). The low resistors of the ss crossings raise the bias
+current, and the crossover grows faster with it than the pair, whose
+frequency goes with the square root of the mirror's gm.
+
+The deep-triode resistance sets both the pair and the zero that gives the
+cold corners their margin, so each width was run where they bind (core
+extracted, scratch runs, the reset of entry 56 only in the last row):
+
+=====  =====================  ==========================  ==================
+Width  Reset                  Pair over crossover, least  Margin at ff_cold
+=====  =====================  ==========================  ==================
+1.4    nfet and native        2.28 (ss, 1.62 V, 85 C)     61.5 deg
+1.8    nfet and native        2.81 (ss, 1.62 V, 85 C)     59.0 deg
+2.1    nfet and native        3.12 (ss, 1.62 V, 85 C)     57.8 deg
+2.4    nfet and native        3.38 (ss, 1.62 V, 85 C)     56.8 deg
+8      nfet and native        5.53 (ss, 1.62 V, 85 C)     51.3 deg
+2.1    native of entry 56     2.62 (ss, 1.62 V, 85 C)     63.5 deg
+2.8    native of entry 56     3.14 (ss, 1.62 V, 85 C)     61.4 deg
+=====  =====================  ==========================  ==================
+
+With the old reset no width kept both the pair at three crossovers and
+60 deg at ff_cold. The reset of entry 56 raised the crossover (ss_hot
+68 MHz to 79 MHz at 2.1 um) and the margin together, which made room.
+
+Fix: xmr1 and xmr2 at 2.8 um. The pair is 3.14 to 5.42 times the
+crossover over the five corners and ten crossings with a Q of 0.93 to
+1.12, the loop keeps 61.4 deg to 73.1 deg, the crossover at ss_hot is
+75.7 MHz, the ripple case at tt fell to 1.56 mV and the noise estimate at
+tt to 249.6 uV (deep-triode devices 2.8 times the quad's noise power,
+against 5.2). The loop testbench prints the fitted pair at every corner,
+with tests on synthetic responses (a known pair, one at half the
+frequency, a response with no pair, and one that the fit cannot follow).
+
+58. Full-swing gain refused at the slow 1.62 V, 85 C crossings (fixed)
+======================================================================
+
+The gain testbench drove its full-swing cases with a fixed 0.2 V between
+each summing node and its amplifier input, which assumes a DC feedback
+factor of 1/2 and leaves the summing nodes 0.2 V off vcmi. At ss and sf,
+1.62 V, 85 C the off switches on the summing nodes leak across the 1 Gohm
+resistors of the fixture, so the offset needed was -171 mV and -164 mV
+and the outputs went 484 mV and 506 mV from t4, outside the 450 mV window
+(scratch runs on 9d6ba60, core extracted). The stage holds plus and minus
+0.4 V per side there with its common mode within 6 mV of t4.
+
+Fix: the testbench searches the differential offset and a common-mode
+offset at the loop break until each output sits at t4 plus or minus 0.4 V
+within 0.2 mV, and ac_post checks each output against that point within
+2 mV. The two crossings give 66.7 dB and 68.9 dB. Tests cover a known
+answer, both orders of the sides, a common mode off t4, the old refused
+point and a missing entry.

@@ -28,7 +28,7 @@ DEVICES = [
     ("xm5a",    "nfet_01v8",     34.4,  0.5,  4,     "a1",    "vbnc",  "d3a"),
     ("xm5b",    "nfet_01v8",     8.6,   0.5,  1,     "a1",    "vbnc",  "d3b"),
     ("xm5c",    "nfet_01v8",     34.4,  0.5,  4,     "b1",    "vbnc",  "d3c"),
-    ("xmr1",    "nfet_03v3_nvt", 2.1,   0.9,  1,     "a1",    "vbr",   "ga1"),
+    ("xmr1",    "nfet_03v3_nvt", 2.8,   0.9,  1,     "a1",    "vbr",   "ga1"),
     ("xmrp",    "pfet_01v8_lvt", 4,     0.5,  1,     "vbr",   "vbp",   "vdd"),
     ("xmrd",    "nfet_03v3_nvt", 1.4,   0.9,  1,     "vbr",   "vbr",   "ar"),
     ("xmra",    "nfet_01v8",     3,     0.35, 1,     "ar",    "ar",    "vss"),
@@ -45,7 +45,7 @@ DEVICES = [
     ("xm6c",    "nfet_01v8",     34.4,  0.5,  4,     "b2",    "vbnc",  "d4c"),
     ("xcl1",    "nfet_01v8",     1,     0.5,  1,     "b1",    "b1",    "b2"),
     ("xcl2",    "nfet_01v8",     1,     0.5,  1,     "b2",    "b2",    "b1"),
-    ("xmr2",    "nfet_03v3_nvt", 2.1,   0.9,  1,     "a2",    "vbr",   "ga2"),
+    ("xmr2",    "nfet_03v3_nvt", 2.8,   0.9,  1,     "a2",    "vbr",   "ga2"),
 
     ("xm9a",    "pfet_01v8",     62.8,  0.5,  8,     "d9a",   "gb1",   "vdd"),
     ("xm9b",    "pfet_01v8",     15.7,  0.5,  2,     "d9b",   "b2",    "vdd"),
