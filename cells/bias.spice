@@ -75,13 +75,41 @@ xpmirrep    pmid     pgate    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1
 * vdd, so the tail node of the amplifier stays near vdd - I R at every
 * corner. At fs_hot vcmi must lie between about 0.55 V and 0.68 V: 50 mV
 * above that window the tail left saturation while the amplifier slewed, and
-* the full-scale residues grew to 1.65 mV. The quad's source-gate voltage moves by 0.2 V across the corners,
-* and a vcmi that does not follow it leaves either the tail or the a-branch
-* input devices short of saturation at 1.62 V.
+* the full-scale residues grew to 1.65 mV. The quad's source-gate voltage
+* moves by 0.2 V across the corners, and a vcmi that does not follow it leaves
+* either the tail or the a-branch input devices short of saturation at 1.62 V.
 xrcmtop     vdd      cmtop    vss               sky130_fd_pr__res_high_po    w=1     l=73.5                                               $ 25 kohm, I R near 0.5 V
-xpcmrep     cmtop    vcmi     vcmi     cmtop    sky130_fd_pr__pfet_01v8_lvt  w=27    l=0.5    nf=5   ad=7.83    as=7.83    pd=54.58  ps=54.58  $ input device at the quad's density, 20 uA
-xncmsnk1    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
-xncmsnk2    vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xpcmrep     cmtop    cmref    cmref    cmtop    sky130_fd_pr__pfet_01v8_lvt  w=27    l=0.5    nf=5   ad=7.83    as=7.83    pd=54.58  ps=54.58  $ input device at the quad's density, 20 uA
+xncmsnk1    cmref    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ vbcm unit sinks 10 uA
+xncmsnk2    cmref    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xcmrefcap   cmref    vss                        sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                               $ 1 pF filters the reference
+
+* vcmi buffer
+* Every top-plate reset takes up to 0.2 pC from vcmi. Through the 25 kohm and
+* the diode alone vcmi came back with a time constant near 80 ns, and was
+* still 56 mV to 78 mV low 40 ns after a kick. A native follower now drives
+* vcmi, and a matched replica follower closes a two-stage loop on cmref, so
+* vcmi is the replica's level to within a millivolt and the kick reaches the
+* loop only through the follower's gate. The second stage holds bufout at
+* the mirror's own drain voltage, which leaves the input pair without a
+* systematic offset at any vcmi. The Miller capacitor goes to cmgate through
+* 10 kohm. Tied to cmrep instead, it let the loop ring near 250 MHz after
+* every kick.
+xpbuftail   buftail  vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ half vbp unit, 5 uA
+xpbufref    bufout   cmref    buftail  buftail  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1      ad=11.6    as=11.6    pd=80.58  ps=80.58  $ gm/ID near 16 at 2.7 uA for gain, L = 1 against DIBL
+xpbufrep    bufmir   cmrep    buftail  buftail  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1      ad=11.6    as=11.6    pd=80.58  ps=80.58  $ matches xpbufref
+xnbufmir    bufmir   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2      ad=2.32    as=2.32    pd=16.58  ps=16.58  $ low gate voltage keeps the pair saturated at 85 C
+xnbufout    bufout   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2      ad=2.32    as=2.32    pd=16.58  ps=16.58  $ matches xnbufmir
+xpbufload   cmgate   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ half vbp unit, as the tail
+xnbufgain   cmgate   bufout   vss      vss      sky130_fd_pr__nfet_01v8      w=16    l=2      ad=4.64    as=4.64    pd=32.58  ps=32.58  $ twice xnbufout for twice its current
+xrbufzero   bufout   bufzero  vss               sky130_fd_pr__res_high_po    w=1     l=29.5                                               $ 10 kohm, zero in the left half plane
+xcbufcomp   bufzero  cmgate                     sky130_fd_pr__cap_mim_m3_1   w=15    l=15                                               $ 0.45 pF Miller
+
+xncmrep     vdd      cmgate   cmrep    vss      sky130_fd_pr__nfet_03v3_nvt  w=10    l=0.9    ad=2.9     as=2.9     pd=20.58  ps=20.58  $ replica of xncmfol at its density
+xncmrepsnk  cmrep    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xncmfol     vdd      cmgate   vcmi     vss      sky130_fd_pr__nfet_03v3_nvt  w=20    l=0.9    ad=5.8     as=5.8     pd=40.58  ps=40.58  $ native for headroom, 1/gm near 3 kohm, 6 ns on 1.9 pF
+xncmfolsnk1 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xncmfolsnk2 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
 
 xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                               $ 1.9 pF shares the reset kick
 

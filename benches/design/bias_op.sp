@@ -68,38 +68,120 @@ set nmargin = "$&nmargin_mv"
 set tailmargin = "$&tailmargin_mv"
 set pmargin = "$&pmargin_mv"
 
+* vcmi buffer devices
+* gm/ID and margin above saturation of each device of the vcmi buffer. A
+* failed let keeps the value before it, so each margin starts far below
+* zero and a device that cannot be read fails the verdict.
+let buffer_margin_mv = 1e3
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xpbuftail_gm_id = $&gm_id  xpbuftail_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xpbufref_gm_id = $&gm_id  xpbufref_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xpbufrep_gm_id = $&gm_id  xpbufrep_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xnbufmir_gm_id = $&gm_id  xnbufmir_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xnbufout_gm_id = $&gm_id  xnbufout_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xpbufload_gm_id = $&gm_id  xpbufload_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xnbufgain_gm_id = $&gm_id  xnbufgain_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[gm] / abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[id])
+let margin_mv = (abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmrep_gm_id = $&gm_id  xncmrep_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmrepsnk_gm_id = $&gm_id  xncmrepsnk_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[gm] / abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[id])
+let margin_mv = (abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmfol_gm_id = $&gm_id  xncmfol_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmfolsnk1_gm_id = $&gm_id  xncmfolsnk1_margin_mv = $&margin_mv"
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmfolsnk2_gm_id = $&gm_id  xncmfolsnk2_margin_mv = $&margin_mv"
+echo "buffer_margin_mv = $&buffer_margin_mv"
+set buffermargin = "$&buffer_margin_mv"
+
 tran 0.1n 200n 0 0.2n
 let stopped = time[length(time) - 1]
 if stopped < 199n
   echo "error: the transient stopped at $&stopped s, no verdict"
   quit 1
 end
-meas tran vcmi_rest find v(vcmi) at=99n
-meas tran vcmi_5ns  find v(vcmi) at=105.2n
-meas tran vcmi_40ns find v(vcmi) at=140.2n
-let kick_5ns_mv  = (vcmi_5ns - vcmi_rest) * 1000
-let kick_40ns_mv = (vcmi_40ns - vcmi_rest) * 1000
-echo "kick_5ns_mv = $&kick_5ns_mv"
-echo "kick_40ns_mv = $&kick_40ns_mv"
+.endc
 
+* vcmi kick figures, shared with their tests
+.include ../../../benches/design/kick.spice
+
+.control
 * Verdict
 * The reference must be running, with both unit loads above 1 uA (a tenth
 * of the design current, far above the leakage of the zero state) and
-* within 10% of each other, and every probe, the tail unit included, must
-* keep 80 mV above saturation. The current itself is printed, not judged:
-* a constant-gm reference runs from 7 uA to 17 uA across the corners. The
-* vcmi kick is printed too.
+* within 10% of each other, and every probe, the tail unit and the devices
+* of the vcmi buffer included, must keep 80 mV above saturation. The
+* current itself is printed, not judged: a constant-gm reference runs from
+* 7 uA to 17 uA across the corners. vcmi must be back within 2 mV of its
+* rest from 40 ns after the kick to the end of the run, so that a ringing
+* cannot pass on its phase.
 let pload = $pload
 let nload = $nload
 let nmargin = $nmargin
 let tailmargin = $tailmargin
 let pmargin = $pmargin
+let buffermargin = $buffermargin
 let split = abs(pload - nload) / ((pload + nload) / 2)
+set figures = "pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin buffer_margin_mv=$&buffermargin kick_40ns_mv=$&kick_40ns_mv kick_tail_mv=$&kick_tail_mv"
 echo
-if pload gt 1 and nload gt 1 and split le 0.1 and nmargin ge 80 and tailmargin ge 80 and pmargin ge 80
-  echo "verdict pass pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+if pload gt 1 and nload gt 1 and split le 0.1 and nmargin ge 80 and tailmargin ge 80 and pmargin ge 80 and buffermargin ge 80 and kick_tail_mv le 2
+  echo "verdict pass $figures"
 else
-  echo "verdict fail pload_ua=$&pload nload_ua=$&nload nmargin_mv=$&nmargin tail_margin_mv=$&tailmargin pmargin_mv=$&pmargin kick_40ns_mv=$&kick_40ns_mv"
+  echo "verdict fail $figures"
 end
 .endc
 
