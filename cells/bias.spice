@@ -93,8 +93,13 @@ xcmrefcap   cmref    vss                        sky130_fd_pr__cap_mim_m3_1   w=2
 * loop only through the follower's gate. The second stage holds bufout at
 * the mirror's own drain voltage, which leaves the input pair without a
 * systematic offset at any vcmi. The Miller capacitor goes to cmgate through
-* 10 kohm. Tied to cmrep instead, it let the loop ring near 250 MHz after
+* 5 kohm. Tied to cmrep instead, it let the loop ring near 250 MHz after
 * every kick.
+*
+* The follower carries four units because in the stage each reset also
+* pushes vcmi some 10 mV up, and only the sinks and the follower's gm take
+* that back. With two units vcmi still fell 0.08 mV/ns when phi1e opened at
+* ss_cold, and the full-scale residue grew by 0.02 mV.
 xpbuftail   buftail  vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ half vbp unit, 5 uA
 xpbufref    bufout   cmref    buftail  buftail  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1      ad=11.6    as=11.6    pd=80.58  ps=80.58  $ gm/ID near 16 at 2.7 uA for gain, L = 1 against DIBL
 xpbufrep    bufmir   cmrep    buftail  buftail  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1      ad=11.6    as=11.6    pd=80.58  ps=80.58  $ matches xpbufref
@@ -102,14 +107,16 @@ xnbufmir    bufmir   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8
 xnbufout    bufout   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2      ad=2.32    as=2.32    pd=16.58  ps=16.58  $ matches xnbufmir
 xpbufload   cmgate   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ half vbp unit, as the tail
 xnbufgain   cmgate   bufout   vss      vss      sky130_fd_pr__nfet_01v8      w=16    l=2      ad=4.64    as=4.64    pd=32.58  ps=32.58  $ twice xnbufout for twice its current
-xrbufzero   bufout   bufzero  vss               sky130_fd_pr__res_high_po    w=1     l=29.5                                               $ 10 kohm, zero in the left half plane
-xcbufcomp   bufzero  cmgate                     sky130_fd_pr__cap_mim_m3_1   w=15    l=15                                               $ 0.45 pF Miller
+xrbufzero   bufout   bufzero  vss               sky130_fd_pr__res_high_po    w=1     l=15                                                 $ 5 kohm, zero in the left half plane
+xcbufcomp   bufzero  cmgate                     sky130_fd_pr__cap_mim_m3_1   w=20    l=20                                               $ 0.8 pF Miller
 
-xncmrep     vdd      cmgate   cmrep    vss      sky130_fd_pr__nfet_03v3_nvt  w=10    l=0.9    ad=2.9     as=2.9     pd=20.58  ps=20.58  $ replica of xncmfol at its density
+xncmrep     vdd      cmgate   cmrep    vss      sky130_fd_pr__nfet_03v3_nvt  w=10    l=0.9    ad=2.9     as=2.9     pd=20.58  ps=20.58  $ quarter of xncmfol at its density
 xncmrepsnk  cmrep    vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
-xncmfol     vdd      cmgate   vcmi     vss      sky130_fd_pr__nfet_03v3_nvt  w=20    l=0.9    ad=5.8     as=5.8     pd=40.58  ps=40.58  $ native for headroom, 1/gm near 3 kohm, 6 ns on 1.9 pF
+xncmfol     vdd      cmgate   vcmi     vss      sky130_fd_pr__nfet_03v3_nvt  w=40    l=0.9    ad=11.6    as=11.6    pd=80.58  ps=80.58  $ native for headroom, 1/gm near 1.5 kohm
 xncmfolsnk1 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
 xncmfolsnk2 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xncmfolsnk3 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
+xncmfolsnk4 vcmi     vbcm     vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1      ad=0.58    as=0.58    pd=4.58   ps=4.58   $ unit
 
 xvcmicap    vcmi     vss                        sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                               $ 1.9 pF shares the reset kick
 

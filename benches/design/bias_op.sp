@@ -73,78 +73,105 @@ set pmargin = "$&pmargin_mv"
 * failed let keeps the value before it, so each margin starts far below
 * zero and a device that cannot be read fails the verdict.
 let buffer_margin_mv = 1e3
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbuftail.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xpbuftail_gm_id = $&gm_id  xpbuftail_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufref.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xpbufref_gm_id = $&gm_id  xpbufref_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xpbufrep_gm_id = $&gm_id  xpbufrep_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufmir.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xnbufmir_gm_id = $&gm_id  xnbufmir_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufout.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xnbufout_gm_id = $&gm_id  xnbufout_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpbufload.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xpbufload_gm_id = $&gm_id  xpbufload_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xnbufgain.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xnbufgain_gm_id = $&gm_id  xnbufgain_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[gm] / abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[id])
 let margin_mv = (abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xbias.xncmrep.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xncmrep_gm_id = $&gm_id  xncmrep_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmrepsnk.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xncmrepsnk_gm_id = $&gm_id  xncmrepsnk_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[gm] / abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[id])
 let margin_mv = (abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xbias.xncmfol.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xncmfol_gm_id = $&gm_id  xncmfol_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xncmfolsnk1_gm_id = $&gm_id  xncmfolsnk1_margin_mv = $&margin_mv"
+
 let gm_id     = 0
 let margin_mv = -1e3
 let gm_id     = @m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[id])
 let margin_mv = (abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
 echo "xncmfolsnk2_gm_id = $&gm_id  xncmfolsnk2_margin_mv = $&margin_mv"
+
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmfolsnk3.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk3.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xncmfolsnk3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmfolsnk3_gm_id = $&gm_id  xncmfolsnk3_margin_mv = $&margin_mv"
+
+let gm_id     = 0
+let margin_mv = -1e3
+let gm_id     = @m.xbias.xncmfolsnk4.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbias.xncmfolsnk4.msky130_fd_pr__nfet_01v8[id])
+let margin_mv = (abs(@m.xbias.xncmfolsnk4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xncmfolsnk4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let buffer_margin_mv = min(buffer_margin_mv, margin_mv)
+echo "xncmfolsnk4_gm_id = $&gm_id  xncmfolsnk4_margin_mv = $&margin_mv"
+
 echo "buffer_margin_mv = $&buffer_margin_mv"
 set buffermargin = "$&buffer_margin_mv"
 
