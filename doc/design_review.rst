@@ -231,13 +231,14 @@ that the covering test or run has been made on the current design.
        off-leakage of the native switches on the outputs removed: the
        output short and the sampler's flip, zero and Cf input switches are
        natives at L = 0.9 (design failures 36, 39 and 44).
-     - Run: the stage at every crossing in make crossings on d97829a,
-       0.55 mV of settling error at most, see "wurfold at the crossings of
-       its ranges". Gain testbench, core extracted (scratch runs on
-       d97829a): 66.5 dB to 69.2 dB at plus and minus 0.4 V per side at
-       the 1.62 V, 85 C crossings. Open: the 80 mV margin and the 70 dB
-       at full swing (stack_margin and full_swing_gain in signoff/pending,
-       design failure 44).
+     - Run: the stage at every crossing in make crossings on 612bca5, see
+       "wurfold at the crossings of its ranges". The gain testbench sets
+       each output at t4 plus and minus 0.4 V (design failure 58) and,
+       core extracted, gives 66.2 dB at fs_hot and 69.9 dB at ss_hot
+       (sign-off run of 612bca5), and 66.2 dB to 68.9 dB at the 1.62 V,
+       85 C crossings (scratch runs on 612bca5). Open: the 80 mV margin
+       and the 70 dB at full swing (stack_margin and full_swing_gain in
+       signoff/pending, five attempts in design failure 44).
    * - R22
      - The input quad ran in strong inversion, gm/ID 5.6 at tt, so its
        source-gate voltage starved the tail at 1.62 V, 85 C and the mirrors
@@ -249,8 +250,8 @@ that the covering test or run has been made on the current design.
      - Run: ``make design BENCH=ota_op`` prints gm/ID and the margin of
        every device (quad 10.0 at fs_hot to 17.4 at ss_cold, 12.6 at tt).
        Noise testbench split by group and band: datasheet section 4,
-       279.3 uV at tt. Open: noise_stretch and noise_budget in
-       signoff/pending.
+       249.6 uV at tt (sign-off run of 612bca5). Open: noise_stretch at
+       ss_hot and fs_hot and noise_budget in signoff/pending.
    * - R23
      - The drawn core turns supply ripple into a differential error, because
        matched nets differ in extracted capacitance by 6 % to 30 %.
@@ -295,26 +296,27 @@ that the covering test or run has been made on the current design.
        208 uA at tt, set by the slew of a full-scale reversal (design
        failures 36 and 47).
      - Run: ``make design BENCH=bias_op`` passes at the five corners and
-       the ten crossings (schematic).
+       the ten crossings (schematic, make crossings on 612bca5), with the
+       recovery of vcmi from a reset kick judged too (design failure 11).
    * - R27
      - The loop crossed over at 88 MHz to 128 MHz, and a slow tail near
        9 ns set the error at 45 ns.
      - minor
      - The crossover follows from the quad's gm and Gm / gm1 = 8.44. Twenty
        tail units, for the 15 ns slew of a full-scale reversal at ss_hot
-       (design failure 47), and deep-triode devices of 1.4 um, so the
-       mirror pair no longer peaks the loop (design failure 50). The
-       104.6 MHz at ss_hot that had looked like a conflict between the
-       crossover and slew budgets was read on the peaked response; without
-       the peak both hold.
-     - Run: loop testbench, core extracted (sign-off run of d97829a and
-       scratch runs on it at the crossings): 73.0 MHz at ss_hot, 63.7 MHz
-       to 128.7 MHz over the corners and crossings, margin 61.5 deg to
-       77.0 deg. The mirror pair, read where the loop's phase passes
-       -135 deg, lies 2.3 to 4.4 times above the crossover: under three
-       times at fs_hot and the ss and fs 1.62 V, 85 C crossings
-       (mirror_pair in signoff/pending). The model testbench prints the
-       tail per corner (datasheet section 5).
+       (design failure 47), and deep-triode devices of 2.8 um, so the
+       mirror pair sits three times or more above the crossover with a Q
+       near 1 (design failures 50 and 57). The 104.6 MHz at ss_hot that
+       had looked like a conflict between the crossover and slew budgets
+       was read on the peaked response; without the peak both hold.
+     - Run: loop testbench, core extracted (sign-off run of 612bca5 and
+       scratch runs on it at the crossings): 75.7 MHz at ss_hot, 63.2 MHz
+       to 128.9 MHz over the corners and crossings, margin 61.4 deg to
+       73.1 deg. The lower mirror's pair, fitted to the diode nodes'
+       response, lies 3.14 (ss, 1.62 V, 85 C) to 5.42 times above the
+       crossover. Each output reaches 90 % of a full-scale step within
+       8.5 ns at ss_hot. The model testbench prints the tail per corner
+       (datasheet section 5).
    * - R28
      - ``make stage`` failed on a fresh clone: the layout that the
        configuration simulates was not built.
@@ -335,18 +337,19 @@ that the covering test or run has been made on the current design.
      - serious
      - Stack devices at 0.10 V to 0.13 V of saturation voltage at the 1.62 V,
        85 C crossings.
-     - Run: ota_op over the 15 corners: 43.2 mV (fs_hot and fs, 1.62 V,
-       85 C) to 89.8 mV (tt). Open: stack_margin (design failure 44).
+     - Run: ota_op at the ten crossings, 43.2 mV (fs, 1.62 V, 85 C, the
+       conditions of fs_hot) to 89.2 mV (make crossings on 612bca5). Open:
+       stack_margin (design failure 44).
    * - B3
      - The settling split had no line for leakage; native switches leak
        0.45 uA to 0.55 uA at the hot crossings.
      - serious
      - Every native switch that faces an output in the amplify phase at
        L = 0.9 (design failure 39).
-     - Run: switch_ron, under 1 nA through the open output short at every
-       corner and crossing; gain testbench at ff, 1.62 V, 85 C, 69.2 dB at
-       full swing (core extracted, scratch run on d97829a); stage at the
-       hot crossings in make crossings on d97829a.
+     - Run: switch_ron, under 1 nA through the open output short and the
+       top-plate reset at every corner and crossing; gain testbench at ff,
+       1.62 V, 85 C, 68.8 dB at full swing (core extracted, scratch run on
+       612bca5); stage at the hot crossings in make crossings on 612bca5.
    * - B4
      - A rule on total capacitance cannot see a coupling of the summing
        nodes to one clock.
@@ -361,9 +364,13 @@ that the covering test or run has been made on the current design.
    * - minor
      - The quad at L = 1 would load each summing node with 0.8 pF.
      - minor
-     - Quad at L = 0.5: 0.2 pF of gate a summing node.
-     - ota_op, and the loop testbench's feedback factor in the model
-       testbench.
+     - Quad at L = 0.5: 0.2 pF of gate a summing node. The top-plate
+       reset is one native at 6/0.6 with its dummy, and the stage no
+       longer counts the summing-node route twice (design failure 56).
+     - Model testbench: beta 0.4062 (ff_cold) to 0.4288 (ss_cold) in the
+       sign-off run of 612bca5, and 0.4014 (ss, 1.62 V, 85 C) to 0.4273
+       over the crossings (loop and gain testbenches, scratch runs on
+       612bca5).
    * - minor
      - A warm-up step of 1 mV still leaves r / (1 - r) mV to come.
      - minor

@@ -149,8 +149,8 @@ Fix: a second start device (xstartc) pulls vbpc down while kick is high. The
 stage ramp now brings the output common mode to within 5 mV of t4 by
 conversion 25 at tt, and within 16 mV at every corner (CI run).
 
-11. vcmi slow after a reset kick (open)
-=======================================
+11. vcmi slow after a reset kick (fixed)
+========================================
 
 vcmi comes from a resistive divider with about 40 kohm of output resistance
 and 1.9 pF of decoupling. In ``make design BENCH=bias_op`` at tt a 1 pF
@@ -159,8 +159,21 @@ top-plate resets kick vcmi in every sampling phase, so it runs in a
 periodic state rather than at its DC level. The stage still meets its rows
 at tt and ss_cold, because vcmi is a common-mode level of the summing nodes.
 
-Fix: open. A source follower or a larger decoupling capacitor would make
-vcmi stiff.
+Fix: a native source follower drives vcmi, and a matched native replica
+follower closes a two-stage loop on the unchanged diode replica (cmref),
+so vcmi keeps the replica's level. Its DC level moved by -0.69 mV to
++1.10 mV over the five corners and ten crossings, and 40 ns after the kick
+it is within 0.104 mV of rest, with at most 1.65 mV of overshoot and one
+dip under 0.21 mV. bias_op judges the recovery (within 2 mV from 40 ns to
+the end of the run) and every buffer device's 80 mV margin, with tests of
+the kick measurement on synthetic waveforms (tests/cases/kick). Attempts
+not kept (scratch copies of bias_op): a follower driven by a native
+level-shift diode (vcmi 28 mV high at tt), and a replica loop closed by a
+single-stage amplifier (up to 11.6 mV off at fs, 1.98 V, -40 C). The
+Miller capacitor on the replica's output let the loop ring with a 4 ns
+period, so it goes to the follower's gate through 5 kohm. The buffer
+costs 0.117 mW at tt, so the bias cell takes 0.270 mW against the plan's
+0.25 mW, inside the stage's 2.7 mW.
 
 12. PMOS cascode bias short of its margin (open)
 ================================================
@@ -1199,3 +1212,17 @@ within 0.2 mV, and ac_post checks each output against that point within
 2 mV. The two crossings give 66.7 dB and 68.9 dB. Tests cover a known
 answer, both orders of the sides, a common mode off t4, the old refused
 point and a missing entry.
+
+59. vcmi still falling when phi1e opened (fixed)
+=================================================
+
+With the vcmi follower of entry 11 at two sink units, each top-plate reset
+pushed vcmi about 10 mV up and only the sinks pulled it back. At ss_cold
+vcmi was still falling 0.078 mV/ns when phi1e opened, against 0.035 mV/ns
+with the old divider, and the held residue grew from 0.392 mV to 0.412 mV
+(stage, core extracted, scratch runs). Raising vcmi by 6.6 mV changed
+nothing, so the slope at the instant, not the level, was the cause.
+
+Fix: four sink units under the follower, 0.027 mV/ns at ss_cold and a
+residue of 0.388 mV there. The larger current needed 0.8 pF of Miller
+capacitance through 5 kohm to keep the loop free of overshoot.
