@@ -20,20 +20,19 @@ feedback in both active mirrors (ratios k = 2.25, m = n = 0.25, p = 1,
 q = 2.5) and native deep-triode devices in both mirrors. Its output common
 mode is held by a switched-capacitor CMFB acting on the balancing sources.
 
-Every figure in this datasheet comes from the sign-off run of d97829a
+Every figure in this datasheet comes from the sign-off run of 612bca5
 (``signoff run signoff/wurfold.toml`` on that commit, the command that
 ``make check`` runs in CI) unless its paragraph names another run. In that
 run every testbench simulates the amplifier core (ota_core with its CMFB)
 as extracted from its drawn layout, capacitance only, and the other blocks
 as schematics, in ngspice with the kit's models and junction areas. The
 model figures come from the real-number model run against that extracted
-stage. After d97829a the cells and testbenches changed only in their
-comments and in how ac_post.py reads its files, so the netlists of that
-run are those of this revision.
+stage. After 612bca5 only documents changed, so the netlists of that run
+are those of this revision.
 
 The drawn core is signed off alone by ``signoff run signoff/ota_core.toml``
 (DRC in KLayout and Magic, LVS in Netgen, and its DC gain row at every
-corner), which gave SIGNOFF PASS on d97829a (section 8).
+corner), which gave SIGNOFF PASS on 612bca5 (section 8).
 
 2 Ports
 =======
@@ -87,19 +86,19 @@ name. Figures in bold miss their limit and stand in signoff/pending.
 ====================================  ============  =========  =========  =========  =========  =========  ==============
 Row                                   Limit         tt         ss_cold    ss_hot     ff_cold    fs_hot     Source
 ====================================  ============  =========  =========  =========  =========  =========  ==============
-Residue error, tt alone (mV)          at most 1.6   0.302                                                  extracted core
-Residue error, 16 conversions (mV)    at most 1.6   0.302      0.392      0.500      0.197      0.551      extracted core
-Settling error, full scale (mV)       at most 1.6   0.360      0.530      0.554      0.287      0.551      extracted core
-Settling error, 100 mVpp ripple (mV)  at most 1.6   **2.331**                                              extracted core
-Analog supply power (mW)              at most 2.7   0.983                                                  extracted core
-DC gain at mid-scale (dB)             at least 72   76.01      76.45      74.68      77.31      73.53      extracted core
-Differential phase margin (deg)       at least 55   68.42      68.65      74.46      61.49      77.04      extracted core
-Common-mode phase margin (deg)        at least 55   79.63      74.32      79.07      79.93      80.28      extracted core
-Start-up error, fast ramp (%)         at most 1     0.0018     0.0004     0.0000     0.0009     0.0000     extracted core
+Residue error, tt alone (mV)          at most 1.6   0.353                                                  extracted core
+Residue error, 16 conversions (mV)    at most 1.6   0.353      0.553      0.573      0.259      0.540      extracted core
+Settling error, full scale (mV)       at most 1.6   0.382      0.573      0.620      0.288      0.545      extracted core
+Settling error, 100 mVpp ripple (mV)  at most 1.6   1.519                                                  extracted core
+Analog supply power (mW)              at most 2.7   1.102                                                  extracted core
+DC gain at mid-scale (dB)             at least 72   76.01      76.46      74.70      77.31      73.58      extracted core
+Differential phase margin (deg)       at least 55   67.99      67.28      72.27      61.42      73.06      extracted core
+Common-mode phase margin (deg)        at least 55   79.67      75.11      79.18      79.91      80.30      extracted core
+Start-up error, fast ramp (%)         at most 1     0.0009     0.0004     0.0000     0.0026     0.0000     extracted core
 Start-up error, slow ramp (%)         at most 1     0.0000     0.0001     0.0000     0.0000     0.0000     extracted core
-Model settle_gap (mV)                 at most 0.48  0.0331     0.1007     0.0195     0.0624     0.0160     model
-Noise, estimate (uV rms), stretch     at most 250   **279.3**  221.3      **298.5**  246.2      **349.9**  extracted core
-Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0080     0.0074     0.0095     0.0080     0.0110     model
+Model settle_gap (mV)                 at most 0.48  0.0105     0.0696     0.0085     0.0175     0.0043     model
+Noise, estimate (uV rms), stretch     at most 250   249.6      197.7      **266.8**  219.4      **309.6**  extracted core
+Transfer INL (% of 1.6 V), stretch    at most 0.05  0.0072     0.0068     0.0095     0.0065     0.0114     model
 ====================================  ============  =========  =========  =========  =========  =========  ==============
 
 The rows taken over mismatch at tt are given below, from the same run.
@@ -107,9 +106,9 @@ The rows taken over mismatch at tt are given below, from the same run.
 =======================================  ===============  ====================  ==============
 Row                                      Limit            tt, over the samples  Source
 =======================================  ===============  ====================  ==============
-Upper threshold, 20 samples (mV)         150 to 250       178.52 to 215.23      extracted core
-Lower threshold, 20 samples (mV)         -250 to -150     -211.33 to -183.98    extracted core
-Supply rejection at 1 MHz, 10 samples    at least 50 dB   62.28 to 83.82        extracted core
+Upper threshold, 20 samples (mV)         150 to 250       190.23 to 205.08      extracted core
+Lower threshold, 20 samples (mV)         -250 to -150     -206.64 to -187.89    extracted core
+Supply rejection at 1 MHz, 10 samples    at least 50 dB   61.99 to 82.44        extracted core
 =======================================  ===============  ====================  ==============
 
 The residue error is the largest error of the 16 conversions against
@@ -128,41 +127,55 @@ the kT/C noise of 2 pF per side.
 
 The testbenches also print the figures below, which no row judges.
 
-===============================  =====  =======  ======  =======  ======
-Figure                           tt     ss_cold  ss_hot  ff_cold  fs_hot
-===============================  =====  =======  ======  =======  ======
-Analog supply power (mW)         0.983
-DC gain at +0.4 V per side (dB)  74.03  74.30    70.13   76.27    66.51
-DC gain at -0.4 V per side (dB)  74.03  74.30    70.13   76.27    66.52
-Differential crossover (MHz)     84.8   65.7     73.0    102.8    100.1
-Amplify-phase CM margin (deg)    95.40  95.16    97.14   93.82    98.00
-Sampling-phase CM margin (deg)   79.63  74.32    79.07   79.93    80.28
-Noise, amplify phase (uV rms)    271.8  213.9    290.1   239.5    342.7
-Noise, kT/C (uV rms)             64.4   56.7     70.3    56.7     70.3
-===============================  =====  =======  ======  =======  ======
+======================================  =====  =======  ======  =======  ======
+Figure                                  tt     ss_cold  ss_hot  ff_cold  fs_hot
+======================================  =====  =======  ======  =======  ======
+Analog supply power (mW)                1.102
+DC gain, outputs at t4 + 0.4 V (dB)     73.83  74.10    69.91   76.19    66.21
+DC gain, outputs at t4 - 0.4 V (dB)     73.83  74.10    69.91   76.19    66.21
+Differential crossover (MHz)            85.5   65.0     75.7    101.2    105.0
+Lower mirror pair over the crossover    4.31   4.76     4.06    4.37     3.61
+Amplify-phase CM margin (deg)           100.2  98.7     103.1   97.4     105.1
+Sampling-phase CM margin (deg)          79.67  75.11    79.18   79.91    80.30
+Noise, amplify phase (uV rms)           241.1  189.3    257.3   212.0    301.5
+Noise, kT/C (uV rms)                    64.4   56.7     70.3    56.7     70.3
+======================================  =====  =======  ======  =======  ======
 
-The gain at full swing falls to 70.1 dB at ss_hot and 66.5 dB at fs_hot,
-where the output cascodes xm7 and xm8 run 43 mV above saturation at full
-swing (``make design BENCH=ota_op``, schematic, design failure 44). It sets
-most of the static error at those corners (section 5), 0.39 mV and
-0.53 mV at full scale against 0.28 mV at tt. The amplifier's noise in the
-amplify phase dominates the estimate at every corner.
+The gain testbench sets each output at t4 plus or minus 0.4 V within 2 mV
+before it takes the gain there (design failure 58). The gain at full swing
+falls to 69.9 dB at ss_hot and 66.2 dB at fs_hot, where the low output's
+NMOS cascodes xm5 and xm6 see the folding node and the output cascodes
+xm7 and xm8 run 43 mV above saturation at full swing (``make design
+BENCH=ota_op``, schematic, design failure 44). It sets most of the static
+error at those corners (section 5), 0.40 mV and 0.52 mV at full scale
+against 0.31 mV at tt. The lower mirror's pole pair is fitted to the
+response of the diode nodes to the quad's gates, with the deep-triode
+zero under it and one far pole, over a hundredth of the crossover to
+eight times it (design failure 57). The amplifier's noise in the amplify
+phase dominates the estimate at every corner.
 
 The waveforms of this run's stage testbench were read as samples at the
 hold and as extremes in each gap. The common mode at the hold lies
-between 18.4 mV below t4 (ff_cold) and 7.8 mV above it (fs_hot), and moves
-with the residue by at most 3.3 mV between conversions (7.1 mV under the
-ripple). The warm-up runs of conversion 0 leave at most 0.035 mV of
+between 18.0 mV below t4 (ff_cold) and 8.4 mV above it (fs_hot), and moves
+with the residue by at most 2.8 mV between conversions (7.5 mV under the
+ripple). The warm-up runs of conversion 0 leave at most 0.056 mV of
 common-mode drift to come (0.44 mV under the ripple), so every conversion
-is judged from conversion 0 on. In the gaps the common mode stays 58.7 mV
-(ss_cold) or more inside its 150 mV window, and each output 13.7 mV
+is judged from conversion 0 on. In the gaps the common mode stays 71.7 mV
+(ss_cold) or more inside its 150 mV window, and each output 12.9 mV
 (ff_cold) or more inside t4 +- 0.45 V. Under the ripple at tt the 100 mV
-supply step 4 ns before the hold moves the differential output by up to
-about 1.6 mV at the hold, most in the full-scale conversions, and the
-loop has not taken it out in the last 2 ns. What happens outside the
-judged windows, such as the reset kick at the start of phi1, was not read
-from this run's waveforms; design failures 48 and 53 describe it from
-scratch runs on earlier cells.
+supply step 4 ns before the hold moves the held differential output by up
+to 1.02 mV, in the conversions with code -1 or +1 and hardly in those with
+code 0.
+
+The whole waveforms of the tt run were read from a rerun of its deck that
+also writes the summing nodes and vcmi. As phi1e rises, the bottom plates
+return to the input and kick the summing nodes up to 0.5 V away from vcmi
+(0.32 V and 1.30 V after a full-scale conversion), and the reset returns
+them within about 5 ns. vcmi dips by up to 42 mV there and sits at
+0.7886 V, within 0.1 mV, at every fall of phi1e, so the sampled common
+mode carries no memory of the previous residue. In the gap after phi2 the
+summing nodes fall together by up to 0.23 V in the code 0 conversions,
+which the next reset takes back.
 
 The noise testbench splits the amplify-phase output noise by device group
 and by band. At tt (same run), in share of the output noise power and as
@@ -171,29 +184,30 @@ input-referred rms:
 ======================  =======  ==========  ======================  =======  ==========
 Group                   Power    rms (uV)    Band                    Power    rms (uV)
 ======================  =======  ==========  ======================  =======  ==========
-Input quad              8.1 %    77.1        10 Hz to 1 MHz          7.6 %    74.9
-Lower mirrors           41.9 %   175.8       1 MHz to 10 MHz         9.2 %    82.5
-Lower deep triode       41.7 %   175.6       10 MHz to 30 MHz        14.3 %   102.9
-Upper mirrors           1.8 %    36.8        30 MHz to 100 MHz       38.8 %   169.2
-Cascodes                2.9 %    46.1        100 MHz to 300 MHz      22.2 %   128.0
-CMFB sinks              1.2 %    29.7        300 MHz to 10 GHz       7.9 %    76.6
-Switches                1.3 %    31.2
-Next-stage load         1.1 %    28.1
-Others                  0.1 %    8.1
+Input quad              9.7 %    74.9        10 Hz to 1 MHz          9.2 %    73.0
+Lower mirrors           52.0 %   173.9       1 MHz to 10 MHz         9.4 %    73.9
+Lower deep triode       26.7 %   124.5       10 MHz to 30 MHz        13.4 %   88.1
+Upper mirrors           2.7 %    39.6        30 MHz to 100 MHz       36.6 %   145.9
+Cascodes                4.3 %    50.2        100 MHz to 300 MHz      20.0 %   107.9
+CMFB sinks              2.0 %    34.0        300 MHz to 10 GHz       11.5 %   81.9
+Switches                1.8 %    32.7
+Next-stage load         0.7 %    19.9
+Others                  0.2 %    9.3
 ======================  =======  ==========  ======================  =======  ==========
 
-The lower mirrors and their deep-triode devices give 81.7 % to 86.2 % of
-the power at every corner, and the deep-triode devices alone 4.8 to 5.4
-times the input quad's; the band from 30 MHz to 300 MHz holds 54 % to
-63 %. The kit's models leave the channel noise of the fully-on natives
-xmr3 and xmr4 as nan, a small negative density that the split counts in
-its left over (-0.03 % at tt, -1.49 % at ff_cold).
+The lower mirrors and their deep-triode devices give 76.1 % to 82.8 % of
+the power at every corner, and the deep-triode devices alone 2.6 to 3.0
+times the input quad's; the band from 30 MHz to 300 MHz holds 50 % to
+59 %. The kit's models leave the channel noise of some fully-on natives
+as nan (xmr3 and xmr4 at every corner, and a few native switches at
+ss_cold and ff_cold), a small negative density that the split counts in
+its left over (-0.03 % at tt, -2.72 % at ff_cold).
 
 .. figure:: plots/residue_error.png
 
    Residue error of each conversion of the stage testbench at tt, at tt
    with the ripple, and at ss_cold, ss_hot and fs_hot, with the limit of
-   1.6 mV (sign-off run of d97829a, core extracted). Conversions 1 to 3 and
+   1.6 mV (sign-off run of 612bca5, core extracted). Conversions 1 to 3 and
    8 to 11 are full-scale residues, and the ripple edge before the hold
    rises in conversions 0 to 7 and falls in 8 to 15.
 
@@ -201,45 +215,46 @@ its left over (-0.03 % at tt, -1.49 % at ff_cold).
 
    Error of the residue held on the next-stage load against time after
    phi2 rises, for the two full-scale reversals of the static testbench at
-   every corner (sign-off run of d97829a, core extracted, the model
+   every corner (sign-off run of 612bca5, core extracted, the model
    testbench's static run). The amplify phase there lasts 195 ns. The gray
    band is the 2 ns that the stage testbench judges before its hold at
    44.5 ns, and the red lines are the limit of 1.6 mV. The upper plots show
    the whole step and the lower ones the last millivolts.
 
-At every corner the residue slews and passes its final value 8 ns to 13 ns
-after phi2 rises (read from the plot), overshoots it by up to about 90 mV
-(ff_cold), swings back, and stays within 1.6 mV of it from about 27 ns on
-at ss_cold, the last corner to get there. It then approaches a static
-error of 0.19 mV (ff_cold) to 0.53 mV (fs_hot), which the gain at full
-swing leaves, with a tail whose fitted time constant is 10 ns to 21 ns
-(section 5). At ff_cold the fit finds a tail near 100 ns of 0.04 mV/V^2,
-under 0.1 mV for a full-scale step.
+At every corner the residue slews and passes its final value 7.8 ns to
+14.4 ns after phi2 rises, overshoots it by up to 66.6 mV (ff_cold), swings
+back, and stays within 1.6 mV of it from 17.5 ns (fs_hot) to 36.0 ns
+(ss_cold) on (read from the static run's waveforms). Each output reaches
+90 % of its step within 8.5 ns at ss_hot and 9.7 ns at ss_cold, inside the
+plan's 15 ns of slewing. The residue then approaches a static error of
+0.24 mV (ff_cold) to 0.52 mV (fs_hot), which the gain at full swing
+leaves, with a tail whose fitted time constant is 8.3 ns to 11.4 ns, and
+27.3 ns at ff_cold (section 5).
 
 .. figure:: plots/loop_gain.png
 
    Differential loop gain in the amplify phase at every corner, by double
-   injection at the amplifier's inputs (sign-off run of d97829a, core
+   injection at the amplifier's inputs (sign-off run of 612bca5, core
    extracted).
 
-The loop crosses unity once at every corner, between 65.7 MHz (ss_cold)
-and 102.8 MHz (ff_cold). The mirrors' pole pair shows as a step of the
-phase beyond the crossover; the loop's phase passes -135 deg at 2.8 times
-the crossover at fs_hot and 3.3 to 4.0 times it at the other corners. The
-loop testbench at the ten crossings (scratch runs on d97829a, core
-extracted) gives margins of 61.8 deg to 77.0 deg and crossovers of
-63.7 MHz to 128.7 MHz; there the -135 deg point is 2.3 times the
-crossover at ss, 1.62 V, 85 C and 2.8 times at fs there.
+The loop crosses unity once at every corner, between 65.0 MHz (ss_cold)
+and 105.0 MHz (fs_hot). The lower mirror's pole pair lies 3.61 (fs_hot)
+to 4.76 (ss_cold) times above the crossover with a Q of 0.96 to 1.12. The
+loop testbench at the ten crossings (scratch runs on 612bca5, core
+extracted) gives margins of 61.9 deg to 73.1 deg and crossovers of
+63.2 MHz to 128.9 MHz, with the pair 3.14 times the crossover at ss,
+1.62 V, 85 C, where the low resistors raise the bias current, and 3.61 to
+5.42 times at the other crossings.
 
 .. figure:: plots/thresholds.png
 
    Both thresholds of the 20 mismatch samples at tt, with the limits
-   (sign-off run of d97829a, core extracted, comparators and ladder as
+   (sign-off run of 612bca5, core extracted, comparators and ladder as
    schematics). The dashed lines are the nominal +0.2 V and -0.2 V.
 
 The plots of sections 4 and 5 are written by scripts/plots.py from the
 folder of a sign-off run, and ``make plots`` runs it on build/signoff/wurfold.
-Those shown are from the sign-off run of d97829a.
+Those shown are from the sign-off run of 612bca5.
 
 5 Model
 =======
@@ -288,44 +303,45 @@ over 20 ns from the largest excess after its last change of sign before
 the open-loop gain at 10 kHz, mid-scale, above the corner of the AC
 fixture's resistors, which set the divider to 1/2 at DC. The parameters
 at each corner are given below, as the model testbench printed them in the
-sign-off run of d97829a (transistors, core extracted).
+sign-off run of 612bca5 (transistors, core extracted).
 
 ================================  =======  =======  =======  =======  =======
 Parameter                         tt       ss_cold  ss_hot   ff_cold  fs_hot
 ================================  =======  =======  =======  =======  =======
-Gain, mid-scale (dB)              76.00    76.45    74.68    77.31    73.53
-Gain, +0.8 V differential (dB)    74.03    74.30    70.13    76.27    66.51
-Gain, -0.8 V differential (dB)    74.03    74.30    70.13    76.27    66.52
-Feedback factor beta              0.4091   0.4224   0.4172   0.3995   0.4024
-Crossover (MHz)                   84.82    65.70    73.02    102.82   100.13
-Phase margin (deg)                68.42    68.65    74.46    61.48    77.04
-Slew, voutp rising (V/us)         109.8    81.8     95.8     116.4    137.8
-Slew, voutp falling (V/us)        105.6    99.7     95.7     99.7     69.8
-Slew, voutn rising (V/us)         111.1    82.5     96.1     117.8    137.6
-Slew, voutn falling (V/us)        103.2    96.3     94.4     96.9     70.5
-Tail, rising step (mV/V^2)        0.032    0.076    0.052    0.039    0.000
-Tail time constant, rising (ns)   20.46    21.00    9.99     97.17    none
-Tail, falling step (mV/V^2)       0.030    0.075    0.051    0.036    0.000
-Tail time constant, falling (ns)  20.26    18.68    9.84     99.39    none
-Static error, code -1 (mV)        0.280    0.286    0.394    0.190    0.535
-Static error, code 0 (mV)         -0.108   -0.032   -0.151   -0.073   -0.201
-Static error, code +1 (mV)        -0.278   -0.285   -0.390   -0.189   -0.533
-Upper threshold (mV)              196.48   195.70   196.48   197.27   195.70
-Lower threshold (mV)              -196.48  -195.70  -196.48  -197.27  -195.70
+Gain, mid-scale (dB)              76.01    76.46    74.70    77.31    73.58
+Gain, +0.8 V differential (dB)    73.83    74.10    69.91    76.19    66.21
+Gain, -0.8 V differential (dB)    73.83    74.10    69.91    76.19    66.21
+Feedback factor beta              0.4156   0.4288   0.4234   0.4062   0.4089
+Crossover (MHz)                   85.53    64.97    75.67    101.15   104.95
+Phase margin (deg)                67.99    67.28    72.27    61.42    73.06
+Slew, voutp rising (V/us)         94.0     70.3     81.1     105.7    129.8
+Slew, voutp falling (V/us)        80.0     96.3     46.4     96.0     65.3
+Slew, voutn rising (V/us)         95.5     72.1     81.6     108.7    129.4
+Slew, voutn falling (V/us)        77.5     91.7     45.9     90.8     64.3
+Tail, rising step (mV/V^2)        0.024    0.077    0.067    0.016    0.010
+Tail time constant, rising (ns)   10.30    10.32    10.18    27.25    8.90
+Tail, falling step (mV/V^2)       0.022    0.071    0.066    0.015    0.009
+Tail time constant, falling (ns)  9.91     11.35    9.94     27.28    8.34
+Static error, code -1 (mV)        0.310    0.326    0.403    0.243    0.516
+Static error, code 0 (mV)         -0.124   -0.096   -0.151   -0.100   -0.189
+Static error, code +1 (mV)        -0.310   -0.325   -0.401   -0.248   -0.514
+Upper threshold (mV)              197.27   196.48   197.27   198.05   195.70
+Lower threshold (mV)              -197.27  -196.48  -197.27  -198.05  -195.70
 ================================  =======  =======  =======  =======  =======
 
 The static errors of codes -1 and +1 are taken at -0.8 V and +0.8 V, and
-that of code 0 at +0.19 V (residue 0.38 V). At fs_hot the reversals leave
-no excess at 45 ns that the fit can size, so the model carries no tail
-there. A full-scale reversal is a step of 1.6 V, so at ss_cold the tail is
-0.19 mV at 45 ns.
+that of code 0 at +0.19 V (residue 0.38 V). A full-scale reversal is a
+step of 1.6 V, so at ss_cold the tail is 0.20 mV at 45 ns.
 
 The measured slew rates replace the 200 V/us per side of the first
-settling budget; the plan's slew and linear-settling split asks for the
-full-scale reversal to slew in within 15 ns at ss_hot, where the rates are
-94 V/us to 96 V/us. The least is 69.8 V/us, voutp falling at fs_hot, and
-the rising and falling rates differ by up to a factor of 2.0 there. The
-settling row is met at every corner with them.
+settling budget. The plan's slew and linear-settling split asks for the
+full-scale reversal to slew in within 15 ns at ss_hot, at least 55 V/us
+per side. There the falling outputs run at 46 V/us between 20 % and 80 %
+of their step, because each falls fast to about 75 % and then more slowly
+as the mirror responds, yet each output reaches 90 % of its step within
+8.5 ns (section 4), so the 15 ns hold. The rising and falling rates differ
+by up to a factor of 2.0 (fs_hot). The settling row is met at every
+corner with them.
 
 The agreement with the transistors is judged on the full-scale conversions
 that the stage testbench judges for settling. For each, the settling error
@@ -338,21 +354,21 @@ corner below.
 ==================  ============  =======  =======  =======  =======  =======
 Figure              Limit         tt       ss_cold  ss_hot   ff_cold  fs_hot
 ==================  ============  =======  =======  =======  =======  =======
-settle_gap_mv       at most 0.48  0.0331   0.1007   0.0195   0.0624   0.0160
-Worst conversion                  1        8        8        1        9
-inl_pct, stretch    at most 0.05  0.00797  0.00740  0.00952  0.00801  0.01102
+settle_gap_mv       at most 0.48  0.0105   0.0696   0.0085   0.0175   0.0043
+Worst conversion                  1        8        1        1        1
+inl_pct, stretch    at most 0.05  0.00715  0.00676  0.00947  0.00649  0.01135
 ==================  ============  =======  =======  =======  =======  =======
 
 Conversions 1 and 8 of the stage testbench follow a residue of 0 V and
 0.2 V, so their steps are 0.8 V and 1.0 V, not the reversals that the
-tails are fitted on; they give the largest gap at four of the five
-corners, 0.10 mV at ss_cold.
+tails are fitted on; they give the largest gap at every corner, 0.07 mV
+at ss_cold.
 
 .. figure:: plots/residue_transfer.png
 
    Residue of the model over the ramp at tt (above) and its error against
    2 Vin - D Vref at every corner (below), with the thresholds dashed
-   (sign-off run of d97829a, model with the parameters above).
+   (sign-off run of 612bca5, model with the parameters above).
 
 The error is a gain error within each code, bent at full swing by the
 gain's fall there, most at fs_hot and ss_hot. The steps at the thresholds
@@ -370,28 +386,30 @@ Block       Count  Construction
 ota_core    1      Recycling folded-cascode OTA, pfet_01v8_lvt input quad of 70/0.5
                    (gm/ID 12.6 at tt) and tail of 80/0.5 (20 vbp units), lower
                    mirrors at L = 0.35 and upper mirrors at L = 0.5 with their
-                   cascodes, native deep-triode devices of 1.4/0.9 with a
+                   cascodes, native deep-triode devices of 2.8/0.9 with a
                    replica-set gate in the lower mirrors, CMFB sinks on their own
                    reference unit (vbcmf), SC CMFB with 0.2 pF sensing and 0.1 pF
                    refresh capacitors, native output short at L = 0.9 gated by
                    phi2b through 10 kohm; drawn by layout/ota_core.py
 bias        1      Beta multiplier (K = 4, 10 kohm res_high_po) with wide-swing
-                   cascodes, 10 uA units, two start devices; vcmi from a divider
-                   of an NMOS diode level and an input-pair replica
+                   cascodes, 10 uA units, two start devices; vcmi from an
+                   input-pair replica under an I R drop, driven by a native
+                   follower that a two-stage loop holds on the replica
 sampler     2 + 2  Cs = Cf = 1 pF cap_mim_m3_1, native and lvt transmission gates,
                    natives at L = 0.9 where they face an output, top-plate reset
-                   as an nfet and a native beside it, pfet wells on an RC-filtered vdd,
-                   flip switch gates through 5 kohm
+                   as a native of 6/0.6 with a half-size dummy, pfet wells on an
+                   RC-filtered vdd, flip switch gates through 5 kohm
 ladder      1      Eight 5 kohm res_high_po units, 20 uA from its own pins
 comparator  2      StrongARM with signal and threshold pairs, inverters, NOR latch,
                    1 pF on each threshold pin
 decode      1      Static CMOS gates for the DAC selects and d1 d0
 ==========  =====  ===============================================================
 
-The supply current at tt is 546 uA for the whole stage (0.983 mW in the
-sign-off run of d97829a), of which the amplifier with its bias cell takes
-531 uA at mid-scale (``make design BENCH=ota_op`` on the cells of 388ef99,
-whose ota_core and bias are those of d97829a, schematic).
+The supply current at tt is 612 uA for the whole stage (1.102 mW in the
+sign-off run of 612bca5), of which the amplifier with its bias cell takes
+596 uA at mid-scale (``make design BENCH=ota_op`` on 612bca5, schematic).
+The vcmi buffer takes 65 uA of it, so the bias cell draws 0.27 mW against
+the plan's 0.25 mW, while the amplifier stays well under its 1.9 mW.
 
 .. figure:: plots/ota_core_layout.png
 
@@ -443,7 +461,7 @@ edge into 20 fF. The clock carries 0.25 ns of uncertainty, and every delay
 is derated by 5% (0.95 early, 1.05 late). Slack is read from the routed
 block with its extracted parasitics, one corner at a time.
 
-The logic's figures are given below, from the sign-off run of d97829a.
+The logic's figures are given below, from the sign-off run of 612bca5.
 The logic testbench runs around the real-number model of section 5 with
 its default parameters, not those of a corner, because it only has to
 catch a wrong code, sign or gain.
@@ -477,7 +495,7 @@ fault (the register of comparator L left off the reset) gave 78 unknowns
 
 Each row is judged by a plain ngspice testbench in benches/ or by a command
 testbench, run by ``signoff``. The testbenches and their ngspice CPU time in
-the sign-off run of d97829a (``make cpu-times``) are given below. CPU times
+the sign-off run of 612bca5 (``make cpu-times``) are given below. CPU times
 depend on the load of the machine; that run shared the machine with
 ``make crossings``.
 
@@ -508,7 +526,7 @@ patched copy, and each was caught. tests/test_faults.py checks that each
 patch applies to the current files exactly.
 
 =====================================  =====================================================
-Fault                                  Result in the sign-off run of d97829a
+Fault                                  Result in the sign-off run of 612bca5
 =====================================  =====================================================
 weak_startup (bias)                    startup_slow 100 % at ss_cold, fails at three of the
                                        five corners
@@ -536,22 +554,17 @@ keeps the attempts made on each.
 ====================  ==================================================================
 Item                  What stands
 ====================  ==================================================================
-settling_ripple       2.331 mV against 1.6 mV under the 100 mVpp ripple at tt
-noise_stretch         The noise estimate is 279.3 uV at tt, 298.5 uV at ss_hot and
-                      349.9 uV at fs_hot against 250 uV
-noise_budget          The deep-triode devices give 5.2 times the quad's noise power
+noise_stretch         The noise estimate is 266.8 uV at ss_hot and 309.6 uV at fs_hot
+                      against 250 uV (249.6 uV at tt)
+noise_budget          The deep-triode devices give 2.8 times the quad's noise power
                       against a tenth; rho is within 1.3
 stack_margin          43.2 mV above saturation at full swing at fs_hot (xm7, xm8) and
                       65.6 mV at ss_cold (xm9, xm10) against 80 mV (schematic)
 crossing_ota_op       ota_op's 80 mV margin fails at six crossings
-full_swing_gain       66.5 dB to 69.2 dB at plus and minus 0.4 V per side at the
-                      1.62 V, 85 C corners against 70 dB
-mirror_pair           The mirror pair 2.3 to 2.8 times the crossover at fs_hot and the
-                      ss and fs 1.62 V, 85 C crossings against three times
-feedback_factor       beta 0.3995 at ff_cold against 0.40
-vcmi_recovery         vcmi 61.5 mV low 40 ns after a kick at tt
+full_swing_gain       66.2 dB to 69.9 dB with the outputs at t4 plus and minus 0.4 V at
+                      the 1.62 V, 85 C corners against 70 dB
 ====================  ==================================================================
 
 The crossings are recorded in "wurfold at the crossings of its ranges"
-(make crossings on d97829a). The stage misses no binding row of the
-specification at the five sign-off corners except settling_ripple.
+(make crossings on 612bca5). The stage meets every binding row of the
+specification at the five sign-off corners.

@@ -258,7 +258,9 @@ that the covering test or run has been made on the current design.
      - serious
      - Open: the halves are to be drawn as mirror images, with a table of
        the matched nets from the extracted netlist.
-     - Open: settling_ripple in signoff/pending.
+     - settling_ripple is met at tt with 1.52 mV (sign-off run of 612bca5,
+       core extracted), after the mirror pair's Q fell to near 1 (design
+       failures 23 and 57). The match of the halves is open.
    * - R24
      - The stage testbench refused ordinary inputs: a common mode that moved
        1 mV to 2.5 mV with the residue stopped the figures.

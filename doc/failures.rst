@@ -355,8 +355,8 @@ second time with negative margin.
 Fix: xmr1 and xmr2 at 2.0 um. The least margin over the five corners is
 62.1 deg, at ff_cold (CI run of ad161b5, core extracted).
 
-23. The drawn core coupled the supply into one half (partly fixed)
-==================================================================
+23. The drawn core coupled the supply into one half (met, halves not matched)
+============================================================================
 
 With the first drawn core in place, settling_ripple at tt was 7.85 mV
 (scratch run, core extracted), against about 1 mV for the schematic. A
@@ -393,7 +393,14 @@ changes that were not kept).
 
 Attempt kept: the pfet wells of the sampler sit on vdd through 100 kohm
 and 1 pF, which gave 1.80 mV (sign-off run of d658665, core extracted).
-The row stays open with that figure.
+With the re-biased amplifier the figure was 2.33 mV (sign-off run of
+d97829a). The deep-triode devices at 2.8 um, which took the Q of the
+mirror pair from near 1.8 to near 1 (entry 57), the lighter top-plate
+reset (entry 56) and the vcmi buffer (entry 11) brought it to 1.52 mV
+(sign-off run of 612bca5, core extracted), met with 0.08 mV to spare. The
+supply step still moves the held output by up to 1.02 mV in the
+conversions of code +1 and -1. The mismatch of the drawn halves (design
+review R23) is still to be removed.
 
 24. Output past full scale in the gap at ss_cold (fixed)
 ========================================================
@@ -604,8 +611,8 @@ step from its previous residue. settle_gap is now 0.009 mV to 0.073 mV
 no reversals and serve no fit, agree within 0.073 mV at every corner
 (ss_hot the widest).
 
-33. Amplify-phase noise set by the lower mirrors (open, attempt not kept)
-=========================================================================
+33. Amplify-phase noise set by the lower mirrors (open)
+======================================================
 
 The noise estimate is 475.6 uV at tt against the stretch row's 250 uV
 (sign-off run of cc5027e, core extracted). A .noise run that keeps every
@@ -633,6 +640,17 @@ that stays 70 % over its limit does not pay for a signal-path device out of
 saturation at a locked corner, so the change was not kept. The noise needs
 lower mirror gm for the same current, which the 0.41 V of each output
 stack at 1.62 V does not leave room for at this tail current.
+
+With the quad in moderate inversion (entries 36 to 38) the estimate was
+279.3 uV at tt (sign-off run of d97829a), the deep-triode devices giving
+5.2 times the quad's noise power. Their noise grows with their resistance,
+so the deep-triode devices at 2.8 um, set for the mirror pair (entry 57),
+took tt to 249.6 uV, just inside the stretch limit, with the deep-triode
+devices at 2.8 times the quad's. ss_hot and fs_hot stay over it, 266.8 uV
+and 309.6 uV (sign-off run of 612bca5, core extracted). Wider, the
+deep-triode zero that gives the cold corners their margin is lost (51 deg
+at ff_cold with 8 um), and the lower mirrors' own 52 % of the power is
+left at tt in any case.
 
 34. Sign-off run over its 30 minutes (fixed)
 ============================================

@@ -30,7 +30,7 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of d97829a, `signoff run` of
+figure comes from the sign-off run of 612bca5, `signoff run` of
 signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
 that `make check` runs in CI: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
@@ -40,24 +40,24 @@ marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 85 C). The datasheet gives the conditions of each figure, and "wurfold
 at the crossings of its ranges" the runs at the ten crossings of supply,
 temperature and process, where the stage meets settling and function at
-every one (make crossings on d97829a).
+every one (make crossings on 612bca5).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.30 | 0.39 | 0.50 | 0.20 | 0.55 |
-| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.36 | 0.53 | 0.55 | 0.29 | 0.55 |
-| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | **2.33** | | | | |
-| Analog supply power (mW), extracted | at most 2.7 | 0.98 | | | | |
-| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 76.0 | 76.5 | 74.7 | 77.3 | 73.5 |
-| Differential phase margin, worst crossing (deg), extracted | at least 55 | 68.4 | 68.6 | 74.5 | 61.5 | 77.0 |
-| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 79.6 | 74.3 | 79.1 | 79.9 | 80.3 |
-| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.3 to 83.8 | | | | |
-| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 178.5 to 215.2 | | | | |
-| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -211.3 to -184.0 | | | | |
-| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0018 | 0.0004 | 0.0000 | 0.0009 | 0.0000 |
-| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | **279.3** | 221.3 | **298.5** | 246.2 | **349.9** |
-| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.033 | 0.101 | 0.020 | 0.062 | 0.016 |
-| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0080 | 0.0074 | 0.0095 | 0.0080 | 0.0110 |
+| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.35 | 0.55 | 0.57 | 0.26 | 0.54 |
+| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.38 | 0.57 | 0.62 | 0.29 | 0.55 |
+| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | 1.52 | | | | |
+| Analog supply power (mW), extracted | at most 2.7 | 1.10 | | | | |
+| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 76.0 | 76.5 | 74.7 | 77.3 | 73.6 |
+| Differential phase margin, worst crossing (deg), extracted | at least 55 | 68.0 | 67.3 | 72.3 | 61.4 | 73.1 |
+| Common-mode phase margin, lower phase (deg), extracted | at least 55 | 79.7 | 75.1 | 79.2 | 79.9 | 80.3 |
+| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.0 to 82.4 | | | | |
+| Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 190.2 to 205.1 | | | | |
+| Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -206.6 to -187.9 | | | | |
+| Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0009 | 0.0004 | 0.0000 | 0.0026 | 0.0000 |
+| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | 249.6 | 197.7 | **266.8** | 219.4 | **309.6** |
+| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.011 | 0.070 | 0.009 | 0.018 | 0.004 |
+| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0072 | 0.0068 | 0.0095 | 0.0065 | 0.0114 |
 | Logic testbench failures, Verilator, model and RTL | 0 | 0 | | | | |
 | Unknown outputs after reset, Icarus, RTL and synthesised netlist | 0 | 0 | | | | |
 | Routing violations, OpenROAD on sky130hd | 0 | 0 | | | | |
@@ -69,28 +69,27 @@ no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed, as do the plan's budgets that the design
 does not meet yet (the stacks' 80 mV above saturation and 70 dB of gain
-at full swing at the hot 1.62 V corners, the mirror pair three times above
-the crossover, the feedback factor at ff_cold and the deep-triode devices'
+at full swing at the hot 1.62 V corners, and the deep-triode devices'
 noise).
 
 The full-scale reversals of the static testbench, which the model
 testbench runs with a long amplify phase (same run), show the held residue
-pass its final value 8 ns to 13 ns into phi2, overshoot it by up to about
-90 mV (ff_cold), swing back and stay within 1.6 mV of it from about 27 ns
-on at the slowest corner (ss_cold), then approach a static error of
-0.19 mV to 0.53 mV. The stage testbench's samples and gap extremes of the
-same run show the output common mode at the hold 18.4 mV below t4
-(ff_cold) to 7.8 mV above it (fs_hot), moving with the residue by at most
-3.3 mV between conversions (7.1 mV under the ripple); the warm-up runs of
+pass its final value 7.8 ns to 14.4 ns into phi2, overshoot it by up to
+67 mV (ff_cold), swing back and stay within 1.6 mV of it from 36 ns on at
+the slowest corner (ss_cold), then approach a static error of 0.24 mV to
+0.52 mV. The stage testbench's samples and gap extremes of the same run
+show the output common mode at the hold 18.0 mV below t4 (ff_cold) to
+8.4 mV above it (fs_hot), moving with the residue by at most 2.8 mV
+between conversions (7.5 mV under the ripple); the warm-up runs of
 conversion 0 leave at most 0.44 mV of common-mode drift to come, so every
 conversion is judged from conversion 0 on. In the gaps the common mode
-stays 58.7 mV or more inside its 150 mV window and each output 13.7 mV or
+stays 71.7 mV or more inside its 150 mV window and each output 12.9 mV or
 more inside t4 +- 0.45 V. Under the ripple the supply step 4 ns before the
-hold moves the differential output by up to about 1.6 mV, which the loop
-has not taken out in the last 2 ns (design failure 23). The drawn core,
-signed off alone by `signoff run signoff/ota_core.toml`, passes DRC
-(KLayout and Magic), LVS (Netgen) and its DC gain row at every corner:
-SIGNOFF PASS in the same run.
+hold moves the held differential output by up to 1.02 mV in the
+conversions with code -1 or +1, and the row is met with 0.08 mV to spare
+(design failure 23). The drawn core, signed off alone by `signoff run
+signoff/ota_core.toml`, passes DRC (KLayout and Magic), LVS (Netgen) and
+its DC gain row at every corner: SIGNOFF PASS in the same run.
 
 The real-number model (model/wurfold_stage.sv, in Verilator) takes its
 gain at mid-scale and at full swing, feedback factor, crossover, phase
