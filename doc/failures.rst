@@ -1138,8 +1138,8 @@ Fix: the core's ports map to phi2s and phi2bs, and xrshn and xrshp count
 with the resistors. Test: a listing with the short on phi2bs and its
 resistor places each in its group (a synthetic excerpt in tests/cases).
 
-56. Feedback factor under 0.40 at ff_cold (fixed at the locked corners)
-=======================================================================
+56. Feedback factor under 0.40 at ff_cold (fixed)
+=================================================
 
 The model testbench gave beta 0.3995 at ff_cold (sign-off run of d97829a,
 core extracted), about 0.44 pF on each summing node at 10 kHz against
@@ -1166,8 +1166,12 @@ judges its off-leakage (at most 1 nA with 0.1 V across, 0.098 nA at worst).
 Its charge step with the dummy is 0.006 mV to 0.029 mV on 2.2 pF (scratch
 transients). The held residue rose by 0.04 mV to 0.06 mV at ff_cold and
 tt, through the load copies of the sampler: with the old reset in the
-load the stage's own figures were unchanged. The rest lies on the gate
-side at the slow 1.62 V crossing (feedback_factor in signoff/pending).
+load the stage's own figures were unchanged. With the duplicate estimate
+gone beta is 0.4062 at ff_cold and at least 0.4089 at the other locked
+corners (sign-off run of 612bca5), and 0.4014 at ss, 1.62 V, 85 C, the
+least of the crossings (loop and gain testbenches, scratch runs on
+612bca5, core extracted). The Miller term to the folding nodes is left
+for the redrawn core, whose wiring gives two thirds of it.
 
 57. Mirror pair within three crossovers at the slow crossings (fixed)
 =====================================================================
