@@ -107,7 +107,7 @@ xnbufmir    bufmir   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8
 xnbufout    bufout   bufmir   vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2      ad=2.32    as=2.32    pd=16.58  ps=16.58  $ matches xnbufmir
 xpbufload   cmgate   vbp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ half vbp unit, as the tail
 xnbufgain   cmgate   bufout   vss      vss      sky130_fd_pr__nfet_01v8      w=16    l=2      ad=4.64    as=4.64    pd=32.58  ps=32.58  $ twice xnbufout for twice its current
-xrbufzero   bufout   bufzero  vss               sky130_fd_pr__res_high_po    w=1     l=15                                                 $ 5 kohm, zero in the left half plane
+xrbufzero   bufout   bufzero  vss               sky130_fd_pr__res_high_po    w=1     l=15                                                 $ 5 kohm, under 1/gm of xnbufgain, so the zero stays in the right half plane at 62 MHz to 135 MHz
 xcbufcomp   bufzero  cmgate                     sky130_fd_pr__cap_mim_m3_1   w=20    l=20                                               $ 0.8 pF Miller
 
 xncmrep     vdd      cmgate   cmrep    vss      sky130_fd_pr__nfet_03v3_nvt  w=10    l=0.9    ad=2.9     as=2.9     pd=20.58  ps=20.58  $ quarter of xncmfol at its density

@@ -7,7 +7,10 @@ worked concrete failing cases through it. A second reading of the plan and
 the specification added two cases (R13 and R14), and the review of the
 landed stage added R15 to R20. A review of the stage at the crossings of the
 specification's ranges added R21 to R28, and a reading of the revised
-budgets B1 to B5 and two minor points. Each finding is kept below with the test or
+budgets B1 to B5 and two minor points. The vcmi buffer that later went
+into the bias cell changed its architecture, so it was reviewed the same
+way (V1 to V9, read on 612bca5 with estimated wire loads on the bias
+cell, which is not drawn). Each finding is kept below with the test or
 run that covers it. R1 to R14 were covered on earlier revisions with the
 amplifier core as a schematic, and their figures come from the CI run of
 the revision of the time unless the row names another run. R15 to R20 name
@@ -378,6 +381,88 @@ that the covering test or run has been made on the current design.
      - minor
      - The warm-up gate judges the extrapolated remaining drift.
      - test_stage_post.py.
+   * - V1
+     - The buffer's nulling resistor, 5 kohm, is under 1/gm of xnbufgain
+       (6.5 kohm to 8.2 kohm), so the compensation zero lies in the right
+       half plane at 62 MHz to 135 MHz, not in the left as the cell's
+       comment said.
+     - minor
+     - Comment corrected. The zero sits five times or more above the
+       loop's crossover, and V4 holds with it.
+     - Run: operating points at tt, ss_cold, ff_cold and fs_hot (scratch
+       decks).
+   * - V2
+     - No testbench shows the vcmi loop stable or vcmi started: the loop
+       testbench breaks only the amplifier's loops, and the start-up
+       testbench prints reference currents, so a vcmi held at a rail would
+       pass it.
+     - minor
+     - Open: a loop break at the replica pair's gate with a phase margin
+       per corner, and vcmi against its replica at the end of each ramp
+       in the start-up testbench. Until then V4 and V5 stand on scratch
+       runs, and make stage-ramp shows vcmi settled 0.4 us after a 1 us
+       ramp at ss_cold (612bca5).
+     - Open.
+   * - V3
+     - The bias cell draws 150 uA at tt against 85 uA before the buffer,
+       0.27 mW against the plan's 0.25 mW.
+     - minor
+     - The amplifier uses far less than its 1.9 mW, and the stage takes
+       1.10 mW of its 2.7 mW at tt, so the bias line of the budget gives
+       way (design failure 11).
+     - Run: stage power at tt, sign-off run of 612bca5.
+   * - V4
+     - Loop stability of the buffer at the worst corner.
+     - not borne out
+     - None needed.
+     - Run: double injection at the replica pair's gate with 4.8 pF through
+       500 ohm on vcmi, at the five corners, ten crossings and four more
+       1.62 V, -40 C corners: 59.8 dB to 65.1 dB at 1 kHz, crossover
+       5.9 MHz to 11.2 MHz, 66.5 deg to 74.4 deg and at least 13.1 dB of
+       gain margin; 58.7 deg at ss, 1.62 V, 85 C with ten times the wire
+       estimates on the internal nodes (scratch decks).
+   * - V5
+     - A second state of the buffer after a supply ramp.
+     - not borne out
+     - None needed.
+     - Run: ramps of 1 ns, 1 us and 100 us at ten points end within 1.1 mV
+       of the replica, and starts forced to either rail recover at five
+       corners (scratch decks).
+   * - V6
+     - Headroom of the buffer's devices at 1.62 V.
+     - not borne out
+     - None needed.
+     - Run: 143 mV above saturation at least (xpbufrep, fs_hot) at each
+       point's own vcmi, 18 points (scratch decks); bias_op judges 80 mV.
+   * - V7
+     - Input range of the buffer's pair over vcmi of 0.48 V to 1.10 V.
+     - not borne out
+     - None needed.
+     - Run: cmref forced from 0.44 V to 1.14 V at 18 points; every device
+       keeps 80 mV wherever that point's vcmi lies (scratch decks).
+   * - V8
+     - vcmi under the 100 mVpp supply ripple.
+     - not borne out
+     - None needed. vcmi follows vdd less than its replica above a few
+       MHz, and the stage is no worse for it.
+     - Run: stage with the ripple at ss_cold, 1.99 mV against 2.21 mV with
+       the old bias (a corner that the ripple row does not name), 1.16 mV
+       at fs_hot (scratch runs, core extracted).
+   * - V9
+     - Mismatch offset of the buffer.
+     - not borne out
+     - None needed. Its offset, 4.6 mV to 4.8 mV rms over 40 seeds, is a
+       fifteenth of the spread of vcmi that the reference current's
+       mismatch gives (68 mV to 75 mV rms).
+     - Run: 120 operating points at tt, ss_cold and fs_hot (scratch
+       decks). The spread can put vcmi outside the 0.55 V to 0.68 V that
+       the bias cell's comment gives at fs_hot, so the stage's deck of the
+       sign-off run of 612bca5 was rerun at fs_hot with mismatch and four
+       seeds (scratch runs, core extracted): vcmi came to 0.584 V to
+       0.763 V, and each run kept the nominal spread of the residue error
+       about its own offset (within 0.60 mV of it). The offsets, -13.3 mV to
+       +9.0 mV of residue, are the amplifier's mismatch, which no row of
+       the specification names.
 
 2 Review runs
 =============
