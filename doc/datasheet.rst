@@ -502,24 +502,24 @@ depend on the load of the machine; that run shared the machine with
 ==========  ====================================================================  ================
 Testbench   What it runs                                                          CPU (s)
 ==========  ====================================================================  ================
-stage       16 conversions of the closed stage, with and without ripple           798 (6 runs)
-gain        AC open-loop gain at mid-scale and plus and minus 0.4 V a side        40 (5 runs)
-ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        40 (5 runs)
-loop        Double-injection loop gains, amplify and sampling phases              38 (5 runs)
-psrr        AC supply transfer, 10 mismatch samples                               20 (10 runs)
-thresholds  Interleaved binary search in one transient a sample                   1100 (20 runs)
-startup     Bias and amplifier on 1 us and 1 ms ramps                             54 (5 runs)
-noise       .noise in the amplify phase                                           15 (5 runs)
+stage       16 conversions of the closed stage, with and without ripple           772 (6 runs)
+gain        AC open-loop gain at mid-scale and with the outputs at t4 +- 0.4 V    83 (5 runs)
+ota         The gain sweep on the drawn core alone (signoff/ota_core.toml)        98 (5 runs)
+loop        Double-injection loop gains, amplify and sampling phases              46 (5 runs)
+psrr        AC supply transfer, 10 mismatch samples                               21 (10 runs)
+thresholds  Interleaved binary search in one transient a sample                   1097 (20 runs)
+startup     Bias and amplifier on 1 us and 1 ms ramps                             56 (5 runs)
+noise       .noise in the amplify phase                                           18 (5 runs)
 stage_ramp  Whole stage from a 1 us supply ramp, clocks running, outside CI       not run here
-model       Block runs, static run and stage at each corner, then the model       1318 (25 runs)
+model       Block runs, static run and stage at each corner, then the model       1362 (25 runs)
 logic       Verilator testbench and reset test in Icarus                          not counted
 flow        OpenROAD flow of the stage code, slow and fast views                  not counted
 ==========  ====================================================================  ================
 
 The model testbench runs its five ngspice decks one after the other at
-each corner, so a corner takes about 260 s of one core. The logic and flow
-testbenches run no ngspice. The planted faults take 35 s (startup) and
-1239 s (model) more.
+each corner, so a corner takes about 270 s of one core. The logic and flow
+testbenches run no ngspice. The planted faults take 45 s (startup) and
+1439 s (model) more.
 
 The planted faults below are run by ``signoff`` in the same runs, each on a
 patched copy, and each was caught. tests/test_faults.py checks that each
