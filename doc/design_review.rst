@@ -93,11 +93,13 @@ that the covering test or run has been made on the current design.
        ota_core on each ramp. The planted fault fails startup_slow at tt,
        ss_cold and ff_cold (sign-off run of cc5027e). The stage ramp
        first hung the reference (failure 10). It now runs outside CI
-       (``make stage-ramp`` on 4780abe, core extracted, failure 34): the
-       output common mode is 18 mV above t4 at conversion 20 and 3.7 mV
-       below it at conversion 25 at ss_cold, and 6.8 mV below it at
-       conversion 25 at tt, where the stage holds it 3 mV to 12 mV below
-       t4.
+       (``make stage-ramp`` on 612bca5, core extracted, failure 34): at
+       ss_cold vcmi settles 0.4 us after the 1 us ramp ends, and the
+       output common mode then comes back to t4 by about a third each
+       conversion, 18.2 mV above it at conversion 20 and 0.5 mV at
+       conversion 25. At tt it is 6.2 mV below t4 at conversion 25, where
+       the stage holds it 2 mV to 6 mV below t4. The planted fault fails
+       startup_slow at three corners (sign-off run of 612bca5).
    * - R8
      - The SC CMFB starts from a floating node and converges slowly.
      - serious
