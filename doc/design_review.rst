@@ -495,14 +495,14 @@ ss_hot with the other corners.
 The operating point of the deep-triode devices at mid-scale output is given
 below (``make design BENCH=ota_op``, bias cell in place).
 
-======  ==========  =========  =========  ==========  =========  =========
-Device  vgs tt (V)  vth tt     gds tt     vgs ss_cold vth ss_cold gds ss_cold
-======  ==========  =========  =========  ==========  =========  =========
-xmr1    1.023       0.158 V    131 uS     0.827       0.261 V    124 uS
-xmr2    1.023       0.158 V    131 uS     0.827       0.261 V    124 uS
-xmr3    0.615       -0.101 V   2.90 mS    0.770       0.020 V    4.23 mS
-xmr4    0.615       -0.101 V   2.90 mS    0.770       0.020 V    4.23 mS
-======  ==========  =========  =========  ==========  =========  =========
+======  ==========  =========  =========  ===============  ===========  ===========
+Device  vgs tt (V)  vth tt     gds tt     vgs ss_cold (V)  vth ss_cold  gds ss_cold
+======  ==========  =========  =========  ===============  ===========  ===========
+xmr1    1.023       0.158 V    131 uS     0.827            0.261 V      124 uS
+xmr2    1.023       0.158 V    131 uS     0.827            0.261 V      124 uS
+xmr3    0.615       -0.101 V   2.90 mS    0.770            0.020 V      4.23 mS
+xmr4    0.615       -0.101 V   2.90 mS    0.770            0.020 V      4.23 mS
+======  ==========  =========  =========  ===============  ===========  ===========
 
 2.3 Headroom at ss_cold (R3)
 ----------------------------
@@ -536,3 +536,51 @@ Sample  vod (mV)          cm - t4 (mV)         psrr (dB)
 
 No sample sits near a rail, but the stage's own offset, or in sample 10 its
 common-mode error, exceeds the gate in 6 of them (failure 9).
+
+3 Budget conflicts
+==================
+
+Where two budgets of the plan could not both hold, the specification's
+rows came first. The table below gives each conflict found while the
+amplifier was re-biased, the budget that gave way, and the runs that show
+it. The rows of the specification hold in each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 25 20
+
+   * - Budgets
+     - Conflict
+     - Gave way
+     - Runs
+   * - 80 mV above saturation at full swing, phase margin
+     - Wider stacks raised the margins to 72 mV, but their gates load the
+       mirror nodes and the margin fell to 48 deg.
+     - The 80 mV margin: 43.2 mV at fs_hot (stack_margin).
+     - ota_op over the 15 corners, loop testbench (design failure 44).
+   * - 70 dB at full swing, the stage's common mode
+     - xm5 and xm6 at L = 0.75 gave up to 71.6 dB, but the redrawn rows'
+       coupling onto cmo lifted the common mode and the stage refused at
+       four corners.
+     - The 70 dB: 66.2 dB at fs_hot (full_swing_gain).
+     - Gain and stage testbenches, core extracted (design failure 44).
+   * - Deep-triode noise under a tenth of the quad's, margin at the cold
+       corners
+     - A tenth needs their resistance far under 1/gm of the mirror. At
+       8 um ff_cold kept 51.3 deg against 55 deg.
+     - The noise budget: 2.8 times the quad's (noise_budget).
+     - Noise and loop testbenches, core extracted (design failure 57).
+   * - Mirror pair three crossovers above, 60 deg of margin
+     - With the old top-plate reset no deep-triode width held both: at
+       2.1 um the pair was 3.12 times the crossover with 57.8 deg at
+       ff_cold.
+     - Neither after the lighter reset: at 2.8 um the pair is 3.14 times
+       and the margin 61.4 deg.
+     - Loop testbench at the 15 points, core extracted (design failures
+       56 and 57).
+   * - Bias cell power, vcmi recovery
+     - The follower and its loop take 65 uA, 0.27 mW in all against
+       0.25 mW.
+     - The bias line of the power budget; the stage takes 1.10 mW of its
+       2.7 mW.
+     - bias_op and the stage at tt (design failure 11, V3).

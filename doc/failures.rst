@@ -218,7 +218,7 @@ the plan's 200 V/us in the datasheet and the model, and the settling row
 is met at every corner with them.
 
 15. Differential loop ringing at ss_hot (fixed)
-==============================================
+===============================================
 
 At ss_hot the loop gain has a resonant peak near 300 MHz and crosses unity
 there with 20.1 deg of margin, so the full-scale residues miss by 1.84 mV
@@ -232,7 +232,7 @@ corners, at the worst of every unity crossing, is 62.1 deg at ff_cold with
 the core extracted (CI run of ad161b5).
 
 16. Common mode slow to start at ff_cold (fixed)
-===============================================
+================================================
 
 At ff_cold the stage's common mode moves 2.2 mV and then 1.1 mV in the first
 conversions, so the stage testbench prints no figure, although every
@@ -356,7 +356,7 @@ Fix: xmr1 and xmr2 at 2.0 um. The least margin over the five corners is
 62.1 deg, at ff_cold (CI run of ad161b5, core extracted).
 
 23. The drawn core coupled the supply into one half (met, halves not matched)
-============================================================================
+=============================================================================
 
 With the first drawn core in place, settling_ripple at tt was 7.85 mV
 (scratch run, core extracted), against about 1 mV for the schematic. A
@@ -612,7 +612,7 @@ no reversals and serve no fit, agree within 0.073 mV at every corner
 (ss_hot the widest).
 
 33. Amplify-phase noise set by the lower mirrors (open)
-======================================================
+=======================================================
 
 The noise estimate is 475.6 uV at tt against the stretch row's 250 uV
 (sign-off run of cc5027e, core extracted). A .noise run that keeps every
