@@ -168,7 +168,7 @@ to 1.02 mV, in the conversions with code -1 or +1 and hardly in those with
 code 0.
 
 The whole waveforms of the tt run were read from a rerun of its deck that
-also writes the summing nodes and vcmi. As phi1e rises, the bottom plates
+also writes the summing nodes and vcmi (core extracted). As phi1e rises, the bottom plates
 return to the input and kick the summing nodes up to 0.5 V away from vcmi
 (0.32 V and 1.30 V after a full-scale conversion), and the reset returns
 them within about 5 ns. vcmi dips by up to 42 mV there and sits at
@@ -563,6 +563,11 @@ stack_margin          43.2 mV above saturation at full swing at fs_hot (xm7, xm8
 crossing_ota_op       ota_op's 80 mV margin fails at six crossings
 full_swing_gain       66.2 dB to 69.9 dB with the outputs at t4 plus and minus 0.4 V at
                       the 1.62 V, 85 C corners against 70 dB
+slew_rate             46 V/us between 20 % and 80 % of the falling outputs' step at
+                      ss_hot against 55 V/us; 90 % is reached within 8.5 ns
+bias_power            The bias cell draws 0.27 mW against the plan's 0.25 mW
+vcmi_loop_bench       No testbench breaks the vcmi buffer's loop or watches vcmi at
+                      the end of the start-up ramps (design review V2)
 ====================  ==================================================================
 
 The crossings are recorded in "wurfold at the crossings of its ranges"

@@ -163,7 +163,8 @@ Fix: a native source follower drives vcmi, and a matched native replica
 follower closes a two-stage loop on the unchanged diode replica (cmref),
 so vcmi keeps the replica's level. Its DC level moved by -0.69 mV to
 +1.10 mV over the five corners and ten crossings, and 40 ns after the kick
-it is within 0.104 mV of rest, with at most 1.65 mV of overshoot and one
+it is within 0.104 mV of rest (make design BENCH=bias_op on the cells of
+64ea905, schematic), with at most 1.65 mV of overshoot and one
 dip under 0.21 mV. bias_op judges the recovery (within 2 mV from 40 ns to
 the end of the run) and every buffer device's 80 mV margin, with tests of
 the kick measurement on synthetic waveforms (tests/cases/kick). Attempts
@@ -1154,7 +1155,8 @@ node (2.9 fF of it extracted wiring), which swings 46 times the gate at
 10 kHz, below the output pole. The stage's estimate counted the same
 route from the top plates to the amplifier as the sampler's own.
 
-Attempts (loop and gain testbenches, core extracted): (1) the reset as
+Attempts (loop and gain testbenches, core extracted, scratch runs on the
+cells of 663ca37 and 2f6c967): (1) the reset as
 one native 8/0.6 with a 4/0.6 dummy, beta 0.4027 at ff_cold and 0.3979 at
 ss, 1.62 V, 85 C; (2) the native at 6/0.6 with a 3/0.6 dummy, 0.4034 and
 0.3987. A native at L = 0.5 leaks 0.12 uA with 0.1 V across at sf, 1.62 V,
@@ -1188,8 +1190,9 @@ current, and the crossover grows faster with it than the pair, whose
 frequency goes with the square root of the mirror's gm.
 
 The deep-triode resistance sets both the pair and the zero that gives the
-cold corners their margin, so each width was run where they bind (core
-extracted, scratch runs, the reset of entry 56 only in the last row):
+cold corners their margin, so each width was run where they bind (loop
+testbench, core extracted, scratch runs on the cells of 9d6ba60 with each
+width, the reset of entry 56 only in the last two rows):
 
 =====  =====================  ==========================  ==================
 Width  Reset                  Pair over crossover, least  Margin at ff_cold
@@ -1242,9 +1245,11 @@ With the vcmi follower of entry 11 at two sink units, each top-plate reset
 pushed vcmi about 10 mV up and only the sinks pulled it back. At ss_cold
 vcmi was still falling 0.078 mV/ns when phi1e opened, against 0.035 mV/ns
 with the old divider, and the held residue grew from 0.392 mV to 0.412 mV
-(stage, core extracted, scratch runs). Raising vcmi by 6.6 mV changed
+(stage, core extracted, scratch runs on the cells of a04a9e7). Raising
+vcmi by 6.6 mV changed
 nothing, so the slope at the instant, not the level, was the cause.
 
 Fix: four sink units under the follower, 0.027 mV/ns at ss_cold and a
-residue of 0.388 mV there. The larger current needed 0.8 pF of Miller
+residue of 0.388 mV there (stage, core extracted, scratch run on the
+cells of 64ea905). The larger current needed 0.8 pF of Miller
 capacitance through 5 kohm to keep the loop free of overshoot.

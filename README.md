@@ -69,8 +69,9 @@ no analog corner, and the flow times its own slow and fast Liberty
 corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed, as do the plan's budgets that the design
 does not meet yet (the stacks' 80 mV above saturation and 70 dB of gain
-at full swing at the hot 1.62 V corners, and the deep-triode devices'
-noise).
+at full swing at the hot 1.62 V corners, the deep-triode devices' noise,
+the falling slew rate at ss_hot, the bias cell's power line) and a
+testbench for the vcmi buffer's loop that is not written yet.
 
 The full-scale reversals of the static testbench, which the model
 testbench runs with a long amplify phase (same run), show the held residue
