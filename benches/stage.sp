@@ -1,4 +1,4 @@
-wurfold stage: 16 conversions of the closed stage with its next-stage load
+wurfold stage: conversions of the closed stage with its next-stage load
 * ============================================================================
 * stage.sp: closed-stage transient, residue and power
 * ============================================================================
@@ -12,50 +12,83 @@ wurfold stage: 16 conversions of the closed stage with its next-stage load
 .param amplify     = 45n
 .param cm     = {vdd/2}
 .param vref   = 0.8
-.param lvcmi  = 0.5
+
+* The ripple run goes on to conversion 28, for the supply edges of its own.
+.param conversions = {ripple > 0 ? 29 : 16}
+.csparam conversions = {conversions}
+.csparam ripple_pp   = {ripple}
 
 * ----------------------------------------------------------------------------
 * Input sequence
 * ----------------------------------------------------------------------------
-* Differential input per conversion. Full-scale reversals run under both
-* ripple polarities (conversions 1 to 3 and 8 to 11), and four inputs sit
-* within 10 mV of a threshold.
+* Differential input per conversion. Four inputs sit within 10 mV of a
+* threshold. Conversions 16 to 28 are full-scale residues in pairs of one
+* sign, run under the ripple alone.
 
-.param vin0  =  0      vin1  =  0.8    vin2  = -0.8    vin3  =  0.8
-.param vin4  =  0.21   vin5  = -0.21   vin6  = -0.19   vin7  =  0.1
-.param vin8  = -0.8    vin9  =  0.8    vin10 = -0.8    vin11 =  0.8
-.param vin12 =  0      vin13 =  0.19   vin14 =  0.5    vin15 = -0.5
+.param vin0  =     0   vin1  =   0.8   vin2  =  -0.8   vin3  =   0.8
+.param vin4  =  0.21   vin5  = -0.21   vin6  = -0.19   vin7  =   0.1
+.param vin8  =  -0.8   vin9  =   0.8   vin10 =  -0.8   vin11 =   0.8
+.param vin12 =     0   vin13 =  0.19   vin14 =   0.5   vin15 =  -0.5
+.param vin16 =  -0.8   vin17 =   0.8   vin18 =   0.8   vin19 =  -0.8
+.param vin20 =  -0.8   vin21 =   0.8   vin22 =   0.8   vin23 =  -0.8
+.param vin24 =  -0.8   vin25 =   0.8   vin26 =   0.8   vin27 =  -0.8
+.param vin28 =  -0.8
 
 * Level left on the next stage in its own amplify phase, opposite in sign
 * to the coming residue, so that each conversion starts the load a full
 * scale away.
 
-.param lvl0  =  0.8    lvl1  = -0.8    lvl2  =  0.8    lvl3  = -0.8
-.param lvl4  =  0.8    lvl5  = -0.8    lvl6  =  0.8    lvl7  = -0.8
-.param lvl8  =  0.8    lvl9  = -0.8    lvl10 =  0.8    lvl11 = -0.8
-.param lvl12 =  0.8    lvl13 = -0.8    lvl14 = -0.8    lvl15 =  0.8
+.param lvl0  =   0.8   lvl1  =  -0.8   lvl2  =   0.8   lvl3  =  -0.8
+.param lvl4  =   0.8   lvl5  =  -0.8   lvl6  =   0.8   lvl7  =  -0.8
+.param lvl8  =   0.8   lvl9  =  -0.8   lvl10 =   0.8   lvl11 =  -0.8
+.param lvl12 =   0.8   lvl13 =  -0.8   lvl14 =  -0.8   lvl15 =   0.8
+.param lvl16 =   0.8   lvl17 =  -0.8   lvl18 =  -0.8   lvl19 =   0.8
+.param lvl20 =   0.8   lvl21 =  -0.8   lvl22 =  -0.8   lvl23 =   0.8
+.param lvl24 =   0.8   lvl25 =  -0.8   lvl26 =  -0.8   lvl27 =   0.8
+.param lvl28 =   0.8
 
 * ----------------------------------------------------------------------------
 * Supply with ripple
 * ----------------------------------------------------------------------------
-* Square ripple edges sit at 90 ns (4 ns before the residue is held) and
-* 46.5 ns (phi1e falling). The edge at 846.5 ns is left out, so the edge
-* before the measuring instant rises in conversions 0 to 7 and falls in 8
-* to 15.
+* One 1 ns edge a conversion at most, centred the given time before the
+* load's switch opens at 94 ns, so that the supply holds each level for
+* about 100 ns before it. Every full-scale polarity meets a rising and a
+* falling edge at 2, 3, 3.5, 4 and 5 ns before the hold: conversions 1, 2,
+* 8 and 9 at 2 ns, 3, 10, 11 and 16 at 3 ns, 17 to 20 at 3.5 ns, 21 to 24 at
+* 4 ns and 25 to 28 at 5 ns. Conversions 0, 7 and 15 have no edge, so the
+* direction turns over against the sign of the input.
+
+.func edge(conversion, before) {conversion*100n + 94n - before*1n}
 
 vsupply  vdd_dc  0    dc {vdd}
 vripple  vdd     vdd_dc  pwl(
-+ 0n {-rh}  89.5n {-rh}  90.5n {rh}  146n {rh}  147n {-rh}  189.5n {-rh}
-+ 190.5n {rh}  246n {rh}  247n {-rh}  289.5n {-rh}  290.5n {rh}  346n {rh}
-+ 347n {-rh}  389.5n {-rh}  390.5n {rh}  446n {rh}  447n {-rh}  489.5n {-rh}
-+ 490.5n {rh}  546n {rh}  547n {-rh}  589.5n {-rh}  590.5n {rh}  646n {rh}
-+ 647n {-rh}  689.5n {-rh}  690.5n {rh}  746n {rh}  747n {-rh}  789.5n {-rh}
-+ 790.5n {rh}  889.5n {rh}  890.5n {-rh}  946n {-rh}  947n {rh}  989.5n {rh}
-+ 990.5n {-rh}  1046n {-rh}  1047n {rh}  1089.5n {rh}  1090.5n {-rh}  1146n {-rh}
-+ 1147n {rh}  1189.5n {rh}  1190.5n {-rh}  1246n {-rh}  1247n {rh}  1289.5n {rh}
-+ 1290.5n {-rh}  1346n {-rh}  1347n {rh}  1389.5n {rh}  1390.5n {-rh}  1446n {-rh}
-+ 1447n {rh}  1489.5n {rh}  1490.5n {-rh}  1546n {-rh}  1547n {rh}  1589.5n {rh}
-+ 1590.5n {-rh} )
++ 0  {-rh}
++ {edge(1,2)-0.5n}  {-rh}  {edge(1,2)+0.5n}  {rh}
++ {edge(2,2)-0.5n}  {rh}  {edge(2,2)+0.5n}  {-rh}
++ {edge(3,3)-0.5n}  {-rh}  {edge(3,3)+0.5n}  {rh}
++ {edge(4,4)-0.5n}  {rh}  {edge(4,4)+0.5n}  {-rh}
++ {edge(5,4)-0.5n}  {-rh}  {edge(5,4)+0.5n}  {rh}
++ {edge(6,4)-0.5n}  {rh}  {edge(6,4)+0.5n}  {-rh}
++ {edge(8,2)-0.5n}  {-rh}  {edge(8,2)+0.5n}  {rh}
++ {edge(9,2)-0.5n}  {rh}  {edge(9,2)+0.5n}  {-rh}
++ {edge(10,3)-0.5n}  {-rh}  {edge(10,3)+0.5n}  {rh}
++ {edge(11,3)-0.5n}  {rh}  {edge(11,3)+0.5n}  {-rh}
++ {edge(12,4)-0.5n}  {-rh}  {edge(12,4)+0.5n}  {rh}
++ {edge(13,4)-0.5n}  {rh}  {edge(13,4)+0.5n}  {-rh}
++ {edge(14,4)-0.5n}  {-rh}  {edge(14,4)+0.5n}  {rh}
++ {edge(16,3)-0.5n}  {rh}  {edge(16,3)+0.5n}  {-rh}
++ {edge(17,3.5)-0.5n}  {-rh}  {edge(17,3.5)+0.5n}  {rh}
++ {edge(18,3.5)-0.5n}  {rh}  {edge(18,3.5)+0.5n}  {-rh}
++ {edge(19,3.5)-0.5n}  {-rh}  {edge(19,3.5)+0.5n}  {rh}
++ {edge(20,3.5)-0.5n}  {rh}  {edge(20,3.5)+0.5n}  {-rh}
++ {edge(21,4)-0.5n}  {-rh}  {edge(21,4)+0.5n}  {rh}
++ {edge(22,4)-0.5n}  {rh}  {edge(22,4)+0.5n}  {-rh}
++ {edge(23,4)-0.5n}  {-rh}  {edge(23,4)+0.5n}  {rh}
++ {edge(24,4)-0.5n}  {rh}  {edge(24,4)+0.5n}  {-rh}
++ {edge(25,5)-0.5n}  {-rh}  {edge(25,5)+0.5n}  {rh}
++ {edge(26,5)-0.5n}  {rh}  {edge(26,5)+0.5n}  {-rh}
++ {edge(27,5)-0.5n}  {-rh}  {edge(27,5)+0.5n}  {rh}
++ {edge(28,5)-0.5n}  {rh}  {edge(28,5)+0.5n}  {-rh} )
 
 * ----------------------------------------------------------------------------
 * Input
@@ -71,7 +104,14 @@ vsinp  sinp  0  pwl(
 + 796n {cm+0.5*vin8}  895n {cm+0.5*vin8}  896n {cm+0.5*vin9}  995n {cm+0.5*vin9}
 + 996n {cm+0.5*vin10}  1095n {cm+0.5*vin10}  1096n {cm+0.5*vin11}  1195n {cm+0.5*vin11}
 + 1196n {cm+0.5*vin12}  1295n {cm+0.5*vin12}  1296n {cm+0.5*vin13}  1395n {cm+0.5*vin13}
-+ 1396n {cm+0.5*vin14}  1495n {cm+0.5*vin14}  1496n {cm+0.5*vin15} )
++ 1396n {cm+0.5*vin14}  1495n {cm+0.5*vin14}  1496n {cm+0.5*vin15}  1595n {cm+0.5*vin15}
++ 1596n {cm+0.5*vin16}  1695n {cm+0.5*vin16}  1696n {cm+0.5*vin17}  1795n {cm+0.5*vin17}
++ 1796n {cm+0.5*vin18}  1895n {cm+0.5*vin18}  1896n {cm+0.5*vin19}  1995n {cm+0.5*vin19}
++ 1996n {cm+0.5*vin20}  2095n {cm+0.5*vin20}  2096n {cm+0.5*vin21}  2195n {cm+0.5*vin21}
++ 2196n {cm+0.5*vin22}  2295n {cm+0.5*vin22}  2296n {cm+0.5*vin23}  2395n {cm+0.5*vin23}
++ 2396n {cm+0.5*vin24}  2495n {cm+0.5*vin24}  2496n {cm+0.5*vin25}  2595n {cm+0.5*vin25}
++ 2596n {cm+0.5*vin26}  2695n {cm+0.5*vin26}  2696n {cm+0.5*vin27}  2795n {cm+0.5*vin27}
++ 2796n {cm+0.5*vin28} )
 vsinn  sinn  0  pwl(
 + 0 {cm-0.5*vin0}  95n {cm-0.5*vin0}  96n {cm-0.5*vin1}  195n {cm-0.5*vin1}
 + 196n {cm-0.5*vin2}  295n {cm-0.5*vin2}  296n {cm-0.5*vin3}  395n {cm-0.5*vin3}
@@ -80,7 +120,14 @@ vsinn  sinn  0  pwl(
 + 796n {cm-0.5*vin8}  895n {cm-0.5*vin8}  896n {cm-0.5*vin9}  995n {cm-0.5*vin9}
 + 996n {cm-0.5*vin10}  1095n {cm-0.5*vin10}  1096n {cm-0.5*vin11}  1195n {cm-0.5*vin11}
 + 1196n {cm-0.5*vin12}  1295n {cm-0.5*vin12}  1296n {cm-0.5*vin13}  1395n {cm-0.5*vin13}
-+ 1396n {cm-0.5*vin14}  1495n {cm-0.5*vin14}  1496n {cm-0.5*vin15} )
++ 1396n {cm-0.5*vin14}  1495n {cm-0.5*vin14}  1496n {cm-0.5*vin15}  1595n {cm-0.5*vin15}
++ 1596n {cm-0.5*vin16}  1695n {cm-0.5*vin16}  1696n {cm-0.5*vin17}  1795n {cm-0.5*vin17}
++ 1796n {cm-0.5*vin18}  1895n {cm-0.5*vin18}  1896n {cm-0.5*vin19}  1995n {cm-0.5*vin19}
++ 1996n {cm-0.5*vin20}  2095n {cm-0.5*vin20}  2096n {cm-0.5*vin21}  2195n {cm-0.5*vin21}
++ 2196n {cm-0.5*vin22}  2295n {cm-0.5*vin22}  2296n {cm-0.5*vin23}  2395n {cm-0.5*vin23}
++ 2396n {cm-0.5*vin24}  2495n {cm-0.5*vin24}  2496n {cm-0.5*vin25}  2595n {cm-0.5*vin25}
++ 2596n {cm-0.5*vin26}  2695n {cm-0.5*vin26}  2696n {cm-0.5*vin27}  2795n {cm-0.5*vin27}
++ 2796n {cm-0.5*vin28} )
 
 * ----------------------------------------------------------------------------
 * Next-stage load levels
@@ -94,7 +141,14 @@ vslp   slp   0  pwl(
 + 806n {cm+0.5*lvl8}  905n {cm+0.5*lvl8}  906n {cm+0.5*lvl9}  1005n {cm+0.5*lvl9}
 + 1006n {cm+0.5*lvl10}  1105n {cm+0.5*lvl10}  1106n {cm+0.5*lvl11}  1205n {cm+0.5*lvl11}
 + 1206n {cm+0.5*lvl12}  1305n {cm+0.5*lvl12}  1306n {cm+0.5*lvl13}  1405n {cm+0.5*lvl13}
-+ 1406n {cm+0.5*lvl14}  1505n {cm+0.5*lvl14}  1506n {cm+0.5*lvl15} )
++ 1406n {cm+0.5*lvl14}  1505n {cm+0.5*lvl14}  1506n {cm+0.5*lvl15}  1605n {cm+0.5*lvl15}
++ 1606n {cm+0.5*lvl16}  1705n {cm+0.5*lvl16}  1706n {cm+0.5*lvl17}  1805n {cm+0.5*lvl17}
++ 1806n {cm+0.5*lvl18}  1905n {cm+0.5*lvl18}  1906n {cm+0.5*lvl19}  2005n {cm+0.5*lvl19}
++ 2006n {cm+0.5*lvl20}  2105n {cm+0.5*lvl20}  2106n {cm+0.5*lvl21}  2205n {cm+0.5*lvl21}
++ 2206n {cm+0.5*lvl22}  2305n {cm+0.5*lvl22}  2306n {cm+0.5*lvl23}  2405n {cm+0.5*lvl23}
++ 2406n {cm+0.5*lvl24}  2505n {cm+0.5*lvl24}  2506n {cm+0.5*lvl25}  2605n {cm+0.5*lvl25}
++ 2606n {cm+0.5*lvl26}  2705n {cm+0.5*lvl26}  2706n {cm+0.5*lvl27}  2805n {cm+0.5*lvl27}
++ 2806n {cm+0.5*lvl28} )
 vsln   sln   0  pwl(
 + 0 {cm-0.5*lvl0}  105n {cm-0.5*lvl0}  106n {cm-0.5*lvl1}  205n {cm-0.5*lvl1}
 + 206n {cm-0.5*lvl2}  305n {cm-0.5*lvl2}  306n {cm-0.5*lvl3}  405n {cm-0.5*lvl3}
@@ -103,7 +157,14 @@ vsln   sln   0  pwl(
 + 806n {cm-0.5*lvl8}  905n {cm-0.5*lvl8}  906n {cm-0.5*lvl9}  1005n {cm-0.5*lvl9}
 + 1006n {cm-0.5*lvl10}  1105n {cm-0.5*lvl10}  1106n {cm-0.5*lvl11}  1205n {cm-0.5*lvl11}
 + 1206n {cm-0.5*lvl12}  1305n {cm-0.5*lvl12}  1306n {cm-0.5*lvl13}  1405n {cm-0.5*lvl13}
-+ 1406n {cm-0.5*lvl14}  1505n {cm-0.5*lvl14}  1506n {cm-0.5*lvl15} )
++ 1406n {cm-0.5*lvl14}  1505n {cm-0.5*lvl14}  1506n {cm-0.5*lvl15}  1605n {cm-0.5*lvl15}
++ 1606n {cm-0.5*lvl16}  1705n {cm-0.5*lvl16}  1706n {cm-0.5*lvl17}  1805n {cm-0.5*lvl17}
++ 1806n {cm-0.5*lvl18}  1905n {cm-0.5*lvl18}  1906n {cm-0.5*lvl19}  2005n {cm-0.5*lvl19}
++ 2006n {cm-0.5*lvl20}  2105n {cm-0.5*lvl20}  2106n {cm-0.5*lvl21}  2205n {cm-0.5*lvl21}
++ 2206n {cm-0.5*lvl22}  2305n {cm-0.5*lvl22}  2306n {cm-0.5*lvl23}  2405n {cm-0.5*lvl23}
++ 2406n {cm-0.5*lvl24}  2505n {cm-0.5*lvl24}  2506n {cm-0.5*lvl25}  2605n {cm-0.5*lvl25}
++ 2606n {cm-0.5*lvl26}  2705n {cm-0.5*lvl26}  2706n {cm-0.5*lvl27}  2805n {cm-0.5*lvl27}
++ 2806n {cm-0.5*lvl28} )
 
 .include stage_fixture.spice
 
@@ -171,10 +232,12 @@ foreach run 0 1 2 3 4 5 6
 end
 
 save vdd vdd_dc sinp sinn srefp srefn vrefp vrefn voutp voutn d1 d0 i(vsupply)
-+ xloadp.sample ltopp xloadn.sample ltopn xdut.xcore.t4
-tran 0.02n 1601n 0 0.1n
++ i(vloadsupply) xloadp.sample ltopp xloadn.sample ltopn xdut.xcore.t4
+let t_stop = conversions*100n + 1n
+tran 0.02n $&t_stop 0 0.1n
 
-let power = -v(vdd)*i(vsupply)
+* the load's own bias cell left out
+let power = -v(vdd)*(i(vsupply) + i(vloadsupply))
 meas tran power_w avg power from=200n to=1600n
 let power_mw = power_w*1e3
 print power_mw
@@ -189,13 +252,16 @@ print power_mw
 
 let held  = (v(xloadp.sample) - v(ltopp)) - (v(xloadn.sample) - v(ltopn))
 let cmout = (v(voutp) + v(voutn))/2
+let wave  = v(vdd) - v(vdd_dc)
 
 meas tran s_vdd find v(vdd_dc) at=1n
 echo "supply $&s_vdd" > stage_samples.txt
 echo "conversion vin d1 d0 held held_min held_max vout cm t4 vref_pins vref_source" >> stage_samples.txt
 echo "conversion gap cm_min cm_max outp_min outp_max outn_min outn_max" > stage_gaps.txt
+echo "ripple $&ripple_pp" > stage_edges.txt
+echo "conversion start end mean" >> stage_edges.txt
 let k = 0
-while k < 16
+while k < conversions
   let t_in   = k*100n + 46.9n
   let t_code = k*100n + 90n
   let t_late = k*100n + 92n
@@ -221,6 +287,14 @@ while k < 16
   let s_pins = s_rp - s_rn
   let s_src  = s_sp - s_sn
   echo "$&k $&s_vin $&s_d1 $&s_d0 $&s_held $&s_hmin $&s_hmax $&s_vout $&s_cm $&s_t4 $&s_pins $&s_src" >> stage_samples.txt
+
+  * supply wave over the 8 ns before the switch opens, under the warm-up's
+  * measure names to keep the figure line short
+  let t_wave = t_open - 8n
+  meas tran start_t4   find wave at=$&t_wave
+  meas tran start_out  find wave at=$&t_open
+  meas tran start_cmfb avg  wave from=$&t_wave to=$&t_open
+  echo "$&k $&start_t4 $&start_out $&start_cmfb" >> stage_edges.txt
 
   * gaps after phi1 (46.5 ns to 50 ns) and after phi2 (94 ns to 100.5 ns)
   let gap = 0

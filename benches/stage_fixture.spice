@@ -8,16 +8,26 @@
 * 0.25 ns ramps give 0.2 ns from 10% to 90%. The run starts at the rising
 * edge of phi1. The including deck sets clock_start to hold the clocks in
 * the sampling phase for longer, and amplify to stretch the amplify phase,
-* which lengthens the conversion by the same time.
+* which lengthens the conversion by the same time. Each clock's high level
+* is vdd, ripple included, as from clock drivers on the stage's own supply.
 
-vphi1e    cphi1e    0  pulse({vdd} 0      {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
-vphi1eb   cphi1eb   0  pulse(0     {vdd}  {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
-vphi1     cphi1     0  pulse({vdd} 0      {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
-vphi1b    cphi1b    0  pulse(0     {vdd}  {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
-vphi2     cphi2     0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
-vphi2b    cphi2b    0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
-vlphi1e   clphi1e   0  pulse(0     {vdd}  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
-vlphi1eb  clphi1eb  0  pulse({vdd} 0      {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
+vphi1e    uphi1e    0  pulse(1  0  {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
+vphi1eb   uphi1eb   0  pulse(0  1  {clock_start+46.5n}  0.25n  0.25n  {amplify+8.25n}  {amplify+55n})
+vphi1     uphi1     0  pulse(1  0  {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
+vphi1b    uphi1b    0  pulse(0  1  {clock_start+47n}    0.25n  0.25n  {amplify+7.75n}  {amplify+55n})
+vphi2     uphi2     0  pulse(0  1  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
+vphi2b    uphi2b    0  pulse(1  0  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.25n}  {amplify+55n})
+vlphi1e   ulphi1e   0  pulse(0  1  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
+vlphi1eb  ulphi1eb  0  pulse(1  0  {clock_start+49.5n}  0.25n  0.25n  {amplify-0.75n}  {amplify+55n})
+
+bphi1e    cphi1e    0  v = v(vdd)*v(uphi1e)
+bphi1eb   cphi1eb   0  v = v(vdd)*v(uphi1eb)
+bphi1     cphi1     0  v = v(vdd)*v(uphi1)
+bphi1b    cphi1b    0  v = v(vdd)*v(uphi1b)
+bphi2     cphi2     0  v = v(vdd)*v(uphi2)
+bphi2b    cphi2b    0  v = v(vdd)*v(uphi2b)
+blphi1e   clphi1e   0  v = v(vdd)*v(ulphi1e)
+blphi1eb  clphi1eb  0  v = v(vdd)*v(ulphi1eb)
 
 rphi1e    cphi1e    phi1e    50
 rphi1eb   cphi1eb   phi1eb   50
@@ -57,12 +67,15 @@ xdut  vinp vinn voutp voutn vrefp vrefn ladder_top ladder_bottom
 * ----------------------------------------------------------------------------
 * Two sampler copies sample the residue in phi2. In phi1 both bottom plates
 * of each copy are driven to the level its own amplify phase would leave.
+* The copies reset their top plates to the vcmi of a bias cell of their own
+* on the same supply. Its current passes vloadsupply, so that a deck can
+* leave it out of the stage's power.
 
 rlp    slp   lheldp  50
 rln    sln   lheldn  50
 
-vslcm  slcm  0  dc {lvcmi}
-rlcm   slcm  lvcmi  50
+vloadsupply  vdd  vddload  0
+xloadbias    vddload 0 lvbp lvbpc lvbnc lvbcm lvcmi  bias
 
 xloadp  vdd 0 voutp ltopp lheldp lheldp lheldp lheldp lvcmi phi2 phi2b lphi1e lphi1eb
 +       phi1 phi1b phi1 phi1b 0 vdd 0 vdd  sampler
@@ -86,4 +99,5 @@ xloadn  vdd 0 voutn ltopn lheldn lheldn lheldn lheldn lvcmi phi2 phi2b lphi1e lp
 .param cmfb_start = {cmfb_base+cmfb_mv*1e-3}
 
 .ic v(voutp)={outp_start}  v(voutn)={outn_start}  v(xdut.cmfb)={cmfb_start}
-.ic v(ltopp)={lvcmi}  v(ltopn)={lvcmi}
+* The load's top plates float in phi1 and start near its vcmi.
+.ic v(ltopp)={vdd/2-0.1}  v(ltopn)={vdd/2-0.1}

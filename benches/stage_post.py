@@ -14,13 +14,20 @@ COLUMNS = ["conversion", "vin", "d1", "d0", "held", "held_min", "held_max",
 GAP_COLUMNS = ["conversion", "gap", "cm_min", "cm_max", "outp_min", "outp_max",
                "outn_min", "outn_max"]
 WARMUP_COLUMNS = ["run", "cm_t4_mv", "t4"]
+EDGE_COLUMNS = ["conversion", "start", "end", "mean"]
 GAPS = (46.5, 94.0)      # ns into the conversion where each gap window starts
 CONVERSIONS = 16
+RIPPLE_CONVERSIONS = 29  # the ripple run goes on for edges of its own
+EDGE_WINDOW = 8.0        # ns of supply wave read before the load's switch opens
+EDGE_PHASES = (2.0, 3.0, 3.5, 4.0, 5.0)   # ns before the hold, each met by both
+                                          # edge directions on both full-scale signs
+PHASE_TOLERANCE = 0.1    # ns
+LEVEL_TOLERANCE = 0.1    # of the ripple's peak-to-peak value
+FLAT = 1e-6              # V, supply wave of a run without ripple
 WARMUP_RUNS = 7          # runs of conversion 0 before the sequence
 WARMUP_STEPS = 3         # last warm-up steps that the drift is taken from
 CM_DRIFT_LIMIT = 1e-3    # V, common-mode drift still to come after the warm-up
 STEP_FLOOR = 10e-6       # V, warm-up steps under it are the simulator's resolution
-HALF = 8                 # the ripple polarity turns over at this conversion
 FULL_SCALE = 0.79        # |expected residue| of a full-scale conversion, V
 SWING = 0.45             # V, each output against t4 in a gap
 CM_WINDOW = 150e-3       # V, output common mode against t4 in a gap
@@ -72,6 +79,38 @@ class Gap:
 
 
 @dataclass
+class SupplyEdge:
+    """Supply wave at the start and end of the window and its mean, in V."""
+    conversion: int
+    start: float
+    end: float
+    mean: float
+
+    @property
+    def step(self):
+        return self.end - self.start
+
+    @property
+    def direction(self):
+        return "rise" if self.step > 0 else "fall"
+
+    @property
+    def before_hold(self):
+        """Centre of a symmetric edge, in ns before the window's end."""
+        return EDGE_WINDOW * (self.mean - self.start) / self.step
+
+
+@dataclass
+class Ripple:
+    peak_to_peak: float
+    windows: list
+
+    @property
+    def conversions(self):
+        return RIPPLE_CONVERSIONS if self.peak_to_peak > 0 else CONVERSIONS
+
+
+@dataclass
 class WarmupRun:
     index: int
     cm: float
@@ -101,7 +140,7 @@ def stage_code(d1, d0):
     return codes[(d1, d0)]
 
 
-def read_samples(path):
+def read_samples(path, count=CONVERSIONS):
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"no samples file: {path}")
@@ -129,12 +168,12 @@ def read_samples(path):
         code = stage_code(logic_level(d1, vdd, "d1"), logic_level(d0, vdd, "d0"))
         conversions.append(Conversion(int(index), vin, code, held, held_min, held_max,
                                       vout, cm, t4, pins, source))
-    if [c.index for c in conversions] != list(range(CONVERSIONS)):
-        raise SampleError(f"{path}: expected conversions 0 to {CONVERSIONS - 1}")
+    if [c.index for c in conversions] != list(range(count)):
+        raise SampleError(f"{path}: expected conversions 0 to {count - 1}")
     return conversions
 
 
-def read_gaps(path):
+def read_gaps(path, count=CONVERSIONS):
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"no gaps file: {path}")
@@ -158,11 +197,94 @@ def read_gaps(path):
             raise SampleError(f"{path}: conversion {gap.conversion} gap {gap.start:g} ns "
                               "has a minimum above its maximum")
         gaps.append(gap)
-    expected = [(index, start) for index in range(CONVERSIONS) for start in GAPS]
+    expected = [(index, start) for index in range(count) for start in GAPS]
     if [(gap.conversion, gap.start) for gap in gaps] != expected:
         raise SampleError(f"{path}: expected gaps at {', '.join(f'{g:g}' for g in GAPS)} ns "
-                          f"of conversions 0 to {CONVERSIONS - 1}")
+                          f"of conversions 0 to {count - 1}")
     return gaps
+
+
+def read_edges(path):
+    """Ripple amplitude and the supply wave before each hold."""
+    path = Path(path)
+    if not path.is_file():
+        raise SampleError(f"no supply edges file: {path}")
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if len(lines) < 2 or lines[0][0] != "ripple" or len(lines[0]) != 2:
+        raise SampleError(f"{path}: no ripple line")
+    if lines[1] != EDGE_COLUMNS:
+        raise SampleError(f"{path}: unexpected header {lines[1]}")
+    try:
+        peak_to_peak = float(lines[0][1])
+        rows = [[float(field) for field in line] for line in lines[2:]]
+    except ValueError as error:
+        raise SampleError(f"{path}: unparsed value ({error})")
+    if not all(math.isfinite(value) for row in rows for value in row + [peak_to_peak]):
+        raise SampleError(f"{path}: value that is not finite")
+    if peak_to_peak < 0:
+        raise SampleError(f"{path}: negative ripple {peak_to_peak:g} V")
+    windows = []
+    for row in rows:
+        if len(row) != len(EDGE_COLUMNS):
+            raise SampleError(f"{path}: row with {len(row)} fields")
+        if row[0] != int(row[0]):
+            raise SampleError(f"{path}: conversion {row[0]:g} is no index")
+        windows.append(SupplyEdge(int(row[0]), *row[1:]))
+    ripple = Ripple(peak_to_peak, windows)
+    if [window.conversion for window in windows] != list(range(ripple.conversions)):
+        raise SampleError(f"{path}: expected conversions 0 to {ripple.conversions - 1}")
+    return ripple
+
+
+def supply_edges(ripple):
+    """The edge before each hold, or None where the supply holds its level.
+
+    Each level must sit at half the ripple either side of the supply, and a
+    window holds one whole edge or none.
+    """
+    edges = {}
+    for window in ripple.windows:
+        where = f"conversion {window.conversion}"
+        if ripple.peak_to_peak == 0:
+            if max(abs(window.start), abs(window.end), abs(window.mean)) > FLAT:
+                raise SampleError(f"{where}: supply wave of {window.start:+.4f} V to "
+                                  f"{window.end:+.4f} V in a run without ripple")
+            edges[window.conversion] = None
+            continue
+        tolerance = LEVEL_TOLERANCE * ripple.peak_to_peak
+        for level in (window.start, window.end):
+            if abs(abs(level) - ripple.peak_to_peak / 2) > tolerance:
+                raise SampleError(f"{where}: supply level {level * 1e3:+.1f} mV against "
+                                  f"+- {ripple.peak_to_peak / 2 * 1e3:g} mV of ripple")
+        if abs(window.step) < tolerance:
+            if abs(window.mean - window.start) > tolerance:
+                raise SampleError(f"{where}: supply wave moves inside the window and "
+                                  "returns to its level")
+            edges[window.conversion] = None
+        else:
+            before = window.before_hold
+            if not 0 < before < EDGE_WINDOW:
+                raise SampleError(f"{where}: edge {before:.2f} ns before the hold lies "
+                                  f"outside the {EDGE_WINDOW:g} ns window")
+            edges[window.conversion] = (window.direction, before)
+    return edges
+
+
+def uncovered(conversions, edges):
+    """Edge phases, directions and full-scale signs that no conversion meets."""
+    met = set()
+    for conversion in conversions:
+        edge = edges.get(conversion.index)
+        if edge is None or abs(conversion.expected) < FULL_SCALE:
+            continue
+        direction, before = edge
+        for phase in EDGE_PHASES:
+            if abs(before - phase) <= PHASE_TOLERANCE:
+                met.add((phase, direction, conversion.expected > 0))
+    return [(phase, direction, positive) for phase in EDGE_PHASES
+            for direction in ("rise", "fall") for positive in (True, False)
+            if (phase, direction, positive) not in met]
 
 
 def read_warmup(path):
@@ -261,24 +383,28 @@ def first_settled(conversions):
     return 0
 
 
-def figures(conversions, gaps, warmup):
+def figures(conversions, gaps, warmup, ripple=None):
     faults = gap_faults(conversions, gaps)
     if faults:
         more = f" (and {len(faults) - 1} more)" if len(faults) > 1 else ""
         raise SampleError(f"output out of its window in a non-overlap gap: {faults[0]}{more}")
     drift = warmup_drift(warmup)
     full_scale = [c for c in conversions if abs(c.expected) >= FULL_SCALE]
-    for half in (range(0, HALF), range(HALF, len(conversions))):
-        signs = {c.expected > 0 for c in full_scale if c.index in half}
-        if signs != {True, False}:
-            raise SampleError(f"conversions {half.start} to {half.stop - 1} lack a "
-                              "full-scale residue of each sign")
+    if {c.expected > 0 for c in full_scale} != {True, False}:
+        raise SampleError("the sequence lacks a full-scale residue of each sign")
+    if ripple is not None:
+        edges = supply_edges(ripple)
+        missing = uncovered(conversions, edges)
+        if ripple.peak_to_peak > 0 and missing:
+            names = ", ".join(f"{'+' if positive else '-'}{direction} {phase:g} ns"
+                              for phase, direction, positive in missing)
+            raise SampleError(f"no full-scale residue under a supply edge of {names}")
     residue = max(abs(c.error) for c in conversions)
     settle = max(c.settle_error for c in full_scale)
     return drift, residue * 1e3, settle * 1e3
 
 
-def report(conversions, gaps, warmup):
+def report(conversions, gaps, warmup, ripple=None):
     print("warm-up runs of conversion 0, common mode at the hold")
     print(f"{'run':>4} {'cm':>9} {'cm_t4_mv':>9} {'step_mv':>9} {'ratio':>7}")
     steps = [(after.cm - after.t4) - (before.cm - before.t4)
@@ -292,12 +418,17 @@ def report(conversions, gaps, warmup):
     print()
     print(f"{'conv':>4} {'vin':>8} {'D':>3} {'held':>10} {'expected':>10} "
           f"{'error_mv':>9} {'settle_mv':>9} {'vout':>10} {'cm':>8} {'cm_t4_mv':>9} "
-          f"{'vref_pins':>10}")
+          f"{'vref_pins':>10} {'supply_edge':>11}")
+    edges = supply_edges(ripple) if ripple is not None else {}
     for c in conversions:
+        edge = edges.get(c.index)
+        edge = f"{edge[0]} {edge[1]:.2f}" if edge else "none"
         print(f"{c.index:>4} {c.vin:>8.4f} {c.code:>3d} {c.held:>10.6f} "
               f"{c.expected:>10.6f} {c.error * 1e3:>9.3f} {c.settle_error * 1e3:>9.3f} "
-              f"{c.vout:>10.6f} {c.cm:>8.4f} {(c.cm - c.t4) * 1e3:>9.3f} {c.vref_pins:>10.6f}")
-    print("settle_mv is the worst error from 92 ns to 94 ns and at the hold")
+              f"{c.vout:>10.6f} {c.cm:>8.4f} {(c.cm - c.t4) * 1e3:>9.3f} {c.vref_pins:>10.6f} "
+              f"{edge:>11}")
+    print("settle_mv is the worst error from 92 ns to 94 ns and at the hold; supply_edge "
+          "is the edge's direction and ns before the hold")
     print()
     print("non-overlap gaps, common mode against t4 and each output")
     print(f"{'conv':>4} {'gap_ns':>6} {'cm_min_mv':>10} {'cm_max_mv':>10} {'outp_min':>9} "
@@ -314,16 +445,19 @@ def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else folder / "stage_samples.txt"
     gaps_path = Path(argv[2]) if len(argv) > 2 else path.parent / "stage_gaps.txt"
     warmup_path = Path(argv[3]) if len(argv) > 3 else path.parent / "stage_warmup.txt"
+    edges_path = Path(argv[4]) if len(argv) > 4 else path.parent / "stage_edges.txt"
     try:
-        conversions = read_samples(path)
-        gaps = read_gaps(gaps_path)
+        ripple = read_edges(edges_path)
+        conversions = read_samples(path, ripple.conversions)
+        gaps = read_gaps(gaps_path, ripple.conversions)
         warmup = read_warmup(warmup_path)
+        report(conversions, gaps, warmup, ripple)
     except SampleError as error:
+        sys.stdout.flush()
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
-    report(conversions, gaps, warmup)
     try:
-        drift, residue, settle = figures(conversions, gaps, warmup)
+        drift, residue, settle = figures(conversions, gaps, warmup, ripple)
     except SampleError as error:
         sys.stdout.flush()
         print(f"stage_post: {error}", file=sys.stderr)

@@ -10,7 +10,6 @@ wurfold stage_ramp: whole stage from a supply ramp with clocks running
 .param amplify     = 45n
 .param cm          = {vdd/2}
 .param vref        = 0.8
-.param lvcmi       = 0.5
 
 * ----------------------------------------------------------------------------
 * Supply, input and load levels

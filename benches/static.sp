@@ -11,7 +11,6 @@ wurfold static: long amplify phase, static residue of each code and slew
 .param period      = {amplify+55n}
 .param cm          = {vdd/2}
 .param vref        = 0.8
-.param lvcmi       = 0.5
 
 * ----------------------------------------------------------------------------
 * Input sequence

@@ -9,7 +9,6 @@ wurfold thresholds: interleaved binary search of both sub-ADC thresholds
 .param amplify     = 45n
 .param cm    = {vdd/2}
 .param vref  = 0.8
-.param lvcmi = 0.5
 
 * ----------------------------------------------------------------------------
 * Supply, input and load levels

@@ -94,7 +94,8 @@ def stage_plot(run, target):
     for name, label in (("tt", "tt"), ("tt_ripple_0.1", "tt, 100 mVpp ripple"),
                         ("ss_cold", "ss_cold"), ("ss_hot", "ss_hot"), ("fs_hot", "fs_hot")):
         path = run / "spec" / "stage" / name / "stage_samples.txt"
-        conversions = stage_post.read_samples(path)
+        ripple = stage_post.read_edges(path.parent / "stage_edges.txt")
+        conversions = stage_post.read_samples(path, ripple.conversions)
         axis.plot([c.index for c in conversions], [c.error * 1e3 for c in conversions],
                   marker="o", markersize=3, label=label)
     for limit in (1.6, -1.6):

@@ -2,6 +2,7 @@
 # test_stage_post.py: residue measurement of the stage run
 # ============================================================================
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,17 +17,19 @@ CASES = ROOT / "tests" / "cases"
 CASE = CASES / "stage_samples.txt"
 GAPS = CASES / "stage_gaps.txt"
 WARMUP = CASES / "stage_warmup.txt"
+EDGES = CASES / "stage_edges.txt"
 
 
 def rows():
     return CASE.read_text().splitlines()
 
 
-def write(tmp_path, lines, gaps=GAPS, warmup=WARMUP):
+def write(tmp_path, lines, gaps=GAPS, warmup=WARMUP, edges=EDGES):
     path = tmp_path / "stage_samples.txt"
     path.write_text("\n".join(lines) + "\n")
     (tmp_path / "stage_gaps.txt").write_text(Path(gaps).read_text())
     (tmp_path / "stage_warmup.txt").write_text(Path(warmup).read_text())
+    (tmp_path / "stage_edges.txt").write_text(Path(edges).read_text())
     return path
 
 
@@ -278,13 +281,145 @@ def test_figures_and_drift_printed(tmp_path):
     assert "   6  0.899371   -0.6290    0.2430   0.750" in result.stdout
 
 
-def test_each_ripple_half_needs_both_full_scale_signs(tmp_path):
+def test_sequence_needs_both_full_scale_signs(tmp_path):
     lines = rows()
-    for conversion in (9, 11):
+    for conversion in (1, 3, 9, 11):
         lines = edit(edit(lines, conversion, "vin", "-0.8"), conversion, "held", "-0.8")
         lines = edit(edit(lines, conversion, "d1", "0"), conversion, "d0", "0")
-    with pytest.raises(stage_post.SampleError, match="8 to 15"):
+    with pytest.raises(stage_post.SampleError, match="full-scale residue of each sign"):
         judge(write(tmp_path, lines))
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple run
+# ----------------------------------------------------------------------------
+
+# The ripple run's inputs and supply edges (direction, ns before the hold)
+RIPPLE_INPUTS = [0, 0.8, -0.8, 0.8, 0.21, -0.21, -0.19, 0.1, -0.8, 0.8, -0.8, 0.8, 0, 0.19,
+                 0.5, -0.5, -0.8, 0.8, 0.8, -0.8, -0.8, 0.8, 0.8, -0.8, -0.8, 0.8, 0.8, -0.8,
+                 -0.8]
+RIPPLE_EDGES = {1: ("rise", 2), 2: ("fall", 2), 3: ("rise", 3), 4: ("fall", 4),
+                5: ("rise", 4), 6: ("fall", 4), 8: ("rise", 2), 9: ("fall", 2),
+                10: ("rise", 3), 11: ("fall", 3), 12: ("rise", 4), 13: ("fall", 4),
+                14: ("rise", 4), 16: ("fall", 3), 17: ("rise", 3.5), 18: ("fall", 3.5),
+                19: ("rise", 3.5), 20: ("fall", 3.5), 21: ("rise", 4), 22: ("fall", 4),
+                23: ("rise", 4), 24: ("fall", 4), 25: ("rise", 5), 26: ("fall", 5),
+                27: ("rise", 5), 28: ("fall", 5)}
+
+
+def window(direction, before, ripple=0.1):
+    """Supply wave (start, end, mean) over the window for one 1 ns edge."""
+    low, high = -ripple / 2, ripple / 2
+    start, end = (low, high) if direction == "rise" else (high, low)
+    after = before                       # ns at the new level before the window ends
+    mean = (start * (stage_post.EDGE_WINDOW - after) + end * after) / stage_post.EDGE_WINDOW
+    return start, end, mean
+
+
+def ripple_case(folder, errors=None, edges=None, ripple=0.1):
+    """A ripple run whose held residues are off by errors (conversion: V)."""
+    errors = errors or {}
+    edges = RIPPLE_EDGES if edges is None else edges
+    codes = {1: (1.8, 0), 0: (0, 1.8), -1: (0, 0)}
+    samples = ["supply 1.8", " ".join(stage_post.COLUMNS)]
+    gaps = [" ".join(stage_post.GAP_COLUMNS)]
+    level = -ripple / 2
+    waves = [f"ripple {ripple}", " ".join(stage_post.EDGE_COLUMNS)]
+    for index, vin in enumerate(RIPPLE_INPUTS):
+        code = 1 if vin > 0.2 else -1 if vin < -0.2 else 0
+        held = 2 * vin - code * 0.8 + errors.get(index, 0.0)
+        d1, d0 = codes[code]
+        samples.append(f"{index} {vin} {d1} {d0} {held:.6f} {held:.6f} {held:.6f} {held:.6f} "
+                       f"0.9 0.9 0.8 0.8")
+        for start in stage_post.GAPS:
+            gaps.append(f"{index} {start} 0.89 0.91 0.6 1.2 0.6 1.2")
+        if index in edges:
+            start, end, mean = window(*edges[index], ripple)
+            level = end
+        else:
+            start = end = mean = level
+        waves.append(f"{index} {start!r} {end!r} {mean!r}")
+    (folder / "stage_samples.txt").write_text("\n".join(samples) + "\n")
+    (folder / "stage_gaps.txt").write_text("\n".join(gaps) + "\n")
+    (folder / "stage_edges.txt").write_text("\n".join(waves) + "\n")
+    (folder / "stage_warmup.txt").write_text(WARMUP.read_text())
+    return folder / "stage_samples.txt"
+
+
+@pytest.mark.parametrize("direction, before", [("rise", 3.0), ("fall", 3.0), ("rise", 5.0),
+                                                ("fall", 2.0)])
+def test_edge_phase_known_answer(direction, before):
+    # 5 ns and 3 ns part a formula that counts from the wrong end of the window
+    edge = stage_post.SupplyEdge(0, *window(direction, before))
+    assert edge.direction == direction
+    assert edge.before_hold == pytest.approx(before, abs=1e-9)
+
+
+def test_edge_phase_from_mean():
+    # rising 100 mV edge 3 ns before the hold: -50 mV for 5 ns, +50 mV for 3 ns
+    edge = stage_post.SupplyEdge(0, -0.05, 0.05, -0.0125)
+    assert edge.before_hold == pytest.approx(3.0, abs=1e-9)
+
+
+def test_ripple_run_known_answer(tmp_path):
+    path = ripple_case(tmp_path, errors={17: -1.7e-3, 27: 0.9e-3, 6: 1.2e-3})
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert "settle_error_mv = 1.7000" in result.stdout
+    assert "residue_error_mv = 1.7000" in result.stdout
+    assert "rise 3.50" in result.stdout and "fall 5.00" in result.stdout
+
+
+def test_ripple_worst_in_both_orders(tmp_path):
+    for errors, worst in (({18: 1.1e-3, 26: -1.4e-3}, 1.4), ({18: 1.4e-3, 26: -1.1e-3}, 1.4)):
+        path = ripple_case(tmp_path, errors=errors)
+        ripple = stage_post.read_edges(tmp_path / "stage_edges.txt")
+        _, _, settle = stage_post.figures(
+            stage_post.read_samples(path, ripple.conversions),
+            stage_post.read_gaps(tmp_path / "stage_gaps.txt", ripple.conversions),
+            stage_post.read_warmup(tmp_path / "stage_warmup.txt"), ripple)
+        assert settle == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({25: ("rise", 4)}, r"\+rise 5 ns"),           # the 5 ns rise on +0.8 V left out
+    ({28: ("fall", 8.5)}, "outside the 8 ns window"),  # a mean no single edge gives
+    ({20: ("fall", 3.2)}, r"-fall 3.5 ns"),          # 0.3 ns off its phase
+])
+def test_ripple_coverage_fails(tmp_path, change, message):
+    edges = dict(RIPPLE_EDGES)
+    edges.update(change)
+    result = run(ripple_case(tmp_path, edges=edges))
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert "settle_error_mv" not in result.stdout
+
+
+def test_ripple_of_twice_the_amplitude_fails(tmp_path):
+    # a wave of 200 mVpp against the 100 mVpp the deck asked for
+    path = ripple_case(tmp_path, ripple=0.2)
+    edges = tmp_path / "stage_edges.txt"
+    edges.write_text(edges.read_text().replace("ripple 0.2", "ripple 0.1", 1))
+    result = run(path)
+    assert result.returncode != 0
+    assert "supply level" in result.stderr
+
+
+def test_wave_in_a_run_without_ripple_fails(tmp_path):
+    edges = EDGES.read_text().replace("\n9 0 0 0", "\n9 0.05 -0.05 0.0125")
+    (tmp_path / "edges.txt").write_text(edges)
+    result = run(write(tmp_path, rows(), edges=tmp_path / "edges.txt"))
+    assert result.returncode != 0
+    assert "conversion 9: supply wave" in result.stderr
+
+
+def test_ripple_run_of_sixteen_conversions_fails(tmp_path):
+    path = ripple_case(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:18]) + "\n")
+    result = run(path)
+    assert result.returncode != 0
+    assert "expected conversions 0 to 28" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "not_finite", "no_header",
@@ -292,11 +427,28 @@ def test_each_ripple_half_needs_both_full_scale_signs(tmp_path):
                                     "gap_missing", "gap_garbled", "no_warmup", "warmup_short",
                                     "warmup_extra", "warmup_swapped", "warmup_garbled",
                                     "warmup_not_finite", "warmup_fraction", "warmup_no_header",
-                                    "warmup_wide"])
+                                    "warmup_wide", "no_edges", "edges_garbled", "edges_short",
+                                    "edges_no_ripple", "edges_wide"])
 def test_bad_input_fails(tmp_path, damage):
     lines = rows()
     if damage == "missing":
         path = tmp_path / "absent.txt"
+    elif damage.startswith("edges") or damage == "no_edges":
+        path = write(tmp_path, lines)
+        edges = tmp_path / "stage_edges.txt"
+        text = edges.read_text().splitlines()
+        if damage == "no_edges":
+            edges.unlink()
+        else:
+            if damage == "edges_garbled":
+                text[-1] = "15 0 0.0.0 0"
+            elif damage == "edges_short":
+                text = text[:-1]
+            elif damage == "edges_no_ripple":
+                text = [line for line in text if not line.startswith("ripple")]
+            elif damage == "edges_wide":
+                text[-1] += " 0"
+            edges.write_text("\n".join(text) + "\n")
     elif damage.startswith("warmup") or damage == "no_warmup":
         path = write(tmp_path, lines)
         warmup = tmp_path / "stage_warmup.txt"
