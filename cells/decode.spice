@@ -26,7 +26,7 @@ xpnandnc  pstack2  l     vss      vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  a
 
 xdacpp   dacp   pnand  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 12 um of nfet gate on two samplers
 xdacpn   dacp   pnand  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xdacpbp  dacpb  dacp   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 16 um of lvt pfet gate at l = 0.35
+xdacpbp  dacpb  dacp   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 56 um of lvt pfet gate at l = 0.35
 xdacpbn  dacpb  dacp   vss  vss  sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
 
 * ----------------------------------------------------------------------------
@@ -71,7 +71,7 @@ xznandnb  zstack  x     vss     vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=
 
 xdaczp   dacz   znand  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 16 um of native gate at l = 0.5
 xdaczn   dacz   znand  vss  vss  sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
-xdaczbp  daczb  dacz   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same pfet load as dacpb
+xdaczbp  daczb  dacz   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 24 um of lvt pfet gate at l = 0.35
 xdaczbn  daczb  dacz   vss  vss  sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
 
 * ----------------------------------------------------------------------------

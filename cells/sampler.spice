@@ -80,10 +80,17 @@ xflipdp   out       phi2d   out  nwf sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  
 
 * refa and refb swap between the two sides, so each position passes both
 * reference levels. A plain pfet is too weak at 1.21 V on a 1.62 V supply.
-xrefan    sample  sela   refa  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ passes vdd/2 - 0.4 V
-xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ passes vdd/2 + 0.4 V
-xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
-xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* In codes +1 and -1 one side passes vrefp through its pfet and the other
+* vrefn through its nfet, and both must show the same resistance. A supply
+* edge lifts the summing nodes' common mode by some 15 mV within 1 ns, and
+* the current that this drives through each Cs into its reference is
+* otherwise turned into a differential pulse on the bottom plates. With an
+* 8 um pfet (about 770 ohm against 210 ohm) a 100 mV edge 3 ns before the
+* hold moved the held full-scale residue by 1.7 mV at tt.
+xrefan    sample  sela   refa  vss  sky130_fd_pr__nfet_01v8      w=6   l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ passes vdd/2 - 0.4 V, about 210 ohm at tt
+xrefap    sample  selab  refa  nwf sky130_fd_pr__pfet_01v8_lvt  w=28  l=0.35  ad=8.12  as=8.12  pd=56.58  ps=56.58  $ passes vdd/2 + 0.4 V, matched to xrefan at tt
+xrefbn    sample  selb   refb  vss  sky130_fd_pr__nfet_01v8      w=6   l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ same as the refa position
+xrefbp    sample  selbb  refb  nwf sky130_fd_pr__pfet_01v8_lvt  w=28  l=0.35  ad=8.12  as=8.12  pd=56.58  ps=56.58
 
 * In the next stage's copy two zero switches in series, off, join the two
 * outputs through its zero node, so they are long natives too.
