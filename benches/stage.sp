@@ -195,7 +195,14 @@ set num_threads=1
 * take the names of the sequence's, because signoff lists only 30 names on
 * a bench's figure line and the row figures must stay on it: s_rp and s_rn
 * hold the levels a run starts from.
+*
+* The warm-up runs at reltol = 1e-5, set again after every reset, because
+* its steps are judged down to 10 uV. At the sign-off's 1e-4 they wandered
+* by some 20 uV from run to run, and at sf, 1.62 V, 85 C a step of 15.6 uV
+* followed one of 14.0 uV. The sequence after the last reset runs at the
+* configuration's 1e-4.
 
+option reltol=1e-5
 tran 0.02n 40n 0 0.1n
 meas tran start_t4    find v(xdut.xcore.t4)    at=0
 meas tran start_vbcm  find v(xdut.xcore.xota.vbcmf)  at=0
@@ -209,6 +216,7 @@ set outmv = 0
 set cmfbmv = 0
 echo "run cm_t4_mv t4" > stage_warmup.txt
 foreach run 0 1 2 3 4 5 6
+  option reltol=1e-5
   tran 0.02n 100.5n 0 0.1n
   let cmout = (v(voutp) + v(voutn))/2
   let s_op = 0

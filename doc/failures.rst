@@ -1253,3 +1253,97 @@ Fix: four sink units under the follower, 0.027 mV/ns at ss_cold and a
 residue of 0.388 mV there (stage, core extracted, scratch run on the
 cells of 64ea905). The larger current needed 0.8 pF of Miller
 capacitance through 5 kohm to keep the loop free of overshoot.
+
+60. Supply edge turned into a code-dependent error by the reference switches (fixed)
+=====================================================================================
+
+The ripple run of the stage testbench had put its supply edge at one
+phase, 4 ns before the hold, with clean clock levels and an ideal 0.5 V
+vcmi on the next-stage load, and gave 1.519 mV at tt (sign-off run of
+612bca5). The testbench now puts one edge a conversion at 2, 3, 3.5, 4 and
+5 ns before the hold, each direction on each full-scale polarity, drives
+the clocks to a high level that follows vdd and resets the load to the
+vcmi of a bias cell of its own. On the cells of 151a64f it gives 2.158 mV
+(stage testbench of ff9c248, signoff sim at tt, core extracted). A rising
+edge shrank the held residue of codes +1 and -1 by up to 2.0 mV and a
+falling one grew it by up to 1.2 mV, whatever the residue, while the code 0
+conversions moved by under 0.2 mV.
+
+The design testbench ripple_trace puts the square wave on one part of the
+stage at a time (make design BENCH=ripple_trace at tt, schematic, on
+bb430f8 with the cells of 151a64f). The held change of the four full-scale
+conversions against a run without the wave was:
+
+========================================  ==========================  ==========================
+Part with the wave                        Edge 3 ns before the hold   Edge 4 ns before the hold
+========================================  ==========================  ==========================
+ota_core (sources and n-wells)            1.27 mV to 1.43 mV          1.70 mV to 1.85 mV
+Bias cell with the vcmi buffer            0.08 mV to 0.45 mV          0.64 mV to 0.90 mV
+Clock high level                          0.29 mV to 0.32 mV          0.11 mV to 0.14 mV
+Next-stage load with its bias cell        0.07 mV to 0.10 mV          0.06 mV to 0.09 mV
+Decode and comparators                    0.017 mV                    0.016 mV
+Samplers and their well filter            0.003 mV                    0.005 mV
+Every part                                1.32 mV to 1.66 mV          1.11 mV to 1.29 mV
+========================================  ==========================  ==========================
+
+The parts do not add up to the whole within about 0.3 mV, because a wave
+on the amplifier alone or on the bias cell alone breaks the tracking of
+vbp and vbpc with the amplifier's sources. A code +1 conversion with a
+residue of 0 or -0.38 V moved as much as a full-scale one (1.56 mV and
+1.60 mV for a rising edge), and a code 0 conversion with a residue of
+0.38 V did not (0.04 mV), so the error follows the code.
+
+Cause: a 100 mV edge lifts the summing nodes' common mode by some 15 mV
+within 1 ns, through the input quad, whose n-well is vdd and whose tail
+moves 31 mV, and through Cf from the output common mode. The current this
+drives through each Cs reaches the references through the DAC switches. In
+codes +1 and -1 the vrefp side passes 1.3 V through its 8 um lvt pfet
+(about 770 ohm) and the vrefn side 0.5 V through its 6 um nfet (about
+210 ohm), so the bottom plates took a differential pulse of about 5.5 mV
+ns, which the loop passed to the held residue with the sign of the code and
+of the edge. In code 0 both plates sit on equal zero switches. An edge
+10 ns before a hold put the held residue off by up to 1.6 mV 2 ns to 3 ns
+after its centre and back within 0.35 mV 6 ns after it (scratch runs of
+the stage deck with three conversions, core extracted).
+
+Attempts, each on the cells of 151a64f with the pfet of both reference
+positions changed (stage testbench of ff9c248 at tt under the ripple,
+signoff sim, core extracted, except where a sample run is named):
+
+==================================  =========================================================
+Change                              Result
+==================================  =========================================================
+pfet 24 um                          sample run: 0.30 mV peak after an edge 10 ns before a hold
+pfet 28 um                          0.606 mV, kept
+pfet 32 um                          0.674 mV; the early pulse after the edge changes sign
+pfet 28 um, flip pfet 20 um or 24   sample run: under 0.1 mV off the 28 um case, not kept
+==================================  =========================================================
+
+Fix: the pfet of each reference position at 28 um, about 210 ohm at tt
+like the nfet. The heavier select lines still switch within 0.46 ns
+(decode_truth at ss_cold). With the fix the trace moves the held residue by
+at most 0.36 mV over the last 2 ns with every part rippling (0.18 mV with
+the edge 4 ns before the hold) and by 0.19 mV with the clock level alone
+(make design BENCH=ripple_trace with the cells of dc2d4ad, tt,
+schematic). The
+balance holds at tt, where the specification sets the ripple row, and
+drifts with the skew of the nfet and pfet at the other corners, which no
+row judges under ripple.
+
+61. Warm-up steps lost in solver noise at sf, 1.62 V, 85 C (fixed)
+===================================================================
+
+After the changes of entry 60, make crossings on dc2d4ad gave no stage
+figure at sf, 1.62 V, 85 C. The last warm-up steps of the common mode were
+0.0579 mV, 0.0568 mV, 0.0140 mV and 0.0156 mV, and the testbench refuses a
+step that is larger than the one before it. At the sign-off's reltol of
+1e-4 the steps wander by some 20 uV from run to run, while the drift is
+judged down to 10 uV. The same warm-up at 1e-5 gave 0.0618 mV, 0.0408 mV,
+0.0272 mV and 0.0182 mV, a ratio of 0.67 and 0.037 mV still to come
+(scratch runs of the warm-up alone, core extracted). An option set before
+the first warm-up run did nothing, because every reset restores the
+options of the netlist.
+
+Fix: the stage testbench sets reltol = 1e-5 before each warm-up run, which
+costs about a quarter more CPU time in the warm-up, and runs the sequence
+at the configuration's 1e-4.
