@@ -127,8 +127,8 @@ that the covering test or run has been made on the current design.
    * - R11
      - A ripple with no set phase may miss the measuring instant.
      - minor
-     - Ripple edges at 90 ns and 46.5 ns.
-     - Run: stage testbench at tt with ripple = 0.1: 1.02 mV, see R14.
+     - One edge a conversion, 2, 3, 3.5, 4 and 5 ns before the hold.
+     - Run: stage testbench at tt with ripple = 0.1, see R29.
    * - R12
      - Relation 10 balances at k = 2.34, not 2.25.
      - minor
@@ -149,11 +149,10 @@ that the covering test or run has been made on the current design.
      - The ripple edge before the measuring instant always has the same
        direction, so the worse polarity may never be tested.
      - serious
-     - The ripple is inverted from conversion 8 on, and the positive and
-       negative full-scale conversions are repeated under each polarity.
-     - Run: stage testbench at tt with ripple = 0.1. A rising edge gives
-       1.02 mV and a falling edge 0.05 mV, so the first polarity sets the
-       figure.
+     - Each full-scale polarity meets a rising and a falling edge at every
+       phase, and stage_post.py refuses a ripple run that misses one.
+     - Run: stage testbench at tt with ripple = 0.1, see R29. Test:
+       test_stage_post.py.
 
    * - R15
      - At ss_hot the amplify phase ended in a 7.8 mVpp limit cycle near
@@ -263,9 +262,8 @@ that the covering test or run has been made on the current design.
      - serious
      - Open: the halves are to be drawn as mirror images, with a table of
        the matched nets from the extracted netlist.
-     - settling_ripple is met at tt with 1.52 mV (sign-off run of 612bca5,
-       core extracted), after the mirror pair's Q fell to near 1 (design
-       failures 23 and 57). The match of the halves is open.
+     - settling_ripple is met at tt, see R29 (design failures 23, 57 and
+       60). The match of the halves is open.
    * - R24
      - The stage testbench refused ordinary inputs: a common mode that moved
        1 mV to 2.5 mV with the residue stopped the figures.
@@ -332,6 +330,13 @@ that the covering test or run has been made on the current design.
      - Run: .ci/run runs ``make stage`` on its fresh clone before
        ``make check``, and fails on an unmeasured row that
        signoff/pending does not list.
+   * - R29
+     - Supply edges 2 to 5 ns before the hold moved codes +1 and -1 by
+       2.0 mV through unequal reference switches.
+     - serious
+     - Reference pfets at 28 um.
+     - Run: stage testbench, ripple, tt: 0.606 mV (CI run of
+       3e85a67).
    * - B1
      - 200 V/us of slew would force a 309 MHz crossover at gm/ID 12.
      - serious

@@ -1325,7 +1325,10 @@ like the nfet. The heavier select lines still switch within 0.46 ns
 at most 0.36 mV over the last 2 ns with every part rippling (0.18 mV with
 the edge 4 ns before the hold) and by 0.19 mV with the clock level alone
 (make design BENCH=ripple_trace with the cells of dc2d4ad, tt,
-schematic). The
+schematic). In the CI run of 3e85a67 settling_ripple is 0.606 mV at tt,
+its worst a falling edge 3 ns before the hold, and the settling row
+0.296 mV to 0.539 mV over the five corners, against 0.288 mV to 0.620 mV
+in the sign-off run of 612bca5 (core extracted). The
 balance holds at tt, where the specification sets the ripple row, and
 drifts with the skew of the nfet and pfet at the other corners, which no
 row judges under ripple.

@@ -30,9 +30,9 @@ code also leaves the stage as d1 d0 for the converter's correction logic.
 ## Results
 
 The table gives each row of the specification at each corner. Every
-figure comes from the sign-off run of 612bca5, `signoff run` of
-signoff/wurfold.toml and signoff/ota_core.toml on that commit, the command
-that `make check` runs in CI: the stage's testbenches simulate ota_core as
+figure comes from the CI run of 3e85a67, .ci/run on a clean clone of that
+commit, whose `make check` runs `signoff run` of signoff/wurfold.toml and
+signoff/ota_core.toml: the stage's testbenches simulate ota_core as
 extracted from its drawn layout (capacitance only) and the other blocks as
 schematics, with the kit's device models and junction areas; "extracted"
 marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
@@ -40,24 +40,24 @@ marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 85 C). The datasheet gives the conditions of each figure, and "wurfold
 at the crossings of its ranges" the runs at the ten crossings of supply,
 temperature and process, where the stage meets settling and function at
-every one (make crossings on 612bca5).
+every one (make crossings on 3e85a67).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.35 | 0.55 | 0.57 | 0.26 | 0.54 |
-| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.38 | 0.57 | 0.62 | 0.29 | 0.55 |
-| Settling error with 100 mVpp ripple (mV), extracted | at most 1.6 | 1.52 | | | | |
+| Residue error, 16 conversions (mV), extracted | at most 1.6 | 0.33 | 0.45 | 0.44 | 0.25 | 0.54 |
+| Settling error, full scale, last 2 ns (mV), extracted | at most 1.6 | 0.36 | 0.48 | 0.45 | 0.30 | 0.54 |
+| Settling error with 100 mVpp ripple, worst over supply edges 2 to 5 ns before the hold, clock levels on vdd (mV), extracted | at most 1.6 | 0.61 | | | | |
 | Analog supply power (mW), extracted | at most 2.7 | 1.10 | | | | |
-| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 76.0 | 76.5 | 74.7 | 77.3 | 73.6 |
-| Differential phase margin, worst crossing (deg), extracted | at least 55 | 68.0 | 67.3 | 72.3 | 61.4 | 73.1 |
+| DC gain, mid-scale (dB), extracted (gain and ota testbenches) | at least 72 | 76.0 | 76.5 | 74.7 | 77.3 | 73.8 |
+| Differential phase margin, worst crossing (deg), extracted | at least 55 | 68.0 | 67.3 | 72.3 | 61.5 | 73.0 |
 | Common-mode phase margin, lower phase (deg), extracted | at least 55 | 79.7 | 75.1 | 79.2 | 79.9 | 80.3 |
-| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.0 to 82.4 | | | | |
+| Supply rejection at 1 MHz, 10 samples (dB), extracted | at least 50 | 62.0 to 82.8 | | | | |
 | Upper threshold, 20 samples (mV), schematic comparators | 150 to 250 | 190.2 to 205.1 | | | | |
 | Lower threshold, 20 samples (mV), schematic comparators | -250 to -150 | -206.6 to -187.9 | | | | |
 | Start-up error, fast and slow ramps (%), extracted core, schematic bias | at most 1 | 0.0009 | 0.0004 | 0.0000 | 0.0026 | 0.0000 |
-| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | 249.6 | 197.7 | **266.8** | 219.4 | **309.6** |
-| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.011 | 0.070 | 0.009 | 0.018 | 0.004 |
-| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0072 | 0.0068 | 0.0095 | 0.0065 | 0.0114 |
+| Input-referred noise, estimate (uV rms), extracted | at most 250 (stretch) | 249.1 | 197.3 | **266.2** | 219.1 | **309.5** |
+| Model against transistors, settling error (mV), model and extracted | at most 0.48 | 0.012 | 0.059 | 0.017 | 0.029 | 0.008 |
+| Stage-transfer INL, full ramp (%), model | at most 0.05 (stretch) | 0.0071 | 0.0068 | 0.0084 | 0.0068 | 0.0107 |
 | Logic testbench failures, Verilator, model and RTL | 0 | 0 | | | | |
 | Unknown outputs after reset, Icarus, RTL and synthesised netlist | 0 | 0 | | | | |
 | Routing violations, OpenROAD on sky130hd | 0 | 0 | | | | |
@@ -70,25 +70,33 @@ corners. Figures in bold miss their limit; each stands in signoff/pending
 with what the waveform showed, as do the plan's budgets that the design
 does not meet yet (the stacks' 80 mV above saturation and 70 dB of gain
 at full swing at the hot 1.62 V corners, the deep-triode devices' noise,
-the falling slew rate at ss_hot, the bias cell's power line) and a
-testbench for the vcmi buffer's loop that is not written yet.
+the falling slew rate at ss_hot, the bias cell's power line), a
+testbench for the vcmi buffer's loop that is not written yet, and the
+vcmi replica's body connection, which is not yet evaluated.
+
+The ripple row's figure is the worst settling error of the stage
+testbench's ripple run: 29 conversions with one 1 ns supply edge a
+conversion at most, at 2, 3, 3.5, 4 and 5 ns before the hold, so that each
+full-scale polarity meets a rising and a falling edge at each of those
+times. In that run the clock levels follow vdd, ripple included, and the
+next-stage load resets to the vcmi of a bias cell of its own on the same
+supply. The row holds there with 0.61 mV, the worst being a falling edge
+3 ns before the hold (design failures 23 and 60).
 
 The full-scale reversals of the static testbench, which the model
 testbench runs with a long amplify phase (same run), show the held residue
-pass its final value 7.8 ns to 14.4 ns into phi2, overshoot it by up to
-67 mV (ff_cold), swing back and stay within 1.6 mV of it from 36 ns on at
-the slowest corner (ss_cold), then approach a static error of 0.24 mV to
+pass its final value 9.0 ns to 15.0 ns into phi2, overshoot it by up to
+58 mV (tt), swing back and stay within 1.6 mV of it from 36 ns on at the
+slowest corner (ss_cold), then approach a static error of 0.28 mV to
 0.52 mV. The stage testbench's samples and gap extremes of the same run
-show the output common mode at the hold 18.0 mV below t4 (ff_cold) to
-8.4 mV above it (fs_hot), moving with the residue by at most 2.8 mV
-between conversions (7.5 mV under the ripple); the warm-up runs of
-conversion 0 leave at most 0.44 mV of common-mode drift to come, so every
-conversion is judged from conversion 0 on. In the gaps the common mode
-stays 71.7 mV or more inside its 150 mV window and each output 12.9 mV or
-more inside t4 +- 0.45 V. Under the ripple the supply step 4 ns before the
-hold moves the held differential output by up to 1.02 mV in the
-conversions with code -1 or +1, and the row is met with 0.08 mV to spare
-(design failure 23). The drawn core, signed off alone by `signoff run
+show the output common mode at the hold 17.7 mV below t4 (ff_cold) to
+8.1 mV above it (fs_hot), moving with the residue by at most 3.4 mV
+between conversions, and under the ripple with the supply level, from
+18.7 mV below t4 to 10.6 mV above it. The warm-up runs of conversion 0
+leave at most 0.058 mV of common-mode drift to come, so every conversion
+is judged from conversion 0 on. In the gaps the common mode stays 71.0 mV
+or more inside its 150 mV window and each output 13.0 mV or more inside
+t4 +- 0.45 V. The drawn core, signed off alone by `signoff run
 signoff/ota_core.toml`, passes DRC (KLayout and Magic), LVS (Netgen) and
 its DC gain row at every corner: SIGNOFF PASS in the same run.
 
