@@ -11,7 +11,8 @@ are the schematic design testbenches of benches/design/; the stage runs
 with ota_core extracted from its drawn layout. It runs outside CI.
 
 The tables are the content of build/crossings/results.txt of ``make
-crossings`` on 612bca5, grouped by block by scripts/crossings_table.py,
+crossings`` on 29be51a, whose cells and testbenches are those of 3e85a67,
+grouped by block by scripts/crossings_table.py,
 whose output stands between this paragraph and the notes.
 A verdict is the testbench's own: ota_op fails below 80 mV of margin above
 saturation at full swing or above 0.52 mV of static error, bias_op when its
@@ -23,7 +24,7 @@ stage's line gives its residue error, settling error and power without
 the ripple, and its settling error with it; a stage run that prints no
 figure is a fail. Every miss stands in signoff/pending.
 
-.. make crossings on 612bca5, schematic
+.. make crossings on 29be51a, schematic
 
 ota_core (ota_op)
 =================
@@ -121,48 +122,54 @@ decode (decode_truth)
 =============  =======  =============================================================
 Corner         Verdict  Figures
 =============  =======  =============================================================
-tt_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.319957
-ss_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.366844
-ff_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.282871
-sf_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.333628
-fs_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.314337
-tt_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.249196
-ss_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.278274
-ff_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.227938
-sf_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.263431
-fs_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.238443
+tt_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.379624
+ss_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.430875
+ff_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.339173
+sf_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.392904
+fs_1p62v_85c   pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.369886
+tt_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.289889
+ss_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.320073
+ff_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.267197
+sf_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.302672
+fs_1p98v_m40c  pass     wrong_outputs=0 positions_on_max=1 slowest_select_ns=0.280492
 =============  =======  =============================================================
 
 stage (stage)
 =============
 
-=============  =======  =========================================================================================
+=============  =======  ==========================================================================================
 Corner         Verdict  Figures
-=============  =======  =========================================================================================
-tt_1p62v_85c   figures  residue_error_mv=0.502 settle_error_mv=0.523 power_mw=1.1332 ripple_settle_error_mv=1.51
-ss_1p62v_85c   figures  residue_error_mv=0.524 settle_error_mv=0.542 power_mw=1.4654 ripple_settle_error_mv=1.914
-ff_1p62v_85c   figures  residue_error_mv=0.551 settle_error_mv=0.579 power_mw=0.97847 ripple_settle_error_mv=1.33
-sf_1p62v_85c   figures  residue_error_mv=0.578 settle_error_mv=0.611 power_mw=1.0909 ripple_settle_error_mv=2.015
-fs_1p62v_85c   figures  residue_error_mv=0.54 settle_error_mv=0.545 power_mw=1.3218 ripple_settle_error_mv=1.16
-tt_1p98v_m40c  figures  residue_error_mv=0.271 settle_error_mv=0.3 power_mw=1.0036 ripple_settle_error_mv=1.49
-ss_1p98v_m40c  figures  residue_error_mv=0.24 settle_error_mv=0.269 power_mw=1.2802 ripple_settle_error_mv=1.87
-ff_1p98v_m40c  figures  residue_error_mv=0.462 settle_error_mv=0.476 power_mw=0.834 ripple_settle_error_mv=1.353
-sf_1p98v_m40c  figures  residue_error_mv=0.295 settle_error_mv=0.322 power_mw=1.0019 ripple_settle_error_mv=1.962
-fs_1p98v_m40c  figures  residue_error_mv=0.281 settle_error_mv=0.314 power_mw=1.0071 ripple_settle_error_mv=1.218
-=============  =======  =========================================================================================
+=============  =======  ==========================================================================================
+tt_1p62v_85c   figures  residue_error_mv=0.48 settle_error_mv=0.491 power_mw=1.1341 ripple_settle_error_mv=1.373
+ss_1p62v_85c   figures  residue_error_mv=0.539 settle_error_mv=0.549 power_mw=1.4668 ripple_settle_error_mv=1.988
+ff_1p62v_85c   figures  residue_error_mv=0.456 settle_error_mv=0.461 power_mw=0.97897 ripple_settle_error_mv=1.296
+sf_1p62v_85c   figures  residue_error_mv=0.506 settle_error_mv=0.522 power_mw=1.092 ripple_settle_error_mv=1.187
+fs_1p62v_85c   figures  residue_error_mv=0.538 settle_error_mv=0.539 power_mw=1.3228 ripple_settle_error_mv=2.269
+tt_1p98v_m40c  figures  residue_error_mv=0.232 settle_error_mv=0.275 power_mw=1.0038 ripple_settle_error_mv=0.613
+ss_1p98v_m40c  figures  residue_error_mv=0.229 settle_error_mv=0.282 power_mw=1.2811 ripple_settle_error_mv=0.66
+ff_1p98v_m40c  figures  residue_error_mv=0.272 settle_error_mv=0.324 power_mw=0.83363 ripple_settle_error_mv=0.541
+sf_1p98v_m40c  figures  residue_error_mv=0.25 settle_error_mv=0.285 power_mw=1.002 ripple_settle_error_mv=0.899
+fs_1p98v_m40c  figures  residue_error_mv=0.255 settle_error_mv=0.291 power_mw=1.0069 ripple_settle_error_mv=0.476
+=============  =======  ==========================================================================================
 
 Notes
 =====
 
 The stage prints its figures at all ten crossings and meets settling and
-function at each: 0.61 mV of settling error at most (sf, 1.62 V, 85 C),
-against 1.6 mV, with its gap windows held. With the ripple its settling
-error is 1.16 mV to 2.02 mV; the ripple row holds at tt, where it is met
-with 1.52 mV (datasheet section 4). bias_op, switch_ron, ladder_taps,
-comparator_timing and decode_truth pass at every crossing. switch_ron
-judges the top-plate reset at the vcmi that the bias cell gives there and
-its off-leakage, and bias_op the recovery of vcmi from a reset kick
-(design failures 11, 53 and 56).
+function at each: 0.549 mV of settling error at most (ss, 1.62 V, 85 C),
+against 1.6 mV, with its gap windows held. Its ripple run gives 0.476 mV
+to 2.269 mV there, above 1.6 mV at ss and fs with 1.62 V and 85 C (1.988 mV
+and 2.269 mV), where the nfet and pfet of the reference positions no
+longer show the same resistance (design failure 60). The specification
+holds the ripple row at typical, where it is met with 0.606 mV
+(datasheet section 4), so these runs judge nothing.
+
+bias_op, switch_ron, ladder_taps, comparator_timing and decode_truth pass
+at every crossing. switch_ron judges the top-plate reset at the vcmi that
+the bias cell gives there and its off-leakage, and bias_op the recovery
+of vcmi from a reset kick (design failures 11, 53 and 56). decode_truth's
+slowest select is 0.43 ns (ss, 1.62 V, 85 C) with the wider reference
+pfets.
 
 ota_op fails its 80 mV margin at six crossings: the cascodes xm7 and xm8
 have 43.2 mV at fs, 48.0 mV at ss and 79.6 mV at tt with 1.62 V and 85 C,

@@ -608,5 +608,5 @@ vcmi_replica_body     The vcmi replica has its body on its source and the input 
 ====================  ==================================================================
 
 The crossings are recorded in "wurfold at the crossings of its ranges"
-(make crossings on 3e85a67). The stage meets every binding row of the
+(make crossings on 29be51a). The stage meets every binding row of the
 specification at the five sign-off corners.

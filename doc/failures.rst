@@ -1330,8 +1330,10 @@ its worst a falling edge 3 ns before the hold, and the settling row
 0.296 mV to 0.539 mV over the five corners, against 0.288 mV to 0.620 mV
 in the sign-off run of 612bca5 (core extracted). The
 balance holds at tt, where the specification sets the ripple row, and
-drifts with the skew of the nfet and pfet at the other corners, which no
-row judges under ripple.
+drifts with the skew of the nfet and pfet elsewhere: make crossings on
+29be51a (the cells and testbenches of 3e85a67) gives 0.476 mV to 2.269 mV
+under the ripple at the ten crossings, above 1.6 mV at ss and fs with
+1.62 V and 85 C, where no row judges the ripple.
 
 61. Warm-up steps lost in solver noise at sf, 1.62 V, 85 C (fixed)
 ===================================================================

@@ -40,7 +40,7 @@ marks these figures. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 85 C). The datasheet gives the conditions of each figure, and "wurfold
 at the crossings of its ranges" the runs at the ten crossings of supply,
 temperature and process, where the stage meets settling and function at
-every one (make crossings on 3e85a67).
+every one (make crossings on 29be51a).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
